@@ -1,0 +1,326 @@
+# ==============================================================================
+# measure.py    Figures from the waveforms the benches write
+# ==============================================================================
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Waveform files
+# ------------------------------------------------------------------------------
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    A name that stands twice in a row is a complex vector (real, imaginary).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds fewer than two samples")
+    names = lines[0]
+    if any(len(line) != len(names) for line in lines[1:]):
+        raise MeasureError(f"{path}: rows do not match the header {names}")
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows do not match the header {names}")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path} holds a value that is not a number")
+
+    columns, index = {}, 0
+    while index < len(names):
+        name = names[index].lower()
+        if index + 1 < len(names) and names[index + 1].lower() == name:
+            columns[name] = rows[:, index] + 1j * rows[:, index + 1]
+            index += 2
+        else:
+            columns[name] = rows[:, index]
+            index += 1
+    return columns
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column {name}; the file has {', '.join(table)}")
+    return table[name]
+
+
+# ------------------------------------------------------------------------------
+# Time-domain figures
+# ------------------------------------------------------------------------------
+
+def window(t, start, stop):
+    if not t[0] <= start < stop <= t[-1] * (1 + 1e-9):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({t[0]:g} to {t[-1]:g} s)")
+    return (t >= start) & (t <= stop)
+
+
+def average(t, y, start, stop):
+    """Time average of y over [start, stop], by the trapezoid rule."""
+    inside = window(t, start, stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(times, t, y)
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+def crossing(t, y, level, start=None, rising=True):
+    """First time after start that y passes level in the given direction, interpolated."""
+    begin = 0 if start is None else int(np.searchsorted(t, start))
+    below = y[begin:] < level
+    edges = np.flatnonzero(below[:-1] & ~below[1:]) if rising else np.flatnonzero(~below[:-1] & below[1:])
+    if edges.size == 0:
+        return None
+    k = begin + edges[0]
+    return float(t[k] + (level - y[k]) * (t[k + 1] - t[k]) / (y[k + 1] - y[k]))
+
+
+def settle_time(t, y, final, band, start):
+    """Time from start until y stays within band x |final| of final; None if it never settles."""
+    tolerance = band * abs(final)
+    after = t >= start
+    outside = np.abs(y - final) > tolerance
+    if outside[-1]:
+        return None
+    late = np.flatnonzero(outside & after)
+    if late.size == 0:
+        return 0.0
+    k = late[-1]
+    # Interpolate where the last excursion re-enters the band.
+    edge = final + math.copysign(tolerance, y[k] - final)
+    crossing_time = t[k] + (edge - y[k]) * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
+    return float(max(crossing_time - start, 0.0))
+
+
+def overshoot(t, y, final, start):
+    """Highest excursion of y above final after start; zero when it never rises above."""
+    return float(max(np.max(y[t >= start]) - final, 0.0))
+
+
+def plateaus(t, level, least):
+    """(start, stop) of each stretch where level holds still for at least least seconds."""
+    still = np.abs(np.diff(level)) <= 1e-6 * max(np.max(np.abs(level)), 1e-12)
+    found, begin = [], None
+    for k, flat in enumerate(still):
+        if flat and begin is None:
+            begin = k
+        if (not flat or k == len(still) - 1) and begin is not None:
+            stop = k + 1 if flat else k
+            if t[stop] - t[begin] >= least:
+                found.append((float(t[begin]), float(t[stop])))
+            begin = None
+    return found
+
+
+def worst_excess(t, supply, load, least):
+    """Highest mean of supply - load over the second half of each load plateau."""
+    found = plateaus(t, load, least)
+    if not found:
+        raise MeasureError("the load current has no plateau")
+    excess = [average(t, supply - load, (start + stop) / 2, stop) for start, stop in found]
+    return max(excess), excess
+
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+
+def loop_margin(frequency, loop_gain):
+    """Phase margin at the last unity crossing, the peak gain above the first crossing, and the crossings.
+
+    loop_gain is the return ratio T, positive at low frequency for negative feedback.
+    """
+    magnitude = np.abs(loop_gain)
+    if np.real(loop_gain[0]) <= 0:
+        raise MeasureError("the loop gain is negative at the lowest frequency, so the loop is positive feedback")
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    above = magnitude >= 1
+    if not above[0]:
+        raise MeasureError("the loop gain is below unity at the lowest frequency")
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+    if falls.size == 0:
+        raise MeasureError("the loop gain never falls below unity")
+
+    def at_unity(k):
+        share = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
+        return phase[k] + share * (phase[k + 1] - phase[k])
+
+    margin = 180 + at_unity(falls[-1])
+    # Peaking above the first crossing shows as a local maximum. Where the gain
+    # only falls, the gain a decade above the crossing stands in for it.
+    rest = magnitude[falls[0] + 1:]
+    tops = np.flatnonzero((rest[1:-1] > rest[:-2]) & (rest[1:-1] >= rest[2:])) + 1
+    if tops.size:
+        peak = np.max(rest[tops])
+    else:
+        peak = np.interp(math.log(10 * frequency[falls[0]]), np.log(frequency), magnitude)
+    return float(margin), float(20 * np.log10(peak)), len(falls)
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def wakeup(folder):
+    table = read_table(folder / "wakeup.dat")
+    t, vout = column(table, "time"), column(table, "v(vout)")
+    vlogic = float(np.max(column(table, "v(vlogic)")))
+    t_en = crossing(t, column(table, "v(en)"), vlogic / 2)
+    t_ss = crossing(t, column(table, "v(ss_run)"), vlogic / 2)
+    if t_en is None or t_ss is None:
+        raise MeasureError("en or ss_run never rose")
+    final = average(t, vout, t[-1] - 1e-6, t[-1])
+    wake = settle_time(t, vout, final, 0.02, t_en)
+    figures = {
+        "vout_v": final,
+        "wake_us": math.nan if wake is None else wake * 1e6,
+        "overshoot_mv": overshoot(t, vout, final, t_en) * 1e3,
+        "ss_run_us": (t_ss - t_en) * 1e6,
+    }
+    start = crossing(t, vout, 0.02 * final, t_ss)
+    low, high = crossing(t, vout, 0.2 * final, t_ss), crossing(t, vout, 0.8 * final, t_ss)
+    if start is not None:
+        figures["gate_dead_us"] = (start - t_ss) * 1e6
+    if low is not None and high is not None:
+        figures["slope_v_per_us"] = 0.6 * final / (high - low) * 1e-6
+    ss_settle = settle_time(t, column(table, "v(xdut.xcore.vref_ss)"), 0.6, 0.02, t_ss)
+    if ss_settle is not None:
+        figures["vref_ss_settle_us"] = ss_settle * 1e6
+    ready = crossing(t, column(table, "v(ready)"), vlogic / 2, t_en)
+    figures["ready_us"] = math.nan if ready is None else (ready - t_en) * 1e6
+    figures["timeout"] = float(np.max(column(table, "v(timeout)")) > vlogic / 2)
+    return figures
+
+
+def short(folder):
+    table = read_table(folder / "short.dat")
+    t = column(table, "time")
+    current = column(table, "i(vshort)") + column(table, "i(vpreload)")
+    control = column(table, "v(short_on)")
+    vlogic = float(np.max(column(table, "v(vlogic)")))
+    onset = crossing(t, control, 0.5)
+    release = crossing(t, control, 0.5, onset, rising=False) if onset is not None else None
+    t_ss = crossing(t, column(table, "v(ss_run)"), vlogic / 2)
+    if onset is None or release is None or t_ss is None:
+        raise MeasureError("the short or ss_run has no edge")
+    reference = max(onset, t_ss)
+    # Stop short of the release, where the switch is partly open.
+    end = release - 20e-9
+    final = average(t, current, end - 0.5e-6, end)
+    held = t <= end
+    settle = settle_time(t[held], current[held], final, 0.02, reference)
+    figures = {
+        "ilimit_ma": final * 1e3,
+        "settle_us": math.nan if settle is None else settle * 1e6,
+        "release_peak_v": float(np.max(column(table, "v(vout)")[t >= release])),
+    }
+    ready = column(table, "v(ready)")
+    if onset > t_ss and np.max(ready[t < onset]) > vlogic / 2:
+        drop = crossing(t, ready, vlogic / 2, onset, rising=False)
+        figures["ready_drop_us"] = math.nan if drop is None else (drop - onset) * 1e6
+    return figures
+
+
+def quiescent(folder):
+    table = read_table(folder / "quiescent.dat")
+    t = column(table, "time")
+    worst, each = worst_excess(t, -column(table, "i(vvin)"), column(table, "i(vload)"), 2e-6)
+    figures = {"iq_ua": worst * 1e6}
+    figures |= {f"iq_plateau{k + 1}_ua": value * 1e6 for k, value in enumerate(each)}
+    return figures
+
+
+def powerdown(folder):
+    table = read_table(folder / "powerdown.dat")
+    t = column(table, "time")
+    start, stop = t[-1] - 5e-6, t[-1]
+    parts = {name: -average(t, column(table, f"i(v{name})"), start, stop) for name in ("vin", "vlogic", "vref")}
+    figures = {f"ipd_{name}_ua": value * 1e6 for name, value in parts.items()}
+    figures["ipd_ua"] = sum(parts.values()) * 1e6
+    return figures
+
+
+def stability(folder):
+    table = read_table(folder / "stability.dat")
+    gain = -column(table, "v(fb)") / column(table, "v(amp_inp)")
+    margin, peak, crossings = loop_margin(np.real(column(table, "frequency")), gain)
+    return {"phase_margin_deg": margin, "peak_gain_db": peak, "unity_crossings": crossings,
+            "dc_gain_db": float(20 * np.log10(abs(gain[0])))}
+
+
+def line(folder):
+    table = read_table(folder / "line.dat")
+    supply, vout = column(table, "v-sweep"), column(table, "v(vout)")
+    if not (supply[0] <= 1.6 and supply[-1] >= 3.3):
+        raise MeasureError("the sweep does not span 1.6 to 3.3 V")
+    low, high = np.interp(1.6, supply, vout), np.interp(3.3, supply, vout)
+    return {"vout_shift_pct": float(abs(low - high) / high * 100), "vout_1v6_v": float(low), "vout_3v3_v": float(high)}
+
+
+def rejection_at_1khz(table):
+    frequency = np.real(column(table, "frequency"))
+    ratio = np.abs(column(table, "v(vout)")) / np.abs(column(table, "v(vin_sum)"))
+    if not frequency[0] <= 1e3 <= frequency[-1]:
+        raise MeasureError("the sweep does not reach 1 kHz")
+    return float(-20 * math.log10(np.exp(np.interp(math.log(1e3), np.log(frequency), np.log(ratio)))))
+
+
+def psrr(folder):
+    light = rejection_at_1khz(read_table(folder / "psrr_light.dat"))
+    heavy = rejection_at_1khz(read_table(folder / "psrr_heavy.dat"))
+    return {"psrr_1khz_db": min(light, heavy), "psrr_light_db": light, "psrr_heavy_db": heavy}
+
+
+def load_step(folder):
+    table = read_table(folder / "load_step.dat")
+    t, vout = column(table, "time"), column(table, "v(vout)")
+    step = crossing(t, column(table, "i(vload)"), 2.75e-3)
+    if step is None:
+        raise MeasureError("the load never steps")
+    before = average(t, vout, step - 1e-6, step - 0.05e-6)
+    vlogic = float(np.max(column(table, "v(vlogic)")))
+    ready = column(table, "v(ready)")[t >= step - 1e-6]
+    return {"undershoot_mv": float(before - np.min(vout[t >= step])) * 1e3,
+            "ready_held": float(np.min(ready) > vlogic / 2)}
+
+
+def powerup(folder):
+    table = read_table(folder / "powerup.dat")
+    enables = [column(table, f"v(xdut.xcore.{name}_on)") for name in ("bias", "amp", "pass", "ss")]
+    return {"vout_max_v": float(np.max(column(table, "v(vout)"))),
+            "enable_max_v": float(max(np.max(enable) for enable in enables))}
+
+
+BENCHES = {function.__name__: function for function in (wakeup, short, quiescent, powerdown, powerup, stability, line, psrr, load_step)}
+
+
+def main(arguments):
+    if not arguments or arguments[0] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[arguments[0]](folder)
+    except MeasureError as error:
+        print(f"measure.py {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,18 @@
+* Licora output over the load range, enables held on
+
+.include ../circuits/licora.spice
+.include fixture.spice
+.include enables_on.spice
+.include sg13g2_stdcell.spice
+
+xdut vin vout 0 vlogic vref ibias en_bias en_amp en_pass ss_run pg licora
+iload vout 0 dc 0.1m
+
+.control
+dc iload 0.1m 10m 0.1m
+meas dc vout_min_v min v(vout)
+meas dc vout_max_v max v(vout)
+meas dc gate_min_v min v(xdut.xcore.gate)
+meas dc gate_max_v max v(xdut.xcore.gate)
+meas dc pg_min_v min v(pg)
+.endc

@@ -1,0 +1,17 @@
+* Licora wake-up by the sequencer into 240 Ohm
+
+.include ../circuits/licora.spice
+.include fixture.spice
+.include sequencer.spice
+.include sg13g2_stdcell.spice
+
+xdut vin vout 0 vlogic vref ibias en_bias en_amp en_pass ss_run pg licora
+rload vout 0 240
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(en) v(vlogic) v(ss_run) v(ready) v(timeout) v(xdut.xcore.vref_ss)
+tran 2n 13u 0 5n
+wrdata wakeup.dat v(vout) v(en) v(vlogic) v(ss_run) v(ready) v(timeout) v(xdut.xcore.vref_ss)
+.endc

@@ -1,0 +1,76 @@
+* ==============================================================================
+* licora.spice    Licora regulator top level
+* ==============================================================================
+
+.include ea.spice
+.include pass.spice
+.include ilimit.spice
+.include divider.spice
+.include window.spice
+.include shifter.spice
+
+* ------------------------------------------------------------------------------
+* Closed loop
+* ------------------------------------------------------------------------------
+
+.subckt licora vin vout gnd vlogic vref ibias en_bias en_amp en_pass ss_run pg
+xcore vin vout gnd vlogic vref ibias en_bias en_amp en_pass ss_run pg fb fb licora_core
+.ends licora
+
+* ------------------------------------------------------------------------------
+* Core with the feedback input brought out
+* ------------------------------------------------------------------------------
+
+* The stability bench drives amp_inp apart from fb to open the loop. In the
+* product both ports are the same node.
+.subckt licora_core vin vout gnd vlogic vref ibias en_bias en_amp en_pass ss_run pg fb amp_inp
+
+* enable shifters
+xshift_bias vlogic vin gnd en_bias bias_on bias_off shifter
+xshift_amp  vlogic vin gnd en_amp  amp_on  amp_off  shifter
+xshift_pass vlogic vin gnd en_pass pass_on pass_off shifter
+xshift_ss   vlogic vin gnd ss_run  ss_on   ss_off   shifter
+
+* regulation loop
+xea      vin gnd amp_inp vref_ss gate vout ibias nbias boost_cut bias_on bias_off amp_on amp_off ea
+xpass    vin gate vout sense pass_on pass
+xilimit  vin gnd sense gate nbias boost_cut amp_on amp_off ilimit
+xdivider vin vout gnd vref vref_ss fb tap_lo tap_hi pass_off ss_on ss_off divider
+xwindow  vin vlogic gnd vref tap_lo tap_hi nbias amp_on amp_off pg window
+
+* output capacitor, 20 x 15 pF
+xcout1  vout gnd cap_cmim w=100u l=100u $ 20 plates of 100 um square give 300 pF at 1.5 fF/um2
+xcout2  vout gnd cap_cmim w=100u l=100u
+xcout3  vout gnd cap_cmim w=100u l=100u
+xcout4  vout gnd cap_cmim w=100u l=100u
+xcout5  vout gnd cap_cmim w=100u l=100u
+xcout6  vout gnd cap_cmim w=100u l=100u
+xcout7  vout gnd cap_cmim w=100u l=100u
+xcout8  vout gnd cap_cmim w=100u l=100u
+xcout9  vout gnd cap_cmim w=100u l=100u
+xcout10 vout gnd cap_cmim w=100u l=100u
+xcout11 vout gnd cap_cmim w=100u l=100u
+xcout12 vout gnd cap_cmim w=100u l=100u
+xcout13 vout gnd cap_cmim w=100u l=100u
+xcout14 vout gnd cap_cmim w=100u l=100u
+xcout15 vout gnd cap_cmim w=100u l=100u
+xcout16 vout gnd cap_cmim w=100u l=100u
+xcout17 vout gnd cap_cmim w=100u l=100u
+xcout18 vout gnd cap_cmim w=100u l=100u
+xcout19 vout gnd cap_cmim w=100u l=100u
+xcout20 vout gnd cap_cmim w=100u l=100u
+
+* estimated wire loads
+cw_gate    gate      gnd 0.5p
+cw_vout    vout      gnd 2p
+cw_fb      fb        gnd 50f
+cw_inp     amp_inp   gnd 50f
+cw_ss      vref_ss   gnd 50f
+cw_tap_lo  tap_lo    gnd 50f
+cw_tap_hi  tap_hi    gnd 50f
+cw_sense   sense     gnd 50f
+cw_cut     boost_cut gnd 50f
+cw_nbias   nbias     gnd 50f
+cw_pg      pg        gnd 50f
+
+.ends licora_core

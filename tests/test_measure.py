@@ -1,0 +1,277 @@
+# ==============================================================================
+# test_measure.py    Known-answer tests of the bench measurements
+# ==============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def write_table(path, columns):
+    """Write columns as ngspice's wrdata does; a complex column takes two."""
+    names, data = [], []
+    for name, values in columns.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values)
+    rows = np.column_stack(data)
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n"
+    path.write_text(text)
+
+
+# ------------------------------------------------------------------------------
+# Files
+# ------------------------------------------------------------------------------
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.read_table(tmp_path / "absent.dat")
+
+
+def test_garbled_file_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(CASES / "garbled.dat")
+
+
+def test_short_row_fails():
+    with pytest.raises(measure.MeasureError, match="do not match"):
+        measure.read_table(CASES / "short_row.dat")
+
+
+def test_missing_column_fails(tmp_path):
+    write_table(tmp_path / "x.dat", {"time": [0, 1, 2], "v(a)": [0, 1, 2]})
+    with pytest.raises(measure.MeasureError, match="no column v\\(b\\)"):
+        measure.column(measure.read_table(tmp_path / "x.dat"), "v(b)")
+
+
+def test_complex_columns_are_joined(tmp_path):
+    write_table(tmp_path / "ac.dat", {"frequency": [1.0, 2.0, 3.0], "v(a)": np.array([1 + 2j, 3 - 4j, 5j])})
+    table = measure.read_table(tmp_path / "ac.dat")
+    assert table["v(a)"][1] == 3 - 4j
+
+
+def test_main_fails_on_missing_file(tmp_path, capsys):
+    assert measure.main(["wakeup", str(tmp_path)]) == 1
+    assert measure.main(["nonsense", str(tmp_path)]) == 2
+
+
+# ------------------------------------------------------------------------------
+# Time-domain figures
+# ------------------------------------------------------------------------------
+
+def test_average_of_a_ramp():
+    t = np.linspace(0, 1, 11)
+    assert measure.average(t, 2 * t, 0.25, 0.75) == pytest.approx(1.0)
+
+
+def test_average_outside_the_run_fails():
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.average(t, t, 0.5, 2.0)
+
+
+def test_crossing_direction():
+    t = np.linspace(0, 4, 401)
+    y = np.where(t < 2, t, 4 - t)
+    assert measure.crossing(t, y, 1.0) == pytest.approx(1.0)
+    assert measure.crossing(t, y, 1.0, rising=False) == pytest.approx(3.0)
+    assert measure.crossing(t, y, 1.0, start=1.5) is None
+
+
+def test_settle_time_of_an_exponential():
+    tau = 0.5e-6
+    t = np.linspace(0, 10e-6, 20001)
+    start = 1e-6
+    y = np.where(t < start, 0.0, 1.2 * (1 - np.exp(-(t - start) / tau)))
+    # 2% is reached after ln(50) time constants.
+    assert measure.settle_time(t, y, 1.2, 0.02, start) == pytest.approx(tau * math.log(50), rel=1e-3)
+
+
+def test_settle_time_counts_a_late_excursion():
+    t = np.linspace(0, 10, 10001)
+    y = np.ones_like(t)
+    y[(t > 6) & (t < 7)] = 1.5
+    assert measure.settle_time(t, y, 1.0, 0.02, 1.0) == pytest.approx(6.0, abs=0.01)
+
+
+def test_settle_time_unsettled_is_none():
+    t = np.linspace(0, 1, 101)
+    assert measure.settle_time(t, t, 0.5, 0.02, 0.0) is None
+
+
+def test_overshoot_sign():
+    t = np.linspace(0, 1, 101)
+    assert measure.overshoot(t, np.where(t > 0.5, 1.05, 1.0), 1.0, 0.0) == pytest.approx(0.05)
+    assert measure.overshoot(t, np.where(t > 0.5, 0.95, 1.0), 1.0, 0.0) == 0.0
+
+
+def load_steps(levels):
+    t = np.linspace(0, 4 * len(levels), 400 * len(levels) + 1)
+    load = np.interp(t, *zip(*[point for k, level in enumerate(levels) for point in ((4 * k + 0.1, level), (4 * k + 4, level))]))
+    return t, load
+
+
+@pytest.mark.parametrize("extra", [[5.0, 2.0], [2.0, 5.0]])
+def test_worst_excess_in_both_orders(extra):
+    t, load = load_steps([1.0, 3.0])
+    supply = load + np.where(t < 4.05, extra[0], extra[1])
+    worst, each = measure.worst_excess(t, supply, load, 2.0)
+    assert worst == pytest.approx(5.0)
+    assert len(each) == 2
+
+
+def test_worst_excess_without_plateau_fails():
+    t = np.linspace(0, 1, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_excess(t, 2 * t, t, 0.5)
+
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+
+def two_pole(frequency, gain, first, second):
+    s = 1j * frequency
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_margin_of_a_two_pole_loop():
+    frequency = np.logspace(0, 9, 2001)
+    loop = two_pole(frequency, 1000.0, 1e3, 1e6)
+    unity = frequency[np.argmin(abs(np.abs(loop) - 1))]
+    expected = 180 - math.degrees(math.atan(unity / 1e3) + math.atan(unity / 1e6))
+    margin, peak, crossings = measure.loop_margin(frequency, loop)
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert crossings == 1
+    assert peak < 0
+
+
+def test_margin_reads_the_last_crossing():
+    frequency = np.logspace(0, 9, 4001)
+    # A resonance lifts the gain above unity again at 10 MHz.
+    s = 1j * frequency / 1e7
+    loop = two_pole(frequency, 1000.0, 1e3, 1e9) * (1 + 59 * (s / 20) / (1 + s / 20 + s**2))
+    margin, peak, crossings = measure.loop_margin(frequency, loop)
+    assert crossings >= 2
+    assert peak > 0
+    first_only = measure.loop_margin(frequency[frequency < 3e6], loop[frequency < 3e6])[0]
+    assert margin < first_only - 20
+
+
+def test_loop_below_unity_fails():
+    frequency = np.logspace(0, 9, 2001)
+    with pytest.raises(measure.MeasureError, match="below unity"):
+        measure.loop_margin(frequency, two_pole(frequency, 0.5, 1e3, 1e6))
+
+
+def test_loop_with_the_sign_swapped_fails():
+    frequency = np.logspace(0, 9, 2001)
+    with pytest.raises(measure.MeasureError, match="positive feedback"):
+        measure.loop_margin(frequency, -two_pole(frequency, 1000.0, 1e3, 1e6))
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def test_wakeup_bench(tmp_path):
+    t = np.linspace(0, 13e-6, 13001)
+    t_en, t_ss = 3e-6, 3.5e-6
+    vout = np.where(t < t_ss, 0.0, 1.2 * (1 - np.exp(-(t - t_ss) / 0.5e-6)))
+    write_table(tmp_path / "wakeup.dat", {
+        "time": t, "v(vout)": vout, "v(en)": np.where(t > t_en, 1.2, 0.0), "v(vlogic)": np.full_like(t, 1.2),
+        "v(ss_run)": np.where(t > t_ss, 1.2, 0.0), "v(ready)": np.where(t > 6e-6, 1.2, 0.0),
+        "v(timeout)": np.zeros_like(t), "v(xdut.xcore.vref_ss)": vout / 2})
+    figures = measure.wakeup(tmp_path)
+    assert figures["vout_v"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["wake_us"] == pytest.approx(0.5 + 0.5 * math.log(50), rel=1e-2)
+    assert figures["overshoot_mv"] == pytest.approx(0.0, abs=0.1)
+    assert figures["ready_us"] == pytest.approx(3.0, rel=1e-2)
+    assert figures["timeout"] == 0
+
+
+def test_short_bench(tmp_path):
+    t = np.linspace(0, 19e-6, 19001)
+    onset, release = 10e-6, 15e-6
+    limit = 27e-3 * (1 - np.exp(-np.clip(t - onset, 0, None) / 0.2e-6))
+    on = (t > onset) & (t < release)
+    write_table(tmp_path / "short.dat", {
+        "time": t, "v(vout)": np.where(on, 0.6, 1.2), "v(vlogic)": np.full_like(t, 1.2),
+        "v(ss_run)": np.where(t > 3e-6, 1.2, 0.0), "v(ready)": np.where((t > 5e-6) & (t < onset + 3e-6), 1.2, 0.0),
+        "v(short_on)": on.astype(float), "i(vshort)": np.where(on, limit, 0.0), "i(vpreload)": np.full_like(t, 0.1e-3)})
+    figures = measure.short(tmp_path)
+    assert figures["ilimit_ma"] == pytest.approx(27.1, rel=1e-3)
+    assert figures["settle_us"] == pytest.approx(0.2 * math.log(27 / 0.542), rel=2e-2)
+    assert figures["ready_drop_us"] == pytest.approx(3.0, rel=1e-2)
+    assert figures["release_peak_v"] == pytest.approx(1.2)
+
+
+def test_quiescent_bench(tmp_path):
+    t, load = load_steps([0.1e-3, 10e-3])
+    write_table(tmp_path / "quiescent.dat", {"time": t * 1e-6 * 1.5, "i(vvin)": -(load + 30e-6 + 1e-3 * load),
+                                             "i(vload)": load})
+    figures = measure.quiescent(tmp_path)
+    assert figures["iq_ua"] == pytest.approx(40.0, rel=1e-3)
+
+
+def test_powerdown_bench(tmp_path):
+    t = np.linspace(0, 20e-6, 201)
+    write_table(tmp_path / "powerdown.dat", {"time": t, "i(vvin)": np.full_like(t, -0.3e-6),
+                                             "i(vvlogic)": np.full_like(t, -0.2e-6), "i(vvref)": np.full_like(t, -1e-9)})
+    assert measure.powerdown(tmp_path)["ipd_ua"] == pytest.approx(0.501)
+
+
+@pytest.mark.parametrize("order", [(0.05, 0.2), (0.2, 0.05)])
+def test_powerup_bench_takes_the_highest_enable(tmp_path, order):
+    t = np.linspace(0, 1, 11)
+    write_table(tmp_path / "powerup.dat", {
+        "time": t, "v(vout)": np.full_like(t, 0.01), "v(xdut.xcore.bias_on)": np.full_like(t, order[0]),
+        "v(xdut.xcore.amp_on)": np.zeros_like(t), "v(xdut.xcore.pass_on)": np.full_like(t, order[1]),
+        "v(xdut.xcore.ss_on)": np.zeros_like(t)})
+    assert measure.powerup(tmp_path)["enable_max_v"] == pytest.approx(0.2)
+
+
+def test_line_bench(tmp_path):
+    supply = np.linspace(1.6, 3.3, 35)
+    write_table(tmp_path / "line.dat", {"v-sweep": supply, "v(vout)": 1.2 + 0.01 * (supply - 1.6) / 1.7})
+    assert measure.line(tmp_path)["vout_shift_pct"] == pytest.approx(100 * 0.01 / 1.21, rel=1e-4)
+
+
+def test_line_bench_needs_the_whole_range(tmp_path):
+    supply = np.linspace(1.8, 3.3, 35)
+    write_table(tmp_path / "line.dat", {"v-sweep": supply, "v(vout)": np.full_like(supply, 1.2)})
+    with pytest.raises(measure.MeasureError):
+        measure.line(tmp_path)
+
+
+@pytest.mark.parametrize("gains", [(0.01, 0.001), (0.001, 0.01)])
+def test_psrr_bench_takes_the_worse_load(tmp_path, gains):
+    frequency = np.logspace(1, 7, 61)
+    for name, gain in zip(("psrr_light.dat", "psrr_heavy.dat"), gains):
+        write_table(tmp_path / name, {"frequency": frequency + 0j, "v(vout)": gain * (1 + 1j * frequency / 1e5),
+                                      "v(vin_sum)": np.ones_like(frequency) + 0j})
+    figures = measure.psrr(tmp_path)
+    assert figures["psrr_1khz_db"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_load_step_bench(tmp_path):
+    t = np.linspace(0, 22e-6, 22001)
+    load = np.interp(t, [0, 12e-6, 13e-6, 22e-6], [0.5e-3, 0.5e-3, 5e-3, 5e-3])
+    vout = 1.2 - 0.08 * np.exp(-((t - 13.5e-6) / 0.3e-6) ** 2)
+    write_table(tmp_path / "load_step.dat", {"time": t, "v(vout)": vout, "v(vlogic)": np.full_like(t, 1.2),
+                                             "v(ready)": np.full_like(t, 1.2), "i(vload)": load})
+    figures = measure.load_step(tmp_path)
+    assert figures["undershoot_mv"] == pytest.approx(80.0, rel=1e-3)
+    assert figures["ready_held"] == 1
