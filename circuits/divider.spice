@@ -57,13 +57,14 @@ xbot12    bot9     gnd      gnd rppd w=1u l=31.4u b=3
 * ==============================================================================
 * Output discharge
 * ==============================================================================
-xdischarge vout    pass_off gnd      gnd sg13_hv_nmos w=10u l=0.6u ng=2 $ 300 pF from 1.2 V to 12 mV in 0.7 us at slow_cold, 1.6 V
+xdischarge vout    pass_off gnd      gnd sg13_hv_nmos w=10u l=0.6u ng=2 $ 300 pF from 1.2 V to 12 mV within 0.8 us at 1.6 V
 
 * ==============================================================================
 * Soft-start
 * ==============================================================================
-* The series switch conducts only near 0.6 V with the body at ground, so its
-* resistance at slow_cold and 1.6 V is part of the time constant.
+* The series switch passes 0.6 V with its body at ground, so at slow_cold and
+* 1.6 V it has only 1.0 V of gate drive and its resistance enters the time
+* constant.
 xconnect  vref     ss_on    ss_node  gnd sg13_hv_nmos w=12u l=0.6u ng=2 $ W/L 20, 2.4 kOhm at Vgs 1.0 V, ss, -20 C
 xfilter   ss_node  vref_ss  gnd      rppd w=1u l=36u b=9                $ 95 kOhm, for 0.49 us typical and 0.6 us at slow_cold
 xhold     vref_ss  ss_off   gnd      gnd sg13_hv_nmos w=1u l=0.6u ng=1

@@ -9,86 +9,87 @@
 * ------------------------------------------------------------------------------
 
 * bias input
-xpin          ibias       nbias       gnd         rppd         w=0.5u l=288u b=0   $ 146 kOhm, so ibias sits 0.15 V above nbias and can bias the master cascode
-xpin_clamp    ibias       ibias       nbias gnd   sg13_hv_nmos w=1u   l=1u   ng=1  $ off in operation; bounds ibias so an operating point found with an ideal bias source stays physical
-xdiode        nbias       nbias       gnd   gnd   sg13_hv_nmos w=2u   l=4u   ng=1  $ shared bias input diode, 1 uA
-xbias_off     nbias       bias_off    gnd   gnd   sg13_hv_nmos w=1u   l=0.6u ng=1  $ switch; L 0.6 um for a VIN gate
-xcut_sink     boost_cut   nbias       gnd   gnd   sg13_hv_nmos w=0.4u l=4u   ng=1  $ one fifth of the nbias unit: 0.2 uA holds boost_cut low
+xpin          ibias       nbias       gnd                     rppd         w=0.5u  l=288u  b=0   $ 146 kOhm lifts ibias 0.15 V above nbias to bias the cascode gates
+xpin_clamp    ibias       ibias       nbias       gnd         sg13_hv_nmos w=1u    l=1u    ng=1  $ off in operation; bounds ibias when an operating point is sought with an ideal bias source
+xdiode        nbias       nbias       gnd         gnd         sg13_hv_nmos w=2u    l=4u    ng=1  $ shared bias input diode, 1 uA
+xbias_off     nbias       bias_off    gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
+xcut_sink     boost_cut   nbias       gnd         gnd         sg13_hv_nmos w=0.4u  l=4u    ng=1  $ one fifth of the nbias unit: 0.2 uA holds boost_cut low
 
 * master
-xmaster_cas   bias_p      ibias       master gnd  sg13_hv_nmos w=20u  l=1u   ng=1  $ weak inversion cascode, keeps the master drain fixed from 1.6 to 3.3 V
-xmaster       master      nbias       gnd   gnd   sg13_hv_nmos w=2u   l=4u   ng=1  $ nbias unit, 1 uA
-xmaster_diode bias_p      bias_p      vin   vin   sg13_hv_pmos w=8u   l=2u   ng=1  $ PMOS unit W/L 4 at 1 uA; L 2 um for a tail current flat over VIN
-xbias_p_off   bias_p      bias_on     vin   vin   sg13_hv_pmos w=1u   l=0.5u ng=1  $ switch; L 0.5 um for a VIN gate
+xmaster_cas   bias_p      ibias       master      gnd         sg13_hv_nmos w=20u   l=1u    ng=1  $ weak inversion cascode, keeps the master drain fixed from 1.6 to 3.3 V
+xmaster       master      nbias       gnd         gnd         sg13_hv_nmos w=2u    l=4u    ng=1  $ nbias unit, 1 uA
+xmaster_diode bias_p      bias_p      vin         vin         sg13_hv_pmos w=8u    l=2u    ng=1  $ PMOS unit W/L 4 at 1 uA; L 2 um for a tail current flat over VIN
+xbias_p_off   bias_p      bias_on     vin         vin         sg13_hv_pmos w=1u    l=0.5u  ng=1  $ switch; L 0.5 um for a VIN gate
 
-* The falling bias_off edge pulls bias_p most of the way to its level, so the
-* legs start without waiting for the 1 uA master to slew the line.
-xkick_p       bias_off    bias_p      cap_cmim                 w=8.2u  l=8.2u      $ 0.1 pF
+* The falling bias_off edge pulls bias_p most of the way to its level. The legs
+* then start without waiting for the 1 uA master to slew the line.
+xkick_p       bias_off    bias_p                              cap_cmim     w=8.2u  l=8.2u        $ 0.1 pF
 
 * sink bias
-xsink_leg     bias_sink   bias_p      vin   vin   sg13_hv_pmos w=32u  l=2u   ng=4  $ four PMOS units, 4 uA
-xsink_diode   bias_sink   bias_sink   gnd   gnd   sg13_hv_nmos w=24u  l=4u   ng=3  $ same as one sink, 4 uA
+xsink_leg     bias_sink   bias_p      vin         vin         sg13_hv_pmos w=16u   l=2u    ng=2  $ two PMOS units, 2 uA
+xsink_diode   bias_sink   bias_sink   gnd         gnd         sg13_hv_nmos w=12u   l=4u    ng=2  $ half a sink, 2 uA
 
-* The rising bias_on edge lifts bias_sink (0.9 pF of sink gates) to 0.6 V or
-* more, which its 4 uA leg alone would need 0.15 us for. At 3.3 V the excess
+* The rising bias_on edge lifts bias_sink (0.85 pF of sink gates) to 0.6 V or
+* more, which its 2 uA leg alone would need 0.25 us for. At 3.3 V the excess
 * drains through the diode within nanoseconds.
-xkick_sink    bias_on     bias_sink   cap_cmim                 w=16.3u l=16.3u     $ 0.4 pF
+xkick_sink    bias_on     bias_sink                           cap_cmim     w=16.3u l=16.3u       $ 0.4 pF
 
 * nmos cascode bias
-xncas_leg     bias_ncas   bias_p      vin   vin   sg13_hv_pmos w=8u   l=2u   ng=1  $ one PMOS unit, 1 uA
-xncas_diode   bias_ncas   bias_ncas   gnd   gnd   sg13_hv_nmos w=1u   l=4u   ng=1  $ W/L 0.25 sets the fold nodes at 0.19 to 0.25 V, sinks 50 mV above Vdsat
-xncas_off     bias_ncas   amp_off     gnd   gnd   sg13_hv_nmos w=1u   l=0.6u ng=1  $ switch; L 0.6 um for a VIN gate
+xncas_leg     bias_ncas   bias_p      vin         vin         sg13_hv_pmos w=8u    l=2u    ng=1  $ one PMOS unit, 1 uA
+xncas_diode   bias_ncas   bias_ncas   gnd         gnd         sg13_hv_nmos w=1u    l=4u    ng=1  $ W/L 0.25 sets the fold nodes at 0.19 to 0.25 V, sinks 50 mV above Vdsat
+xncas_off     bias_ncas   amp_off     gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
 
 * pmos cascode bias
-xpcas_leg     bias_pcas   bias_sink   gnd   gnd   sg13_hv_nmos w=6u   l=4u   ng=1  $ a quarter of the sink diode, 1 uA
-xpcas_diode   bias_pcas   bias_pcas   vin   vin   sg13_hv_pmos w=3u   l=2u   ng=1  $ W/L 1.5 puts the load drains 0.15 to 0.19 V below VIN
-xpcas_off     bias_pcas   amp_on      vin   vin   sg13_hv_pmos w=1u   l=0.5u ng=1  $ switch; L 0.5 um for a VIN gate
+xpcas_leg     bias_pcas   bias_sink   gnd         gnd         sg13_hv_nmos w=6u    l=4u    ng=1  $ half the sink diode, 1 uA
+xpcas_diode   bias_pcas   bias_pcas   vin         vin         sg13_hv_pmos w=3u    l=2u    ng=1  $ W/L 1.5 puts the load drains 0.15 to 0.19 V below VIN
+xpcas_off     bias_pcas   amp_on      vin         vin         sg13_hv_pmos w=1u    l=0.5u  ng=1  $ switch; L 0.5 um for a VIN gate
 
 * tail bias
-* The tail leg mirrors the sink line, so the tail cannot start before the sinks
-* and overshoot the common source, which would kick inp negative.
-xtail_leg     tail_leg    bias_sink   gnd   gnd   sg13_hv_nmos w=12u  l=4u   ng=2  $ half the sink diode, 2 uA
-xtail_leg_cas bias_tail   ibias       tail_leg gnd sg13_hv_nmos w=8u  l=1u   ng=1  $ weak inversion cascode, keeps the leg drain fixed over VIN
-xtail_diode   bias_tail   bias_tail   vin   vin   sg13_hv_pmos w=16u  l=2u   ng=2  $ two PMOS units, 2 uA
-xtail_off     bias_tail   bias_on     vin   vin   sg13_hv_pmos w=1u   l=0.5u ng=1  $ switch; L 0.5 um for a VIN gate
+* The tail leg mirrors the sink line. The tail therefore cannot start before the
+* sinks and overshoot the common source, which would kick inp negative.
+xtail_leg     tail_leg    bias_sink   gnd         gnd         sg13_hv_nmos w=12u   l=4u    ng=2  $ same as the sink diode, 2 uA
+xtail_leg_cas bias_tail   ibias       tail_leg    gnd         sg13_hv_nmos w=8u    l=1u    ng=1  $ weak inversion cascode, keeps the leg drain fixed over VIN
+xtail_diode   bias_tail   bias_tail   vin         vin         sg13_hv_pmos w=16u   l=2u    ng=2  $ two PMOS units, 2 uA
+xtail_off     bias_tail   bias_on     vin         vin         sg13_hv_pmos w=1u    l=0.5u  ng=1  $ switch; L 0.5 um for a VIN gate
 
 * ------------------------------------------------------------------------------
 * Amplifier
 * ------------------------------------------------------------------------------
 
 * input pair
-xtail         tail        bias_tail   vin   vin   sg13_hv_pmos w=32u  l=2u   ng=4  $ 4 uA, Vds 0.22 V above Vdsat at slow_cold and 1.6 V
-xinp          fold_inp    inp         tail  tail  sg13_hv_pmos w=175u l=0.7u ng=14 $ W/L 250 in deep weak inversion, 46 uS; well on the tail; area for 0.4 mV sigma
-xinn          fold_inn    inn         tail  tail  sg13_hv_pmos w=175u l=0.7u ng=14 $ matched to xinp
+xtail         tail        bias_tail   vin         vin         sg13_hv_pmos w=32u   l=2u    ng=4  $ 4 uA, Vds 0.22 V above Vdsat at slow_cold and 1.6 V
+xinp          fold_inp    inp         tail        tail        sg13_hv_pmos w=175u  l=0.7u  ng=14 $ W/L 250 in deep weak inversion, 46 uS; well on the tail; area for 0.4 mV sigma
+xinn          fold_inn    inn         tail        tail        sg13_hv_pmos w=175u  l=0.7u  ng=14 $ matched to xinp
 
 * folded cascode
-xsink_inp     fold_inp    bias_sink   gnd   gnd   sg13_hv_nmos w=24u  l=4u   ng=3  $ 3.8 uA in moderate inversion, Vdsat 0.14 to 0.17 V; area for 0.7 mV sigma
-xsink_inn     fold_inn    bias_sink   gnd   gnd   sg13_hv_nmos w=24u  l=4u   ng=3  $ matched to xsink_inp
-xncas_inp     mirror      bias_ncas   fold_inp gnd sg13_hv_nmos w=12u l=0.6u ng=2  $ weak inversion, Vdsat 0.1 V for an output low end of 0.3 V
-xncas_inn     out         bias_ncas   fold_inn gnd sg13_hv_nmos w=12u l=0.6u ng=2  $ matched to xncas_inp
-xpcas_inp     mirror      bias_pcas   load_inp vin sg13_hv_pmos w=20u l=0.5u ng=2  $ weak inversion, Vdsat 0.13 V for the output high end
-xpcas_inn     out         bias_pcas   load_inn vin sg13_hv_pmos w=20u l=0.5u ng=2  $ matched to xpcas_inp
-xload_inp     load_inp    mirror      vin   vin   sg13_hv_pmos w=60u  l=2u   ng=4  $ wide-swing mirror, W/L 30 for Vdsat 0.13 V at fast_hot
-xload_inn     load_inn    mirror      vin   vin   sg13_hv_pmos w=60u  l=2u   ng=4  $ matched to xload_inp
+xsink_inp     fold_inp    bias_sink   gnd         gnd         sg13_hv_nmos w=24u   l=4u    ng=3  $ 3.8 uA in moderate inversion, Vdsat 0.14 to 0.17 V; area for 0.7 mV sigma
+xsink_inn     fold_inn    bias_sink   gnd         gnd         sg13_hv_nmos w=24u   l=4u    ng=3  $ matched to xsink_inp
+xncas_inp     mirror      bias_ncas   fold_inp    gnd         sg13_hv_nmos w=12u   l=0.6u  ng=2  $ weak inversion, Vdsat 0.1 V for an output low end of 0.3 V
+xncas_inn     out         bias_ncas   fold_inn    gnd         sg13_hv_nmos w=12u   l=0.6u  ng=2  $ matched to xncas_inp
+xpcas_inp     mirror      bias_pcas   load_inp    vin         sg13_hv_pmos w=20u   l=0.5u  ng=2  $ weak inversion, Vdsat 0.13 V for the output high end
+xpcas_inn     out         bias_pcas   load_inn    vin         sg13_hv_pmos w=20u   l=0.5u  ng=2  $ matched to xpcas_inp
+xload_inp     load_inp    mirror      vin         vin         sg13_hv_pmos w=60u   l=2u    ng=4  $ wide-swing mirror, W/L 30 for Vdsat 0.13 V at fast_hot
+xload_inn     load_inn    mirror      vin         vin         sg13_hv_pmos w=60u   l=2u    ng=4  $ matched to xload_inp
+xload_off     mirror      amp_on      vin         vin         sg13_hv_pmos w=1u    l=0.5u  ng=1  $ switch; L 0.5 um for a VIN gate
 
 * miller compensation
-xcc           vout        zero        cap_cmim                 w=81.6u l=81.6u     $ 10 pF, crossover 0.30 to 0.36 MHz
-xrz           zero        out         gnd         rppd         w=1u   l=19u  b=0   $ 4.95 kOhm, zero near 3 MHz
+xcc           vout        zero                                cap_cmim     w=81.6u l=81.6u       $ 10 pF, crossover 0.30 to 0.36 MHz
+xrz           zero        out         gnd                     rppd         w=1u    l=19u   b=0   $ 4.95 kOhm, zero near 3 MHz
 
 * ------------------------------------------------------------------------------
 * Slew boost
 * ------------------------------------------------------------------------------
 
 * detector
-xdetect_tail  detect_tail bias_tail   vin   vin   sg13_hv_pmos w=16u  l=2u   ng=2  $ two PMOS units, 2 uA
-xdetect_inp   detect      inp         detect_tail detect_tail sg13_hv_pmos w=20u l=1u ng=1 $ a third of xdetect_inn, so it outweighs the reference only 30 to 40 mV below inn
-xdetect_inn   gnd         inn         detect_tail detect_tail sg13_hv_pmos w=60u l=1u ng=6 $ three times xdetect_inp
-xdetect_ref   detect      bias_sink   gnd   gnd   sg13_hv_nmos w=4.8u l=4u   ng=1  $ 0.8 uA, 40 % of the detector tail
+xdetect_tail  detect_tail bias_tail   vin         vin         sg13_hv_pmos w=16u   l=2u    ng=2  $ two PMOS units, 2 uA
+xdetect_inp   detect      inp         detect_tail detect_tail sg13_hv_pmos w=20u   l=1u    ng=1  $ a third of xdetect_inn: it outweighs the reference only 30 to 40 mV below inn
+xdetect_inn   gnd         inn         detect_tail detect_tail sg13_hv_pmos w=60u   l=1u    ng=6  $ three times xdetect_inp
+xdetect_ref   detect      bias_sink   gnd         gnd         sg13_hv_nmos w=4.8u  l=4u    ng=1  $ 0.8 uA, 40 % of the detector tail
 
 * boost output
-xboost_diode  detect      detect      gnd   gnd   sg13_hv_nmos w=1u   l=0.5u ng=1  $ takes the detector excess, at most 1.2 uA
-xboost        out         detect      gnd   gnd   sg13_hv_nmos w=150u l=0.5u ng=15 $ ratio 150, 100 to 170 uA of sink at full error
-xboost_cut    detect      boost_cut   gnd   gnd   sg13_hv_nmos w=1u   l=0.6u ng=1  $ switch; L 0.6 um for a VIN gate
-xboost_off    detect      amp_off     gnd   gnd   sg13_hv_nmos w=1u   l=0.6u ng=1  $ switch; L 0.6 um for a VIN gate
+xboost_diode  detect      detect      gnd         gnd         sg13_hv_nmos w=1u    l=0.5u  ng=1  $ takes the detector excess, at most 1.2 uA
+xboost        out         detect      gnd         gnd         sg13_hv_nmos w=150u  l=0.5u  ng=15 $ ratio 150, 100 to 170 uA of sink at full error
+xboost_cut    detect      boost_cut   gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
+xboost_off    detect      amp_off     gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
 
 .ends ea

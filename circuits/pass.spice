@@ -9,6 +9,6 @@ xarray vout gate vin vin sg13_hv_pmos w=2000u l=0.5u ng=1000 $ 1000 units of 2 u
 xsense sense gate vin vin sg13_hv_pmos w=2u l=0.5u ng=1    $ one unit of the array, so the sense current is I(vout)/1000
 
 * gate pull-up
-xpullup gate pass_on vin vin sg13_hv_pmos w=2u l=0.5u ng=1 $ holds the gate at VIN while pass_on is low; small, so its leakage stays off the gate
+xpullup gate pass_on vin vin sg13_hv_pmos w=20u l=0.5u ng=4 $ tracks a 1 us VIN ramp, so the pass stays off while the shifters power up
 
 .ends pass

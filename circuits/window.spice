@@ -25,12 +25,12 @@ xpoff      pbias     amp_on    vin       vin       sg13_hv_pmos w=1u     l=0.5u 
 xtail_lo   common_lo pbias     vin       vin       sg13_hv_pmos w=3u     l=4u   ng=1  $ 0.75 uA
 xin_lo_t   diode_lo  tap_lo    common_lo common_lo sg13_hv_pmos w=200u   l=0.8u ng=10 $ W/L 250 in weak inversion, well on the source for headroom at 1.6 V
 xin_lo_r   first_lo  vref      common_lo common_lo sg13_hv_pmos w=200u   l=0.8u ng=10
-xload_lo_d diode_lo  diode_lo  gnd       gnd       sg13_hv_nmos w=2.5u   l=25u  ng=1  $ Vov 0.25 V, so its mismatch counts a third at the input
-xload_lo_o first_lo  diode_lo  gnd       gnd       sg13_hv_nmos w=2.5u   l=25u  ng=1
-xhyst_lo   diode_lo  diode_lo  hyst_lo   gnd       sg13_hv_nmos w=0.375u l=25u  ng=1  $ 15 % of the diode, n Ut ln(1.15) = 5 mV
+xload_lo_d diode_lo  diode_lo  gnd       gnd       sg13_hv_nmos w=4u     l=25u  ng=1  $ Vov 0.2 V, so its mismatch counts a third at the input
+xload_lo_o first_lo  diode_lo  gnd       gnd       sg13_hv_nmos w=4u     l=25u  ng=1
+xhyst_lo   diode_lo  diode_lo  hyst_lo   gnd       sg13_hv_nmos w=0.6u   l=25u  ng=1  $ 15 % of the diode, n Ut ln(1.15) = 5 mV
 xhyst_lo_s hyst_lo   ok_lo     gnd       gnd       sg13_hv_nmos w=1u     l=0.6u ng=1
 
-xgain_lo   second_lo first_lo  gnd       gnd       sg13_hv_nmos w=1u     l=10u  ng=1  $ W/L of the load at its current, small gate for speed
+xgain_lo   second_lo first_lo  gnd       gnd       sg13_hv_nmos w=1.6u   l=10u  ng=1  $ W/L of the load at its current, small gate for speed
 xsrc_lo    second_lo pbias     vin       vin       sg13_hv_pmos w=1.5u   l=4u   ng=1  $ 0.375 uA, the current of one load
 xinv_lo_p  ok_lo     second_lo vin       vin       sg13_hv_pmos w=1u     l=0.5u ng=1
 xinv_lo_n  ok_lo     second_lo gnd       gnd       sg13_hv_nmos w=1u     l=0.6u ng=1
@@ -46,12 +46,12 @@ xclamp_lo  first_lo  amp_off   gnd       gnd       sg13_hv_nmos w=1u     l=0.6u 
 xtail_hi   common_hi pbias     vin       vin       sg13_hv_pmos w=3u     l=4u   ng=1
 xin_hi_r   diode_hi  vref      common_hi common_hi sg13_hv_pmos w=200u   l=0.8u ng=10
 xin_hi_t   first_hi  tap_hi    common_hi common_hi sg13_hv_pmos w=200u   l=0.8u ng=10
-xload_hi_d diode_hi  diode_hi  gnd       gnd       sg13_hv_nmos w=2.5u   l=25u  ng=1
-xload_hi_o first_hi  diode_hi  gnd       gnd       sg13_hv_nmos w=2.5u   l=25u  ng=1
-xhyst_hi   diode_hi  diode_hi  hyst_hi   gnd       sg13_hv_nmos w=0.375u l=25u  ng=1
+xload_hi_d diode_hi  diode_hi  gnd       gnd       sg13_hv_nmos w=4u     l=25u  ng=1
+xload_hi_o first_hi  diode_hi  gnd       gnd       sg13_hv_nmos w=4u     l=25u  ng=1
+xhyst_hi   diode_hi  diode_hi  hyst_hi   gnd       sg13_hv_nmos w=0.6u   l=25u  ng=1
 xhyst_hi_s hyst_hi   ok_hi     gnd       gnd       sg13_hv_nmos w=1u     l=0.6u ng=1
 
-xgain_hi   second_hi first_hi  gnd       gnd       sg13_hv_nmos w=1u     l=10u  ng=1
+xgain_hi   second_hi first_hi  gnd       gnd       sg13_hv_nmos w=1.6u   l=10u  ng=1
 xsrc_hi    second_hi pbias     vin       vin       sg13_hv_pmos w=1.5u   l=4u   ng=1
 xinv_hi_p  ok_hi     second_hi vin       vin       sg13_hv_pmos w=1u     l=0.5u ng=1
 xinv_hi_n  ok_hi     second_hi gnd       gnd       sg13_hv_nmos w=1u     l=0.6u ng=1

@@ -23,3 +23,61 @@ have one threshold at half of VLOGIC, and the enables come one clock apart.
 A 0 V source in series with a block's ``gnd`` port measured nothing, because
 ngspice treats ``gnd`` as the global ground in every subcircuit. Block
 currents are taken at the supply and signal pins instead.
+
+3 Shifter powered up the wrong way
+----------------------------------
+
+Without VLOGIC both input devices of the shifter are off, and stray
+capacitance decided the latch. At slow_cold on both VIN ramps, and at fast_hot
+on the 1 us ramp, ``out`` came up near 3.1 V. A 37 fF cap_cmim from VIN to
+``latch_b`` now sets the latch as VIN rises, together with the size asymmetry of
+the latch and the keeper.
+
+4 Shifter output lifted near 0.1 V of VIN
+-----------------------------------------
+
+``out`` reached 74 mV at fast_hot on the 10 ms ramp while VIN was near 0.1 V and
+the output inverter had no gain. The output NMOS is now four times the PMOS, and
+a hold NMOS gated by ``out_b`` keeps ``out`` low, which gave 43 mV at worst.
+
+5 Soft-start switch pins swapped
+--------------------------------
+
+The series NMOS of the soft-start had its gate and source pins exchanged, so
+``vref_ss`` never rose. The soft-start bench showed it, and the pin order was
+corrected.
+
+6 Power-good slow at small overdrive
+------------------------------------
+
+The window comparators needed about 2.9 mV of overdrive on a ramp and took
+0.7 us for a large step, because a 0.7 pF gain-stage gate loaded the first
+stage. A small gain device at the load's W/L and a 0.75 uA tail fixed both.
+
+7 Window current while disabled
+-------------------------------
+
+With amp_off high the first-stage output floated and turned the gain device on
+against its pull-up, for 98 nA at fast_hot. A clamp to ground on that node
+removes it.
+
+8 Window tail current moved with VIN
+------------------------------------
+
+The tail current fell 5.2% from 3.3 V to 1.6 V, because the drain of the nbias
+mirror moved with VIN. A cascode whose gate is on VLOGIC holds it within 0.8%.
+
+9 Window input pair at the edge of saturation
+---------------------------------------------
+
+At sf, 85 C and 1.6 V the input pair had 125 mV against a 121 mV saturation
+voltage, and the assert points moved in by 0.33%. Wider loads, with the
+overdrive cut from 0.25 V to 0.2 V, leave 80 mV of margin.
+
+10 Output rose during a fast VIN ramp
+-------------------------------------
+
+With VLOGIC absent and VIN ramped in 1 us, VOUT reached 0.31 V at fast_hot. Cc
+and the pass device's drain capacitance held the pass gate below VIN while the
+2 um gate pull-up lagged, so the pass device conducted. A 20 um pull-up keeps
+VOUT at 67 to 80 mV on that ramp.
