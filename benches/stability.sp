@@ -8,6 +8,13 @@
 .param iload=1m
 
 xdut vin vout 0 vlogic vref ibias en_bias en_amp en_pass ss_run pg fb amp_inp licora_core
+
+* A cold operating point can land with the shifters off and VOUT negative.
+* These starting values steer it to the enabled state that the sources set.
+.nodeset v(vout)=1.2 v(fb)=0.6 v(amp_inp)=0.6
++ v(xdut.bias_on)={vdd} v(xdut.amp_on)={vdd} v(xdut.pass_on)={vdd} v(xdut.ss_on)={vdd}
++ v(xdut.bias_off)=0 v(xdut.amp_off)=0 v(xdut.pass_off)=0 v(xdut.ss_off)=0
+
 iload vout 0 dc {iload}
 
 * The inductor closes the loop at DC and opens it above 1 mHz. The capacitor

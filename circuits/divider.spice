@@ -55,6 +55,15 @@ xbot11    bot9     gnd      gnd rppd w=1u l=31.4u b=3
 xbot12    bot9     gnd      gnd rppd w=1u l=31.4u b=3
 
 * ==============================================================================
+* Feedforward
+* ==============================================================================
+* The amplifier's input pair loads fb with about 0.5 pF, which behind the
+* ladder's 100 kOhm lags VOUT by some 50 ns. At fast_hot the boosted gate
+* moves VOUT faster than that and the output overshot by 137 mV on wake-up.
+* A capacitor from vout to fb equal to that load keeps the divider flat.
+xfeedforward vout  fb       cap_cmim w=18.3u l=18.3u                    $ 0.5 pF, matches the fb load so the ratio holds to high frequency
+
+* ==============================================================================
 * Output discharge
 * ==============================================================================
 xdischarge vout    pass_off gnd      gnd sg13_hv_nmos w=10u l=0.6u ng=2 $ 300 pF from 1.2 V to 12 mV within 0.8 us at 1.6 V

@@ -81,3 +81,20 @@ With VLOGIC absent and VIN ramped in 1 us, VOUT reached 0.31 V at fast_hot. Cc
 and the pass device's drain capacitance held the pass gate below VIN while the
 2 um gate pull-up lagged, so the pass device conducted. A 20 um pull-up keeps
 VOUT at 67 to 80 mV on that ramp.
+
+11 Wake-up overshoot at fast_hot
+--------------------------------
+
+At fast_hot the output overshot by 137 mV on wake-up, although the amplifier
+alone, with an ideal ladder, gave none. The input pair's gate capacitance on fb,
+behind the ladder's 100 kOhm, made fb lag VOUT by some 50 ns, and the boosted
+gate moved VOUT faster than that. A 0.5 pF cap_cmim from vout to fb, equal to
+the load on fb, keeps the divider flat and removes the overshoot.
+
+12 Operating point with the regulator off
+-----------------------------------------
+
+The stability bench at fast_hot and 10 mA read a loop gain of -125 dB. The
+operating point had failed and ngspice's transient fallback left the shifters
+off and VOUT at -3.9 V under the current load. The benches that start from an
+operating point now give nodesets for VOUT, fb and the shifted enables.
