@@ -1,0 +1,113 @@
+.. ==============================================================================
+.. design_review.rst    Review findings, fixes and their tests
+.. ==============================================================================
+
+Design review
+=============
+
+1 Scope
+-------
+
+The plan was reviewed before design by readers who had no part in it. They
+worked concrete cases through it at the worst corners and recomputed its
+budgets. A second review of the plan added cases S1 to S3. Each finding is
+listed below with its severity, the fix and the test or run that covers it.
+
+The status column gives the result of ``signoff run signoff/licora.toml`` on
+the schematic (transistor-level blocks, kit device models, estimated wire loads,
+no extraction yet). A status of "open" means that the row is printed as missed
+or not built and stands in ``signoff/pending``.
+
+2 Findings
+----------
+
+The table below holds one line for each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 22 22 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - Wake-up limited by the amplifier's 4 to 5 uA sink on 16 pF of pass gate. 5.8 to 7.7 us at slow_cold, and timeout fires.
+     - high
+     - Continuous slew boost in the amplifier, cut off by the current limit. Bias lines settle before ss_run.
+     - Bench wakeup at every corner, rows wake_time, wake_overshoot and wake_no_timeout. It prints the gate's dead time, the 20 to 80% slope and the settling of vref_ss.
+     - Met. 2.75 to 3.41 us, no overshoot, timeout low. The boost reaches 40 uA at 56 to 82 mV of error, not at 40 mV.
+   * - R2
+     - Limit settling with the short present at wake-up: 4.6 to 5.0 us, since the gate moves at 5 uA.
+     - high
+     - The boost moves the gate. A leg of the limit's PMOS diode cuts the boost once the limit acts. Settling is timed from ss_run when the short is present at wake-up.
+     - Bench short, short_at_wake 0 and 1 with a 0.1 mA pre-load, rows current_limit, current_limit_mismatch and limit_settling.
+     - Met. 26.7 to 27.2 mA at the corners, 24.9 to 27.0 mA in ten samples, settled in 0.18 to 1.33 us.
+   * - R3
+     - Shifters power up undefined with VLOGIC absent. pass_on high with the amplifier off lets VOUT rise toward 2.8 V.
+     - high
+     - Keeper, asymmetric latch and a 37 fF lift capacitor in each shifter. A 20 um pass gate pull-up that tracks a 1 us VIN ramp.
+     - Bench powerup at fast_hot and slow_cold, VIN ramps of 1 us and 10 ms, three mismatch samples, rows powerup_output and powerup_enables.
+     - VOUT met (80 mV at most). Enables open: pass_on and amp_on reach 0.65 V at slow_cold on the 1 us ramp while VIN is below threshold.
+   * - R4
+     - The soft-start series switch has 1.0 V of gate drive at slow_cold and 1.6 V, so tau grows to 0.7 to 1.4 us.
+     - high
+     - Switch W/L 20 at L 0.6 um. Tau budgeted at 0.65 us with the switch and the reference's source counted.
+     - Bench softstart at every corner, row softstart_tau. The wakeup bench prints the 2% settling of vref_ss.
+     - Met. Tau 0.40 to 0.60 us.
+   * - R5
+     - An ordinary folded cascode cannot reach 0.45 V at slow_cold and 10 mA, nor VIN - 0.48 V at fast_hot and 0.1 mA.
+     - high
+     - Sinks in moderate inversion under a low-voltage cascode bias, wide-swing cascode load.
+     - Bench regulation at 1.6 and 3.3 V at every corner with 20 samples, rows output_low and output_high. It prints the gate's range. The output-stack margins were taken from the amplifier's own block bench.
+     - Met. 1.1948 to 1.2065 V. The crossings ss, -20 C, 3.3 V, 0.1 mA and ff, 85 C, 1.6 V, 10 mA have not been run yet.
+   * - R6
+     - With Rz of 17 kOhm the complex pole pair peaks at 10 mA and lifts the flattened gain above unity. A bench that reads the first crossing reports 117 degrees.
+     - high
+     - Rz of 5 kOhm, zero near 3 MHz.
+     - Bench stability reads the margin at the last unity crossing and prints the number of crossings and the peak gain above the first, row phase_margin.
+     - Met. One crossing everywhere, 67.9 to 90.0 degrees, peak gain above the first crossing -18 dB or lower.
+   * - R7
+     - PMOS input pairs lack common-mode headroom at slow_cold and 1.6 V, so the tails enter triode.
+     - medium
+     - Pairs in weak inversion (W/L about 250) with their wells on their common sources, in the amplifier and in the window.
+     - Block benches of the amplifier and the window at slow_cold and 1.6 V. Bench psrr at every corner.
+     - Met. Amplifier tail 0.218 V above saturation and within 2.2% of its 3.3 V current. Window tail 0.18 V above saturation. PSRR 49.7 dB at worst.
+   * - R8
+     - A switch at the bottom of the ladder shifts the output by 1.35% between 1.6 and 3.3 V.
+     - medium
+     - No switch in the ladder. The output discharge switch holds it at ground in power-down.
+     - Bench line at slow_cold, row line_regulation.
+     - Met. 0.0003%.
+   * - R9
+     - A 0.5 to 5 mA step dips the output below the window, and ready drops at the first clock with pg low.
+     - medium
+     - Ready drops only after 32 consecutive clocks of pg low.
+     - Bench load_step with the sequencer, row ready_through_load_step. Bench short, row ready_drop_on_short. The sequencer's own bench is not built yet.
+     - Met. Ready held through the step. Ready falls 3.45 us after a short. The plan's 3.4 us left out the two synchroniser clocks and the window's delay, so the row holds it to 3.6 us.
+   * - R10
+     - The CPU budget left out the faults' reruns and the drawn core.
+     - low
+     - The budget counts about 71 min of CPU, about 10 min on 8 cores.
+     - CI's log gives each configuration's time.
+     - Met for what is built. The schematic configuration takes about 3 minutes on 8 cores.
+   * - S1
+     - The power-down bench counts no sequencer current, because the RTL runs under d_cosim. About 80 cells and a running clock would draw several uA against the 1 uA limit.
+     - high
+     - The sequencer's counters clear whenever en is low, so every wake-up starts alike. Gating its supply and clock with raw en needs the routed sequencer.
+     - Bench powerdown once the routed sequencer's leakage and clock current can be added.
+     - Open (sequencer_powerdown_current in the pending list).
+   * - S2
+     - A short at 0.6 V opens at 0.1 mA. 27 mA charges 300 pF at 90 V/us, and the gate cannot rise in time, so VOUT overshoots toward 1.8 V.
+     - high
+     - A fast shunt from VOUT to ground above the regulation range is needed. The gate loop alone cannot act within the few nanoseconds that 60 mV allows.
+     - Bench short releases the short at 15 us, row short_release_peak (at most 1.26 V).
+     - Open. VOUT peaks at 1.55 to 1.69 V.
+   * - S3
+     - Power-good has no offset budget. A sample at 1.166 V leaves 7.3 mV above the threshold, which hysteresis and an 8 mV offset can take.
+     - medium
+     - Hysteresis placed outside the window, so the assert points stay at the window edge. Input pairs sized for 3 sigma of 2.4 mV.
+     - Window block bench with 20 samples at typ. Row power_good in the regulation bench, 20 samples at every corner and supply.
+     - Met. Assert points 3.57 to 4.09% from 1.2 V. pg high in all 120 regulation runs.
