@@ -199,6 +199,16 @@ def wakeup(folder):
     ss_settle = settle_time(t, column(table, "v(xdut.xcore.vref_ss)"), 0.6, 0.02, t_ss)
     if ss_settle is not None:
         figures["vref_ss_settle_us"] = ss_settle * 1e6
+    t_bias = crossing(t, column(table, "v(en_bias)"), vlogic / 2, t_en)
+    nbias = column(table, "v(xdut.xcore.nbias)")
+    before = t < t_ss
+    bias_settle = None if t_bias is None else settle_time(t[before], nbias[before], nbias[before][-1], 0.02, t_bias)
+    if bias_settle is not None:
+        figures["bias_settle_us"] = bias_settle * 1e6
+    gate = column(table, "v(xdut.xcore.gate)")
+    start_gate = crossing(t, -gate, -(gate[t < t_ss][-1] - 0.5), t_ss)
+    if start_gate is not None:
+        figures["gate_travel_us"] = (start_gate - t_ss) * 1e6
     ready = crossing(t, column(table, "v(ready)"), vlogic / 2, t_en)
     figures["ready_us"] = math.nan if ready is None else (ready - t_en) * 1e6
     figures["timeout"] = float(np.max(column(table, "v(timeout)")) > vlogic / 2)

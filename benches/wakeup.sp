@@ -11,7 +11,7 @@ rload vout 0 240
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(en) v(vlogic) v(ss_run) v(ready) v(timeout) v(xdut.xcore.vref_ss)
+save v(vout) v(en) v(vlogic) v(en_bias) v(ss_run) v(ready) v(timeout) v(xdut.xcore.vref_ss) v(xdut.xcore.nbias) v(xdut.xcore.gate)
 tran 2n 13u 0 5n
-wrdata wakeup.dat v(vout) v(en) v(vlogic) v(ss_run) v(ready) v(timeout) v(xdut.xcore.vref_ss)
+wrdata wakeup.dat v(vout) v(en) v(vlogic) v(en_bias) v(ss_run) v(ready) v(timeout) v(xdut.xcore.vref_ss) v(xdut.xcore.nbias) v(xdut.xcore.gate)
 .endc

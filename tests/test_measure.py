@@ -193,13 +193,18 @@ def test_wakeup_bench(tmp_path):
     write_table(tmp_path / "wakeup.dat", {
         "time": t, "v(vout)": vout, "v(en)": np.where(t > t_en, 1.2, 0.0), "v(vlogic)": np.full_like(t, 1.2),
         "v(ss_run)": np.where(t > t_ss, 1.2, 0.0), "v(ready)": np.where(t > 6e-6, 1.2, 0.0),
-        "v(timeout)": np.zeros_like(t), "v(xdut.xcore.vref_ss)": vout / 2})
+        "v(timeout)": np.zeros_like(t), "v(xdut.xcore.vref_ss)": vout / 2,
+        "v(en_bias)": np.where(t > 3.1e-6, 1.2, 0.0),
+        "v(xdut.xcore.nbias)": np.where(t < 3.1e-6, 0.0, 0.7 * (1 - np.exp(-(t - 3.1e-6) / 0.05e-6))),
+        "v(xdut.xcore.gate)": np.where(t < t_ss, 2.5, np.maximum(2.5 - (t - t_ss) * 2e6, 1.9))})
     figures = measure.wakeup(tmp_path)
     assert figures["vout_v"] == pytest.approx(1.2, rel=1e-3)
     assert figures["wake_us"] == pytest.approx(0.5 + 0.5 * math.log(50), rel=1e-2)
     assert figures["overshoot_mv"] == pytest.approx(0.0, abs=0.1)
     assert figures["ready_us"] == pytest.approx(3.0, rel=1e-2)
     assert figures["timeout"] == 0
+    assert figures["bias_settle_us"] == pytest.approx(0.05 * math.log(50), rel=2e-2)
+    assert figures["gate_travel_us"] == pytest.approx(0.25, rel=1e-2)
 
 
 def test_short_bench(tmp_path):

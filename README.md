@@ -54,6 +54,14 @@ extracted yet.
 | Load step 0.5 to 5 mA, undershoot        | 87 mV     | 200 mV         | schematic |
 | PSRR at 1 kHz, worst of 0.1 and 10 mA    | 50.4 dB   | 45 dB          | schematic |
 
+The wake-up at typical runs as planned. ss_run follows en by 0.52 us (two
+synchroniser clocks and three enable steps). nbias settles within 2% 0.28 us
+after en_bias, before ss_run. The boost takes the pass gate 0.5 V down from VIN
+0.36 us after ss_run, and VOUT leaves ground 0.38 us after ss_run. It then
+follows vref_ss at about 1.25 V/us with no overshoot and is within 2% of its
+final value 3.02 us after en. Ready rises 4.12 us after en, and timeout stays
+low.
+
 Power-down current is judged at fast_hot (3.3 V, 85 C): 0.061 uA against
 1 uA, from the same run. Every corner's figure is in
 `build/signoff/licora/spec/table.md` after a run. The rows still missed, and
