@@ -44,13 +44,13 @@ The table below holds one line for each finding.
      - high
      - The boost moves the gate. A leg of the limit's PMOS diode cuts the boost once the limit acts. Settling is timed from ss_run when the short is present at wake-up.
      - Bench short, short_at_wake 0 and 1 with a 0.1 mA pre-load, rows current_limit, current_limit_mismatch and limit_settling.
-     - Met. 26.7 to 27.2 mA at the corners, 24.9 to 27.0 mA in ten samples, settled in 0.18 to 1.33 us.
+     - Met. 26.7 to 27.2 mA at the corners, 24.4 to 28.2 mA in ten samples, settled in 0.18 to 1.33 us.
    * - R3
      - Shifters power up undefined with VLOGIC absent. pass_on high with the amplifier off lets VOUT rise toward 2.8 V.
      - high
-     - Keeper, asymmetric latch and a 37 fF lift capacitor in each shifter. A 20 um pass gate pull-up that tracks a 1 us VIN ramp.
+     - Keeper, asymmetric latch, a 150 fF lift capacitor and a 216 fF output capacitor in each shifter. A 20 um pass gate pull-up that tracks a 1 us VIN ramp.
      - Bench powerup at fast_hot and slow_cold, VIN ramps of 1 us and 10 ms, three mismatch samples, rows powerup_output and powerup_enables.
-     - VOUT met (80 mV at most). Enables open: pass_on and amp_on reach 0.65 V at slow_cold on the 1 us ramp while VIN is below threshold.
+     - Met. VOUT 47 mV and enables 56 mV at most.
    * - R4
      - The soft-start series switch has 1.0 V of gate drive at slow_cold and 1.6 V, so tau grows to 0.7 to 1.4 us.
      - high
@@ -62,7 +62,7 @@ The table below holds one line for each finding.
      - high
      - Sinks in moderate inversion under a low-voltage cascode bias, wide-swing cascode load.
      - Bench regulation at 1.6 and 3.3 V at every corner with 20 samples, rows output_low and output_high. It prints the gate's range. The output-stack margins were taken from the amplifier's own block bench.
-     - Met. 1.1948 to 1.2065 V. The crossings ss, -20 C, 3.3 V and ff, 85 C, 1.6 V are among these runs, since each corner runs at both supplies. Passive corners against the transistors' have not been crossed yet.
+     - Met. 1.1949 to 1.2058 V. The crossings ss, -20 C, 3.3 V and ff, 85 C, 1.6 V are among these runs, since each corner runs at both supplies. Passive corners against the transistors' have not been crossed yet.
    * - R6
      - With Rz of 17 kOhm the complex pole pair peaks at 10 mA and lifts the flattened gain above unity. A bench that reads the first crossing reports 117 degrees.
      - high
@@ -92,7 +92,7 @@ The table below holds one line for each finding.
      - low
      - The budget counts about 71 min of CPU, about 10 min on 8 cores.
      - CI's log gives each configuration's time.
-     - Met for what is built. The schematic configuration takes about 3 minutes on 8 cores.
+     - Met for what is built. The schematic configuration takes about 2 to 3 minutes on 8 cores.
    * - S1
      - The power-down bench counts no sequencer current, because the RTL runs under d_cosim. About 80 cells and a running clock would draw several uA against the 1 uA limit.
      - high

@@ -98,3 +98,18 @@ The stability bench at fast_hot and 10 mA read a loop gain of -125 dB. The
 operating point had failed and ngspice's transient fallback left the shifters
 off and VOUT at -3.9 V under the current load. The benches that start from an
 operating point now give nodesets for VOUT, fb and the shifted enables.
+
+13 Enables lifted during a VIN ramp without VLOGIC
+-------------------------------------------------
+
+With VLOGIC absent, pass_on and amp_on rose to 0.42 V at fast_hot and 0.65 V
+at slow_cold on the 1 us VIN ramp, and pass_on and bias_on to 0.34 and 0.30 V
+at slow_cold on the 10 ms ramp. Until the shifter's output NMOS conducts, near
+VIN of 0.6 to 0.9 V, its output is a capacitive divider: pass_on carries about
+21 fF to VIN (mostly the pass gate pull-up) against 6 fF to ground. On the slow
+ramp the amplifier's bias kick capacitor also fed about 0.4 nA into bias_on at
+-20 C. A 216 fF cap_cmim from each shifter output to ground divides the coupling
+down, and a 150 fF lift capacitor holds latch_b at 0.87 of VIN so the output
+NMOS conducts earlier. The output PMOS was widened to 4 um so that the bias_on
+edge, now loaded, still kicks the amplifier's bias. Every enable now stays
+below 56 mV.
