@@ -76,7 +76,7 @@ xdischarge vout    pass_off gnd      gnd sg13_hv_nmos w=10u l=0.6u ng=2 $ 300 pF
 * constant.
 xconnect  vref     ss_on    ss_node  gnd sg13_hv_nmos w=12u l=0.6u ng=2 $ W/L 20, 2.4 kOhm at Vgs 1.0 V, ss, -20 C
 xfilter   ss_node  vref_ss  gnd      rppd w=1u l=36u b=9                $ 95 kOhm, for 0.49 us typical and 0.6 us at slow_cold
-xhold     vref_ss  ss_off   gnd      gnd sg13_hv_nmos w=1u l=0.6u ng=1
+xhold     vref_ss  ss_off   gnd      gnd sg13_hv_nmos w=1u l=0.6u ng=1 $ small switch, 5 pF held at ground; L 0.6 um for a 3.3 V gate
 xss_cap   vref_ss  gnd      cap_cmim w=57.7u l=57.7u                    $ 5 pF
 
 .ends divider

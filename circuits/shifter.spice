@@ -5,8 +5,8 @@
 .subckt shifter vlogic vin gnd in out out_b
 
 * input inverter
-xinv_p    in_b    in      vlogic vlogic sg13_hv_pmos w=4u    l=0.4u  ng=1
-xinv_n    in_b    in      gnd    gnd    sg13_hv_nmos w=2u    l=0.45u ng=1
+xinv_p    in_b    in      vlogic vlogic sg13_hv_pmos w=4u    l=0.4u  ng=1 $ twice the NMOS for a balanced VLOGIC inverter; L 0.4 um, its gate sees VLOGIC only
+xinv_n    in_b    in      gnd    gnd    sg13_hv_nmos w=2u    l=0.45u ng=1 $ near-minimum inverter, gate sees VLOGIC only
 
 * input pair
 xpull_b   latch_b in      gnd    gnd    sg13_hv_nmos w=30u   l=0.6u  ng=2 $ W/L 50 overpowers the latch at ss, -20 C, 1.08 V logic, 3.3 V
@@ -23,7 +23,7 @@ xlatch    latch   latch_b vin    vin    sg13_hv_pmos w=0.6u  l=0.5u  ng=1 $ half
 * slow_cold on both ramps. The lift also lets xout_n conduct early, since
 * the amplifier's kick capacitor pushes about 0.4 nA into bias_on while its
 * bias starts, near VIN = 0.5 V on the 10 ms ramp.
-xkeeper   latch   latch_b gnd    gnd    sg13_hv_nmos w=1u    l=0.6u  ng=1
+xkeeper   latch   latch_b gnd    gnd    sg13_hv_nmos w=1u    l=0.6u  ng=1 $ weak, only holds latch low until the input pair takes over
 xlift     vin     latch_b cap_cmim w=10u l=10u                           $ 150 fF over 20 fF to ground keeps latch_b at 0.87 of VIN (0.66 at 37 fF)
 
 * output stage
@@ -34,7 +34,7 @@ xout_p    out     latch_b vin    vin    sg13_hv_pmos w=4u    l=0.5u  ng=1 $ driv
 xout_n    out     latch_b gnd    gnd    sg13_hv_nmos w=8u    l=0.6u  ng=2 $ twice the PMOS, which the lift keeps near off at power-up
 xhold     out     out_b   gnd    gnd    sg13_hv_nmos w=2u    l=0.6u  ng=1 $ holds out low while VIN is near 0.1 V, where the inverter has no gain
 xout_cap  out     gnd     cap_cmim w=12u l=12u                           $ 216 fF, ten times the 21 fF coupled from VIN
-xout_b_p  out_b   latch   vin    vin    sg13_hv_pmos w=4u    l=0.5u  ng=1
-xout_b_n  out_b   latch   gnd    gnd    sg13_hv_nmos w=4u    l=0.6u  ng=1
+xout_b_p  out_b   latch   vin    vin    sg13_hv_pmos w=4u    l=0.5u  ng=1 $ drives a few gates within the shifter delay
+xout_b_n  out_b   latch   gnd    gnd    sg13_hv_nmos w=4u    l=0.6u  ng=1 $ matches xout_b_p drive; L 0.6 um for a 3.3 V gate
 
 .ends shifter
