@@ -117,7 +117,7 @@ on this machine.
 | stability  | AC, loop opened at the amplifier input    | 2 s       |
 | psrr       | AC on VIN at two loads                    | 3 s       |
 
-A whole `signoff run signoff/licora.toml` took about 3 minutes on 8 cores.
+A whole `signoff run signoff/licora.toml` took 2 to 3 minutes on 8 cores.
 
 ## 6 Repository
 
