@@ -61,7 +61,7 @@ The table below holds one line for each finding.
      - An ordinary folded cascode cannot reach 0.45 V at slow_cold and 10 mA, nor VIN - 0.48 V at fast_hot and 0.1 mA.
      - high
      - Sinks in moderate inversion under a low-voltage cascode bias, wide-swing cascode load.
-     - Bench regulation at 1.6 and 3.3 V at every corner with 20 samples, rows output_low and output_high. It prints the gate's range. The output-stack margins were taken from the amplifier's own block bench.
+     - Bench regulation at 1.6 and 3.3 V at every corner with 20 samples, rows output_low and output_high. It prints the gate's range. The output-stack margins come from the amplifier's block test decks, run during design and not kept as benches.
      - Met. 1.1949 to 1.2058 V. The crossings ss, -20 C, 3.3 V and ff, 85 C, 1.6 V are among these runs, since each corner runs at both supplies. Passive corners against the transistors' have not been crossed yet.
    * - R6
      - With Rz of 17 kOhm the complex pole pair peaks at 10 mA and lifts the flattened gain above unity. A bench that reads the first crossing reports 117 degrees.
@@ -73,7 +73,7 @@ The table below holds one line for each finding.
      - PMOS input pairs lack common-mode headroom at slow_cold and 1.6 V, so the tails enter triode.
      - medium
      - Pairs in weak inversion (W/L about 250) with their wells on their common sources, in the amplifier and in the window.
-     - Block benches of the amplifier and the window at slow_cold and 1.6 V. Bench psrr at every corner.
+     - Block test decks of the amplifier and the window at slow_cold and 1.6 V, run during design and not kept as benches. Bench psrr at every corner.
      - Met. Amplifier tail 0.218 V above saturation and within 2.2% of its 3.3 V current. Window tail 0.18 V above saturation. PSRR 49.7 dB at worst.
    * - R8
      - A switch at the bottom of the ladder shifts the output by 1.35% between 1.6 and 3.3 V.
@@ -109,5 +109,5 @@ The table below holds one line for each finding.
      - Power-good has no offset budget. A sample at 1.166 V leaves 7.3 mV above the threshold, which hysteresis and an 8 mV offset can take.
      - medium
      - Hysteresis placed outside the window, so the assert points stay at the window edge. Input pairs sized for 3 sigma of 2.4 mV.
-     - Window block bench with 20 samples at typ. Row power_good in the regulation bench, 20 samples at every corner and supply.
+     - Window block test deck with 20 samples at typ, run during design and not kept as a bench. Row power_good in the regulation bench, 20 samples at every corner and supply.
      - Met. Assert points 3.57 to 4.09% from 1.2 V. pg high in all 120 regulation runs.
