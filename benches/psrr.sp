@@ -3,17 +3,12 @@
 .include ../circuits/licora.spice
 .include fixture.spice
 .include enables_on.spice
+.include nodeset_on.spice
 .include sg13g2_stdcell.spice
 
 vvin_ac vin_ac 0 dc 0 ac 1
 
 xdut vin_sum vout 0 vlogic vref ibias en_bias en_amp en_pass ss_run pg licora
-
-* A cold operating point can land with the shifters off and VOUT negative.
-* These starting values steer it to the enabled state that the sources set.
-.nodeset v(vout)=1.2 v(xdut.fb)=0.6
-+ v(xdut.xcore.bias_on)={vdd} v(xdut.xcore.amp_on)={vdd} v(xdut.xcore.pass_on)={vdd} v(xdut.xcore.ss_on)={vdd}
-+ v(xdut.xcore.bias_off)=0 v(xdut.xcore.amp_off)=0 v(xdut.xcore.pass_off)=0 v(xdut.xcore.ss_off)=0
 
 iload vout 0 dc 0.1m
 

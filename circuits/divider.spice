@@ -57,11 +57,11 @@ xbot12    bot9     gnd      gnd rppd w=1u l=31.4u b=3
 * ==============================================================================
 * Feedforward
 * ==============================================================================
-* The amplifier's input pair loads fb with about 0.5 pF, which behind the
-* ladder's 100 kOhm lags VOUT by some 50 ns. At fast_hot the boosted gate
-* moves VOUT faster than that and the output overshot by 137 mV on wake-up.
-* A capacitor from vout to fb equal to that load keeps the divider flat.
-xfeedforward vout  fb       cap_cmim w=18.3u l=18.3u                    $ 0.5 pF, matches the fb load so the ratio holds to high frequency
+* The amplifier's input pair loads fb, and behind the ladder's 100 kOhm fb
+* lagged VOUT. At fast_hot the boosted gate moved VOUT faster than that, and
+* the output overshot by 137 mV on wake-up. A capacitor from vout to fb lets
+* fb follow VOUT at high frequency.
+xfeedforward vout  fb       cap_cmim w=18.3u l=18.3u                    $ 0.5 pF removed the overshoot; 1 and 2 pF slowed the wake-up by 0.1 and 0.5 us
 
 * ==============================================================================
 * Output discharge

@@ -88,8 +88,9 @@ VOUT at 67 to 80 mV on that ramp.
 At fast_hot the output overshot by 137 mV on wake-up, although the amplifier
 alone, with an ideal ladder, gave none. The input pair's gate capacitance on fb,
 behind the ladder's 100 kOhm, made fb lag VOUT by some 50 ns, and the boosted
-gate moved VOUT faster than that. A 0.5 pF cap_cmim from vout to fb, equal to
-the load on fb, keeps the divider flat and removes the overshoot.
+gate moved VOUT faster than that. A 0.5 pF cap_cmim from vout to fb lets fb
+follow VOUT and removes the overshoot. Of 0.5, 1 and 2 pF tried at fast_hot,
+the larger values also slowed the wake-up.
 
 12 Operating point with the regulator off
 -----------------------------------------
@@ -113,3 +114,63 @@ down, and a 150 fF lift capacitor holds latch_b at 0.87 of VIN so the output
 NMOS conducts earlier. The output PMOS was widened to 4 um so that the bias_on
 edge, now loaded, still kicks the amplifier's bias. Every enable now stays
 below 56 mV.
+
+14 Amplifier sinks in triode
+----------------------------
+
+The first cascode-bias diode of the amplifier was too wide, so the fold nodes
+sat at 0.12 V and the sinks left saturation. A diode of W/L 0.25 puts the fold
+nodes at 0.19 to 0.25 V.
+
+15 Amplifier offset too large
+-----------------------------
+
+Three sigma of offset was about 15 mV at the output, mostly from 40 um2 sinks
+and an input pair at L 0.5 um, against a 12 mV budget. Sinks of 96 um2 and a
+pair at L 0.7 um give 7 mV.
+
+16 Amplifier tail current moved with VIN
+----------------------------------------
+
+The tail current moved 6.7% between 1.6 and 3.3 V, because the master NMOS
+drain followed VIN and the L 1 um PMOS mirrors added to it. A cascode on the
+master, biased from the ibias pin, and L 2 um mirrors bring it to 2.2%.
+
+17 Slew boost at the wrong threshold
+------------------------------------
+
+The boost threshold sat at 0 mV of error, because the detector pair's skew and
+its reference ratio did not agree. With a strong-inversion detector it reached
+40 uA only at 150 to 190 mV. A 1:3 skew, a reference at 40% of the detector
+tail and a weak-inversion detector at 2 uA place it at 32 to 42 mV.
+
+18 False boost at start-up
+--------------------------
+
+The tail started before the sinks, the common source overshot to 1.0 V and
+coupled inp, behind 100 kOhm, about 100 mV negative. The tail bias now comes
+from the sink line, so it cannot start first.
+
+19 Amplifier operating points that ngspice could not find
+---------------------------------------------------------
+
+With an ideal 1 uA source into the ibias pin's resistor, ngspice converged to
+ibias near -1e17 V while the amplifier was off. An NMOS clamp across the
+resistor, off in operation, bounds the pin. With amp_off high the load mirror
+node floated and the operating point failed at slow_cold, so it is now pulled
+to VIN while the amplifier is off.
+
+20 Sinks held off until amp_on
+------------------------------
+
+A cascoded sink diode made the sink line wait for the NMOS cascode line, which
+amp_off switches, so the sinks could not start with the bias. A simple diode
+replaces it.
+
+21 Limit settling read as unsettled
+-----------------------------------
+
+The short bench gave no settling time with the short applied in regulation.
+Its window ended at the release edge, where the switch was already partly open,
+so the last sample lay outside the band. The window now stops 20 ns before the
+release.
