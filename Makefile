@@ -10,6 +10,9 @@ CORNER   ?= $(CORNERS)
 PYTHON   ?= python3
 
 SEQ_VVP  := build/seq/licora_seq.vvp
+CORE_GDS := build/core/core.gds
+MAGIC    ?= magic
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all build typ corners test unit signoff core model seq datasheet clean
 
@@ -19,11 +22,18 @@ all: build
 # Build
 # ------------------------------------------------------------------------------
 
-build: $(SEQ_VVP)
+build: $(SEQ_VVP) $(CORE_GDS)
 
 $(SEQ_VVP): logic/licora_seq.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
+
+# Magic returns 0 after a script error, so the GDS and the log are checked.
+$(CORE_GDS): layout/core.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/core/magic.log 2>&1
+	@if [ ! -s $@ ] || grep -q '^Error' build/core/magic.log; then cat build/core/magic.log; rm -f $@; exit 1; fi
 
 # ------------------------------------------------------------------------------
 # Benches
@@ -71,10 +81,25 @@ signoff: build
 	done
 
 # ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+# The core's own sign-off, then every regulator bench at typical on the
+# extracted core. Every bench runs, and the target fails at the end on a miss.
+core: $(CORE_GDS)
+	$(SIGNOFF) run signoff/core.toml
+	@missed=""; \
+	for bench in $(BENCHES); do \
+	  echo "== $$bench at typ, extracted core"; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner typ || missed="$$missed $$bench"; \
+	done; \
+	if [ -n "$$missed" ]; then echo "missed or failed:$$missed"; exit 1; fi
+
+# ------------------------------------------------------------------------------
 # Parts not built yet
 # ------------------------------------------------------------------------------
 
-core model seq datasheet:
+model seq datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"
 	@exit 1
 

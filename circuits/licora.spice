@@ -3,8 +3,7 @@
 * ==============================================================================
 
 .include ea.spice
-.include pass.spice
-.include ilimit.spice
+.include core.spice
 .include divider.spice
 .include window.spice
 .include shifter.spice
@@ -33,8 +32,7 @@ xshift_ss   vlogic vin gnd ss_run  ss_on   ss_off   shifter
 
 * regulation loop
 xea      vin gnd amp_inp vref_ss gate vout ibias nbias boost_cut bias_on bias_off amp_on amp_off ea
-xpass    vin gate vout sense pass_on pass
-xilimit  vin gnd sense gate nbias boost_cut amp_on amp_off ilimit
+xdrawn   vin gnd gate vout nbias boost_cut amp_on pass_on core
 xdivider vin vout gnd vref vref_ss fb tap_lo tap_hi pass_off ss_on ss_off divider
 xwindow  vin vlogic gnd vref tap_lo tap_hi nbias amp_on amp_off pg window
 
@@ -61,14 +59,14 @@ xcout19 vout gnd cap_cmim w=100u l=100u
 xcout20 vout gnd cap_cmim w=100u l=100u
 
 * estimated wire loads
-cw_gate    gate      gnd 0.5p
+* The pass gate and sense wiring lie inside the drawn core, whose extracted
+* netlist carries them. The loads below are the wiring between the blocks.
 cw_vout    vout      gnd 2p
 cw_fb      fb        gnd 50f
 cw_inp     amp_inp   gnd 50f
 cw_ss      vref_ss   gnd 50f
 cw_tap_lo  tap_lo    gnd 50f
 cw_tap_hi  tap_hi    gnd 50f
-cw_sense   sense     gnd 50f
 cw_cut     boost_cut gnd 50f
 cw_nbias   nbias     gnd 50f
 cw_pg      pg        gnd 50f
