@@ -136,26 +136,32 @@ for {set row 0} {$row < $rows} {incr row} {
     gate_stub [lindex $stubs 0] $y left
     gate_stub [lindex $stubs 1] $y right
 
-    # source and drain bars on Metal3
+    # Source and drain bars on Metal3 stop short of a sense strip, which is
+    # taken down to Metal4 instead.
     set last [expr {[strip_count $row] - 1}]
     set x1 [expr {[strip_x $row 0] - 0.3}]
     set x2 [expr {[strip_x $row $last] + 0.3}]
-    foreach bar [list $vin_bar $vout_bar] {
-        set b1 [expr {$y + [lindex $bar 0]}]
-        set b2 [expr {$y + [lindex $bar 1]}]
-        if {$row == $centre_row} {
-            rect m3 $x1 $b1 [expr {-$bar_gap}] $b2
-            rect m3 $bar_gap $b1 $x2 $b2
-        } else {
-            rect m3 $x1 $b1 $x2 $b2
-        }
-    }
+    set cuts [list $x1]
     for {set s 0} {$s <= $last} {incr s} {
         set x [strip_x $row $s]
         switch [strip_net $row $s] {
             vin  {rect via2 [expr {$x - 0.1}] [expr {$y + 0.25}]  [expr {$x + 0.1}] [expr {$y + 0.65}]}
             vout {rect via2 [expr {$x - 0.1}] [expr {$y - 0.84}]  [expr {$x + 0.1}] [expr {$y - 0.44}]}
+            sense {
+                set sense_x $x
+                set sense_y $y
+                lappend cuts [expr {$x - $bar_gap}] [expr {$x + $bar_gap}]
+                rect via2 [expr {$x - 0.1}]  [expr {$y - 0.25}] [expr {$x + 0.1}]  [expr {$y + 0.05}]
+                rect m3   [expr {$x - 0.15}] [expr {$y - 0.95}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+                rect via3 [expr {$x - 0.1}]  [expr {$y - 0.9}]  [expr {$x + 0.1}]  [expr {$y - 0.6}]
+            }
         }
+    }
+    lappend cuts $x2
+    foreach bar [list $vin_bar $vout_bar] {
+        set b1 [expr {$y + [lindex $bar 0]}]
+        set b2 [expr {$y + [lindex $bar 1]}]
+        foreach {from to} $cuts {rect m3 $from $b1 $to $b2}
     }
 }
 
@@ -166,11 +172,6 @@ rect m1   [expr {$x - 0.23}] [expr {$y + 1.045}] [expr {$x + 0.23}] [expr {$y + 
 rect via1 [expr {$x - 0.1}]  [expr {$y + 1.2}]   [expr {$x + 0.1}]  [expr {$y + 1.4}]
 rect m2   [expr {$x - 0.15}] [expr {$y + 1.15}]  [expr {$x + 0.54}] [expr {$y + 1.45}]
 rect m2   [expr {$x + 0.34}] [expr {$y + 0.8}]   [expr {$x + 0.54}] [expr {$y + 1.45}]
-
-# sense drain down to Metal4
-rect via2 -0.1  [expr {$y - 0.25}] 0.1  [expr {$y + 0.05}]
-rect m3   -0.15 [expr {$y - 0.95}] 0.15 [expr {$y + 0.1}]
-rect via3 -0.1  [expr {$y - 0.9}]  0.1  [expr {$y - 0.6}]
 
 # gate lines
 set top_row_y [expr {($rows - 1) * $row_pitch}]
@@ -500,9 +501,9 @@ for {set i 0} {$i < 13} {incr i} {
 }
 
 # sense line onto the gate bar
-rect m1 -0.3 [expr {$y + 1.045}] 0.9 [expr {$y + 1.6}]
-via_stack 0.3 [expr {$y + 1.6}]
-m4_line 0 [expr {$centre_row * $row_pitch - 0.6}] [expr {$y + 1.45}]
+rect m1 [expr {$sense_x - 0.3}] [expr {$y + 1.045}] [expr {$sense_x + 0.9}] [expr {$y + 1.6}]
+via_stack [expr {$sense_x + 0.3}] [expr {$y + 1.6}]
+m4_line $sense_x [expr {$sense_y - 0.6}] [expr {$y + 1.45}]
 
 # compare: PMOS sources, scaled drain and the excess diode
 rect m2 [expr {$scaled_x - 0.1}] [expr {$y + 0.8}] [expr {$scaled_x + 0.1}] [expr {$band_y - 1.7}]
