@@ -8,13 +8,14 @@ CORNERS  := typ slow_cold fast_hot
 BENCHES  := wakeup regulation line stability short quiescent powerdown powerup softstart load_step psrr
 CORNER   ?= $(CORNERS)
 PYTHON   ?= python3
+PYTHON_EXE ?= python3
 
 SEQ_VVP  := build/seq/licora_seq.vvp
 CORE_GDS := build/core/core.gds
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all build typ corners test unit signoff core model seq datasheet clean
+.PHONY: all build typ corners test unit signoff core core-picture model seq datasheet clean
 
 all: build
 
@@ -94,6 +95,10 @@ core: $(CORE_GDS)
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner typ || missed="$$missed $$bench"; \
 	done; \
 	if [ -n "$$missed" ]; then echo "missed or failed:$$missed"; exit 1; fi
+
+# The committed picture of the core, redrawn from the GDS
+core-picture: $(CORE_GDS)
+	$(PYTHON_EXE) layout/core_png.py
 
 # ------------------------------------------------------------------------------
 # Parts not built yet
