@@ -174,3 +174,44 @@ The short bench gave no settling time with the short applied in regulation.
 Its window ended at the release edge, where the switch was already partly open,
 so the last sample lay outside the band. The window now stops 20 ns before the
 release.
+
+22 Thick-oxide marker too narrow on the tap rings
+-------------------------------------------------
+
+KLayout reported TGO.f (ThickGateOx width 0.86 um) along the first ntap ring
+of the drawn core. Magic grows the thick-oxide layer 0.27 um around every HV
+diffusion, which gives 0.84 um over a ring diffusion at its minimum width of
+0.3 um. The rings are drawn with 0.4 um of diffusion.
+
+23 Small metal pieces and notches in the current limit
+------------------------------------------------------
+
+The first drawing of the current limit broke M2.d and M4.d (minimum area), M1.a
+and M1.b. The VIN strips of the 0.5 um clamp units carried one via and no
+wire, the via stacks had no Metal4 pad of their own, and two Metal1 joints left
+a notch or a 0.01 um step beside a gate bar. The strips now run 0.9 um down
+on Metal2, every stack has its Metal4 pad, and the joints cover the bar ends.
+
+24 Pass gate shorted to VIN in the drawn core
+---------------------------------------------
+
+LVS found vin and gate shorted. The clamps' Metal2 gate line ran on to the pass
+gate line straight across the pull-up's source strips, and overlapping metal
+of one layer raises no DRC error. The pull-up drains and the gate line now
+meet the pass gate line on Metal3 over the pull-up.
+
+25 Floating dummy in the nbias row
+----------------------------------
+
+LVS counted one NMOS more in the layout than in the schematic. The inner strip
+of the dummy right of the nbias unit had no via to the ground bar, so the dummy
+was not shorted and stayed in the netlist. Both strips of every dummy now go
+to ground.
+
+26 Pass fingers kept apart in the extracted core
+------------------------------------------------
+
+The extraction by ``signoff extract`` keeps every finger of the pass array as
+its own device, so the extracted core holds 1081 transistors instead of a few
+merged ones. Each regulator bench on the extracted core therefore simulates
+about a thousand more devices than on the schematic.
