@@ -9,6 +9,7 @@ BENCHES  := wakeup regulation line stability short quiescent powerdown powerup s
 CORNER   ?= $(CORNERS)
 PYTHON   ?= python3
 PYTHON_EXE ?= python3
+SIM_FLAGS ?=
 
 SEQ_VVP  := build/seq/licora_seq.vvp
 CORE_GDS := build/core/core.gds
@@ -87,12 +88,13 @@ signoff: build
 
 # The core's own sign-off, then every regulator bench at typical on the
 # extracted core. Every bench runs, and the target fails at the end on a miss.
+# SIM_FLAGS can limit the runs, for example SIM_FLAGS="-j 2 --samples 0".
 core: $(CORE_GDS)
 	$(SIGNOFF) run signoff/core.toml
 	@missed=""; \
 	for bench in $(BENCHES); do \
 	  echo "== $$bench at typ, extracted core"; \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner typ || missed="$$missed $$bench"; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner typ $(SIM_FLAGS) || missed="$$missed $$bench"; \
 	done; \
 	if [ -n "$$missed" ]; then echo "missed or failed:$$missed"; exit 1; fi
 

@@ -17,7 +17,7 @@ lvin vin_l vin 5n
 iibias 0 nbias pwl(0 0 {t_ramp} 1u)
 ribias nbias 0 100meg
 cibias nbias 0 0.2p
-xdiode nbias nbias 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xdiode nbias nbias 0 0 sg13_hv_nmos w=2u l=4u ng=1 $ the amplifier's nbias unit
 
 * enables high as in regulation, through the shifters' output resistance
 ramp_on  vin amp_on  10k
@@ -27,18 +27,18 @@ rpass_on vin pass_on 10k
 * Amplifier output stage on the pass gate
 * ------------------------------------------------------------------------------
 
-* sink, four nbias units
-xsink gate nbias 0 0 sg13_hv_nmos w=8u l=4u ng=4
+* sink
+xsink gate nbias 0 0 sg13_hv_nmos w=8u l=4u ng=4 $ four nbias units, 4 uA
 
 * The boost detector is fully tipped while the output is shorted, so its
 * excess current of 1.2 uA feeds the boost diode, as in the amplifier.
-xdet_leg   det_p  nbias  0   0   sg13_hv_nmos w=2u   l=4u   ng=1
-xdet_diode det_p  det_p  vin vin sg13_hv_pmos w=8u   l=2u   ng=1
-xdet_out   detect det_p  vin vin sg13_hv_pmos w=9.6u l=2u   ng=1
-xboost_diode detect detect    0 0 sg13_hv_nmos w=1u   l=0.5u ng=1
-xboost       gate   detect    0 0 sg13_hv_nmos w=150u l=0.5u ng=15
-xboost_cut   detect boost_cut 0 0 sg13_hv_nmos w=1u   l=0.6u ng=1
-xcut_sink    boost_cut nbias  0 0 sg13_hv_nmos w=0.4u l=4u   ng=1
+xdet_leg   det_p  nbias  0   0   sg13_hv_nmos w=2u   l=4u   ng=1 $ one nbias unit, 1 uA
+xdet_diode det_p  det_p  vin vin sg13_hv_pmos w=8u   l=2u   ng=1 $ the amplifier's PMOS unit
+xdet_out   detect det_p  vin vin sg13_hv_pmos w=9.6u l=2u   ng=1 $ 1.2 times the unit, the detector excess
+xboost_diode detect detect    0 0 sg13_hv_nmos w=1u   l=0.5u ng=1 $ as in the amplifier
+xboost       gate   detect    0 0 sg13_hv_nmos w=150u l=0.5u ng=15 $ ratio 150, as in the amplifier
+xboost_cut   detect boost_cut 0 0 sg13_hv_nmos w=1u   l=0.6u ng=1 $ as in the amplifier
+xcut_sink    boost_cut nbias  0 0 sg13_hv_nmos w=0.4u l=4u   ng=1 $ 0.2 uA hold, as in the amplifier
 
 * ------------------------------------------------------------------------------
 * Core and short

@@ -214,4 +214,19 @@ to ground.
 The extraction by ``signoff extract`` keeps every finger of the pass array as
 its own device, so the extracted core holds 1081 transistors instead of a few
 merged ones. Each regulator bench on the extracted core therefore simulates
-about a thousand more devices than on the schematic.
+about a thousand more devices than on the schematic. One run of
+``signoff sim signoff/licora.toml wakeup --corner typ`` took 692 s on the
+extracted core against 38 s with ``--schematic``, with the same figures
+(wake-up 3.007 us against 3.020 us). This is not mended yet.
+
+27 First point of the line sweep lost on the extracted core
+-----------------------------------------------------------
+
+With the extracted core, ``signoff sim signoff/licora.toml line --corner typ``
+printed an output of -3.92 V at 1.6 V. The operating point of the sweep's first
+point failed gmin and source stepping, and the sweep converged from 1.65 V on,
+at 1.1999 V. The same bench on the schematic at typical, and on the extracted
+core at slow_cold (the corner of line_regulation), gives 1.1999 V at 1.6 V.
+Magic gives one dummy of the core the whole remaining source diffusion of
+VIN (373 um2, 3.2 mm of perimeter), which may be the cause. This is not
+mended yet.

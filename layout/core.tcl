@@ -47,6 +47,10 @@ load $top
 # Pass array
 # ==============================================================================
 
+# Eleven rows 3 um apart, with the fingers at 0.88 um pitch. A row holds a
+# dummy, 91 pass units and a dummy. The centre row holds a dummy, 45 pass
+# units, the sense unit, an off unit on the sense drain, 45 pass units and a
+# dummy, so it is one finger longer.
 set pitch      0.88
 set row_pitch  3.0
 set rows       11
