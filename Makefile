@@ -8,10 +8,11 @@ CORNERS  := typ slow_cold fast_hot
 BENCHES  := wakeup regulation line stability short quiescent powerdown powerup softstart load_step psrr
 CORNER   ?= $(CORNERS)
 PYTHON   ?= python3
+CORE_GDS := build/core/core.gds
 
 SEQ_VVP  := build/seq/licora_seq.vvp
 
-.PHONY: all build typ corners test unit signoff core model seq datasheet clean
+.PHONY: all build typ corners crossings test unit rules signoff core model seq datasheet clean
 
 all: build
 
@@ -56,12 +57,17 @@ corners: build
 # Tests
 # ------------------------------------------------------------------------------
 
-test: build unit signoff
+test: build unit rules signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# LU.b and wide-metal spacing on the drawn core
+rules:
+	@test -f $(CORE_GDS) || { echo "make rules: $(CORE_GDS) is missing (make core draws it)"; exit 1; }
+	$(PYTHON) layout/rules.py $(CORE_GDS) core
 
 signoff: build
 	@for config in signoff/*.toml; do \
