@@ -9,6 +9,11 @@ BENCHES  := wakeup regulation line stability short quiescent powerdown powerup s
 CORNER   ?= $(CORNERS)
 PYTHON   ?= python3
 CORE_GDS := build/core/core.gds
+JOBS     ?= 8
+
+comma    := ,
+empty    :=
+space    := $(empty) $(empty)
 
 SEQ_VVP  := build/seq/licora_seq.vvp
 
@@ -41,17 +46,35 @@ typ: build
 	  $$1 ~ /^ *iq_ua$$/ {printf "quiescent current   %s uA (3.3 V, worst load)\n", $$2}'
 	@echo "typical corner, schematic; every figure is in build/typ_wakeup.log and build/typ_quiescent.log"
 
-# Every bench runs even after a miss, and the target fails at the end if any
-# row was missed or a run failed.
+# Every bench runs at every corner in one signoff sim, which spreads its runs
+# over JOBS cores. It gets a folder of its own, because a second run of a bench
+# in the default folder is refused while the first one holds it.
 corners: build
-	@missed=""; \
-	for corner in $(CORNER); do \
-	  for bench in $(BENCHES); do \
-	    echo "== $$bench at $$corner"; \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || missed="$$missed $$bench/$$corner"; \
-	  done; \
+	@mkdir -p build/corners
+	@echo "== $(BENCHES) at $(CORNER) on $(JOBS) cores, log in build/corners/sim.log"
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(subst $(space),$(comma),$(strip $(CORNER))) \
+	  -j $(JOBS) --out build/corners/sim > build/corners/sim.log 2>&1 || status=$$?; \
+	for bench in $(BENCHES); do \
+	  grep "^$$bench [^:]*: " build/corners/sim.log | sed 's/, / /g; s/: /|/' | awk -F'|' '{printf "%-36s %s\n", $$1, $$2}'; \
 	done; \
-	if [ -n "$$missed" ]; then echo "missed or failed:$$missed"; exit 1; fi
+	grep -v -E "^($(subst $(space),|,$(BENCHES))) [^:]*: " build/corners/sim.log; \
+	if [ $$status -ne 0 ]; then echo "make corners: a row was missed or a run failed (exit $$status)"; fi; \
+	exit $$status
+
+# Outside CI: each block's shortest bench at the crossings of process,
+# temperature, supply, passives and VLOGIC, recorded in doc/crossings.rst.
+crossings: build
+	@rm -rf build/crossings
+	@mkdir -p build/crossings
+	@$(PYTHON) benches/crossings.py config build/crossings
+	@$(SIGNOFF) validate build/crossings/licora.toml > /dev/null
+	@echo "== crossings on $(JOBS) cores, logs in build/crossings"
+	@$(PYTHON) benches/crossings.py jobs build/crossings | xargs -P $(JOBS) -L 1 sh -c '\
+	  $(SIGNOFF) sim $$0 $$1 --corner $$2 --samples $$3 -j 1 --out build/crossings/$$2/$$1 \
+	    > build/crossings/$$2/$$1.log 2>&1; status=$$?; echo $$status > build/crossings/$$2/$$1.status; \
+	  echo "$$1 at $$2: exit $$status"'
+	@$(PYTHON) benches/crossings.py record build/crossings
 
 # ------------------------------------------------------------------------------
 # Tests
