@@ -174,3 +174,18 @@ The short bench gave no settling time with the short applied in regulation.
 Its window ended at the release edge, where the switch was already partly open,
 so the last sample lay outside the band. The window now stops 20 ns before the
 release.
+
+22 Power-down current judged as not measured
+--------------------------------------------
+
+``make corners CORNER=slow_cold`` failed the power-down row on 3.8e-05 uA
+(38 pA) against 1 uA. The figure is printed in uA, but a value so far below a
+lone maximum is taken by signoff as one that lacks its unit's prefix. The
+powerdown bench now lists ipd_ua in ``as_printed``.
+
+23 Wake-up overshoot judged as not measured
+-------------------------------------------
+
+At the crossing of the slow process with 85 C and 1.6 V the wake-up overshoot
+was 0.0073 mV against 60 mV, and signoff again took it for a figure without its
+unit's prefix. The wakeup bench now lists overshoot_mv in ``as_printed``.
