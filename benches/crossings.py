@@ -125,6 +125,22 @@ def read_run(folder, bench, crossing):
     return rows, status
 
 
+def reason(folder, bench, crossing, name):
+    """signoff's words on a row that got no figure, from the run's log."""
+    log = folder / crossing / f"{bench}.log"
+    prefix = f"row {name}, "
+    for line in log.read_text().splitlines() if log.is_file() else []:
+        if line.startswith(prefix):
+            return line[len(prefix):].split("; see ")[0]
+    return "no line in the log"
+
+
+def pending():
+    path = ROOT / "signoff" / "pending"
+    lines = path.read_text().splitlines() if path.is_file() else []
+    return {line.split()[0].rsplit(":", 1)[-1] for line in lines if line.strip() and ":spec:" in line.split()[0]}
+
+
 def cell(row):
     """Table entry and whether the row held."""
     if row is None:
@@ -153,12 +169,13 @@ def rst_table(header, lines):
     return "\n".join(text + [rule, ""])
 
 
-def write_record(folder):
+def write_record(folder, record=ROOT / RECORD):
     keys = [f"C{k + 1}" for k in range(len(CROSSINGS))]
     crossing_lines = [(key, name, process, f"{supply} V", f"{temperature} C", passives, f"{vlogic} V", crossed)
                       for key, (name, process, supply, temperature, passives, vlogic, crossed) in zip(keys, CROSSINGS)]
 
     problems, result_lines, run_lines = [], [], []
+    listed = pending()
     for block, bench, _ in BLOCKS:
         bench = bench_for(bench)[1]
         runs = {crossing[0]: read_run(folder, bench, crossing[0]) for crossing in CROSSINGS}
@@ -175,9 +192,14 @@ def write_record(folder):
                 entry, good = cell(row)
                 entries.append(entry)
                 if not good:
-                    kinds[crossing[0]].add("missed" if entry.endswith("missed") else "failed")
+                    missed = entry.endswith("missed")
+                    kinds[crossing[0]].add("missed" if missed else "failed")
                     where = row[3] if row and row[3] else crossing[0]
-                    problems.append(f"{bench} {name} at {where}: {entry}")
+                    if missed:
+                        note = " (listed in signoff/pending)" if name in listed else ""
+                        problems.append(f"{bench} {name} at {where}: {entry}{note}")
+                    else:
+                        problems.append(f"{bench} {name} at {where}: {reason(folder, bench, crossing[0], name)}")
             result_lines.append((bench, name, f"{limit} {unit}".strip(), *entries))
 
         outcomes = []
@@ -251,7 +273,7 @@ process sections and the typical process are not crossed.
     if not core_bench():
         text += ("The drawn core has no configuration yet, so the pass array and current limit are judged "
                  "by the short testbench on the schematic.\n")
-    (ROOT / RECORD).write_text(text)
+    record.write_text(text)
     return problems
 
 
