@@ -189,3 +189,22 @@ powerdown bench now lists ipd_ua in ``as_printed``.
 At the crossing of the slow process with 85 C and 1.6 V the wake-up overshoot
 was 0.0073 mV against 60 mV, and signoff again took it for a figure without its
 unit's prefix. The wakeup bench now lists overshoot_mv in ``as_printed``.
+
+24 No operating point for the loop gain at fast, cold and 3.3 V
+---------------------------------------------------------------
+
+At the crossing of the fast process with -20 C and 3.3 V, the stability bench
+at 10 mA found no operating point. Dynamic gmin, true gmin and source stepping
+all failed, ngspice went on from a transient operating point, and the loop
+gain came out at 2.5e-4 and negative at 10 Hz, so no phase margin was
+measured. The 0.1 and 1 mA runs at the same crossing gave 67.6 and 83.5
+degrees. It is not mended yet and stands in ``doc/crossings.rst``.
+
+25 Power-up run stopped at cold and 3.3 V
+-----------------------------------------
+
+With VLOGIC absent and VIN ramping to 3.3 V in 10 ms at -20 C, the powerup
+bench stopped with a timestep too small at 1.7 ms, at node net1 of the kit's
+buffer xbuf_bias. Both samples failed on the fast process and one of two on
+the slow process, while the 1 us ramp ran. It is not mended yet and stands
+in ``doc/crossings.rst``.
