@@ -260,12 +260,12 @@ in the row's unit, as judged by ``signoff sim``.
     else:
         text += "Every row held at every crossing.\n"
 
-    samples = ", ".join(f"{bench}" for _, bench, count in BLOCKS if count)
+    samples = " and ".join(bench for _, bench, count in BLOCKS if count)
     text += f"""
 5 Not run
 ---------
 
-Rows with mismatch samples are judged on two fixed-seed samples for {samples},
+Rows with mismatch samples are judged on two fixed-seed samples for {samples}
 and are left out for the other testbenches. The testbenches line, quiescent,
 powerdown, load_step and psrr do not run at the crossings. The sf and fs
 process sections and the typical process are not crossed.

@@ -6,7 +6,7 @@ Licora crossings
 Each block's shortest testbench runs once at the crossings of process,
 temperature, supply, passives and VLOGIC that the specification's ranges
 allow beyond the three locked corners. The figures below come from the
-schematic netlists, in the run of ``make crossings`` on commit 254ad37.
+schematic netlists, in the run of ``make crossings`` on commit 69e768e with uncommitted changes.
 
 1 Crossings
 -----------
@@ -94,7 +94,7 @@ The following rows were missed or could not be judged.
 5 Not run
 ---------
 
-Rows with mismatch samples are judged on two fixed-seed samples for regulation, powerup,
+Rows with mismatch samples are judged on two fixed-seed samples for regulation and powerup
 and are left out for the other testbenches. The testbenches line, quiescent,
 powerdown, load_step and psrr do not run at the crossings. The sf and fs
 process sections and the typical process are not crossed.
