@@ -18,6 +18,7 @@ space    := $(empty) $(empty)
 
 SEQ_VVP  := build/seq/licora_seq.vvp
 CORE_GDS := build/core/core.gds
+CORE_NET := build/core/core_extracted.spice
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -29,7 +30,7 @@ all: build
 # Build
 # ------------------------------------------------------------------------------
 
-build: $(SEQ_VVP) $(CORE_GDS)
+build: $(SEQ_VVP) $(CORE_GDS) $(CORE_NET)
 
 $(SEQ_VVP): logic/licora_seq.sv
 	@mkdir -p $(dir $@)
@@ -41,6 +42,12 @@ $(CORE_GDS): layout/core.tcl
 	@rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/core/magic.log 2>&1
 	@if [ ! -s $@ ] || grep -q '^Error' build/core/magic.log; then cat build/core/magic.log; rm -f $@; exit 1; fi
+
+# Magic's netlist of the core, with the pass array's fingers merged
+$(CORE_NET): $(CORE_GDS) layout/merge_fingers.py signoff/core.toml
+	$(SIGNOFF) extract -D core_netlist= signoff/core.toml core --to build/core/magic --out build/core/extract \
+	  > build/core/extract.log 2>&1 || { cat build/core/extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/core/magic/core.spice $@
 
 # ------------------------------------------------------------------------------
 # Benches
@@ -117,7 +124,7 @@ signoff: build
 # The core's own sign-off, then every regulator bench at typical on the
 # extracted core. Every bench runs, and the target fails at the end on a miss.
 # SIM_FLAGS can limit the runs, for example SIM_FLAGS="-j 2 --samples 0".
-core: $(CORE_GDS)
+core: $(CORE_GDS) $(CORE_NET)
 	$(SIGNOFF) run signoff/core.toml
 	@missed=""; \
 	for bench in $(BENCHES); do \

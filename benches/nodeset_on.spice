@@ -4,6 +4,6 @@
 
 * A cold operating point can land with the shifters off and VOUT negative.
 * These starting values steer it to the enabled state that the sources set.
-.nodeset v(vout)=1.2 v(xdut.fb)=0.6
+.nodeset v(vout)=1.2 v(xdut.fb)=0.6 v(xdut.xcore.vref_ss)=0.6
 + v(xdut.xcore.bias_on)={vdd} v(xdut.xcore.amp_on)={vdd} v(xdut.xcore.pass_on)={vdd} v(xdut.xcore.ss_on)={vdd}
 + v(xdut.xcore.bias_off)=0 v(xdut.xcore.amp_off)=0 v(xdut.xcore.pass_off)=0 v(xdut.xcore.ss_off)=0

@@ -11,11 +11,15 @@ xdut vin vout 0 vlogic vref ibias en_bias en_amp en_pass ss_run pg fb amp_inp li
 
 * A cold operating point can land with the shifters off and VOUT negative.
 * These starting values steer it to the enabled state that the sources set.
-.nodeset v(vout)=1.2 v(fb)=0.6 v(amp_inp)=0.6
+.nodeset v(vout)=1.2 v(fb)=0.6 v(amp_inp)=0.6 v(xdut.vref_ss)=0.6
 + v(xdut.bias_on)={vdd} v(xdut.amp_on)={vdd} v(xdut.pass_on)={vdd} v(xdut.ss_on)={vdd}
 + v(xdut.bias_off)=0 v(xdut.amp_off)=0 v(xdut.pass_off)=0 v(xdut.ss_off)=0
 
-iload vout 0 dc {iload}
+* The island's load draws its current only once VOUT is up. An ideal current
+* sink also holds VOUT at -3.6 V with the regulator off, and at ff, -20 C and
+* 3.3 V the operating point fell into that state. Above 1.1 V this load is
+* within 0.01% of iload and adds less than 3 uS.
+bload vout 0 i={iload}*0.5*(1+tanh((v(vout)-0.9)/0.05))
 
 * The inductor closes the loop at DC and opens it above 1 mHz. The capacitor
 * injects the test signal at the amplifier input.

@@ -217,7 +217,11 @@ merged ones. Each regulator bench on the extracted core therefore simulates
 about a thousand more devices than on the schematic. One run of
 ``signoff sim signoff/licora.toml wakeup --corner typ`` took 692 s on the
 extracted core against 38 s with ``--schematic``, with the same figures
-(wake-up 3.007 us against 3.020 us). This is not mended yet.
+(wake-up 3.007 us against 3.020 us). ``layout/merge_fingers.py`` now merges
+fingers of one model, length and finger width between the same nets, adding
+their widths, finger counts and junctions, and signoff takes the result as the
+core's extracted netlist. The core then holds 18 devices, and the same run
+takes 35 s with a wake-up of 3.007 us.
 
 27 First point of the line sweep lost on the extracted core
 -----------------------------------------------------------
@@ -228,8 +232,11 @@ point failed gmin and source stepping, and the sweep converged from 1.65 V on,
 at 1.1999 V. The same bench on the schematic at typical, and on the extracted
 core at slow_cold (the corner of line_regulation), gives 1.1999 V at 1.6 V.
 Magic gives one dummy of the core the whole remaining source diffusion of
-VIN (373 um2, 3.2 mm of perimeter), which may be the cause. This is not
-mended yet.
+VIN (373 um2, 3.2 mm of perimeter), which was suspected first. The cause was
+the same as in the stability bench (entry 30): with no starting value for
+vref_ss the operating point fell into the state with the shifters off. The
+shared nodesets now start vref_ss at 0.6 V, and the first point reads 1.1999 V
+at typical.
 
 28 Power-down current judged as not measured
 --------------------------------------------
@@ -254,7 +261,13 @@ at 10 mA found no operating point. Dynamic gmin, true gmin and source stepping
 all failed, ngspice went on from a transient operating point, and the loop
 gain came out at 2.5e-4 and negative at 10 Hz, so no phase margin was
 measured. The 0.1 and 1 mA runs at the same crossing gave 67.6 and 83.5
-degrees. It is not mended yet and stands in ``doc/crossings.rst``.
+degrees. The operating point had the shifters off and VOUT at -3.6 V, held
+there by the ideal 10 mA sink. A starting value for vref_ss mended it on the
+schematic but not with the extracted core, where one gate starting value in
+three converged. The bench's load now draws its current only above about
+0.9 V, as the island's logic would, so the state with VOUT negative no longer
+exists. It gives 86.9 degrees at that crossing and the same margins as before
+at the three corners.
 
 31 Power-up run stopped at cold and 3.3 V
 -----------------------------------------
@@ -262,5 +275,7 @@ degrees. It is not mended yet and stands in ``doc/crossings.rst``.
 With VLOGIC absent and VIN ramping to 3.3 V in 10 ms at -20 C, the powerup
 bench stopped with a timestep too small at 1.7 ms, at node net1 of the kit's
 buffer xbuf_bias. Both samples failed on the fast process and one of two on
-the slow process, while the 1 us ramp ran. It is not mended yet and stands
-in ``doc/crossings.rst``.
+the slow process, while the 1 us ramp ran. The buffer's inner node floats
+with no supply, and the solver lost its timestep on it. The bench now sets
+``rshunt`` to 10 TOhm (0.3 pA at most a node), and both crossings run to the
+end.
