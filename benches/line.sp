@@ -4,11 +4,13 @@
 .include fixture.spice
 .include enables_on.spice
 .include nodeset_on.spice
+.include island_load.spice
 .include sg13g2_stdcell.spice
 
 xdut vin vout 0 vlogic vref ibias en_bias en_amp en_pass ss_run pg licora
 
-iload vout 0 dc 10m
+viset iset 0 dc 10m
+xload vout iset island_load
 
 .control
 set wr_singlescale

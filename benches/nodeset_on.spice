@@ -7,3 +7,9 @@
 .nodeset v(vout)=1.2 v(xdut.fb)=0.6 v(xdut.xcore.vref_ss)=0.6
 + v(xdut.xcore.bias_on)={vdd} v(xdut.xcore.amp_on)={vdd} v(xdut.xcore.pass_on)={vdd} v(xdut.xcore.ss_on)={vdd}
 + v(xdut.xcore.bias_off)=0 v(xdut.xcore.amp_off)=0 v(xdut.xcore.pass_off)=0 v(xdut.xcore.ss_off)=0
+
+* Nodes that float with a block off kept Newton from converging in some
+* mismatch samples, and ngspice's transient fallback then returned a point
+* with every supply at 0 V. 10 TOhm from every node to ground (0.3 pA at most
+* a node) lets the operating point converge directly.
+.option rshunt=1e13

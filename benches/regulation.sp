@@ -4,14 +4,16 @@
 .include fixture.spice
 .include enables_on.spice
 .include nodeset_on.spice
+.include island_load.spice
 .include sg13g2_stdcell.spice
 
 xdut vin vout 0 vlogic vref ibias en_bias en_amp en_pass ss_run pg licora
 
-iload vout 0 dc 0.1m
+viset iset 0 dc 0.1m
+xload vout iset island_load
 
 .control
-dc iload 0.1m 10m 0.1m
+dc viset 0.1m 10m 0.1m
 meas dc vout_min_v min v(vout)
 meas dc vout_max_v max v(vout)
 meas dc gate_min_v min v(xdut.xcore.gate)

@@ -3,6 +3,7 @@
 .include ../circuits/licora.spice
 .include fixture.spice
 .include enables_on.spice
+.include island_load.spice
 .include sg13g2_stdcell.spice
 
 .param iload=1m
@@ -15,11 +16,11 @@ xdut vin vout 0 vlogic vref ibias en_bias en_amp en_pass ss_run pg fb amp_inp li
 + v(xdut.bias_on)={vdd} v(xdut.amp_on)={vdd} v(xdut.pass_on)={vdd} v(xdut.ss_on)={vdd}
 + v(xdut.bias_off)=0 v(xdut.amp_off)=0 v(xdut.pass_off)=0 v(xdut.ss_off)=0
 
-* The island's load draws its current only once VOUT is up. An ideal current
-* sink also holds VOUT at -3.6 V with the regulator off, and at ff, -20 C and
-* 3.3 V the operating point fell into that state. Above 1.1 V this load is
-* within 0.01% of iload and adds less than 3 uS.
-bload vout 0 i={iload}*0.5*(1+tanh((v(vout)-0.9)/0.05))
+* 10 TOhm from every node, as in nodeset_on.spice
+.option rshunt=1e13
+
+viset iset 0 dc {iload}
+xload vout iset island_load
 
 * The inductor closes the loop at DC and opens it above 1 mHz. The capacitor
 * injects the test signal at the amplifier input.

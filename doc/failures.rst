@@ -279,3 +279,15 @@ the slow process, while the 1 us ramp ran. The buffer's inner node floats
 with no supply, and the solver lost its timestep on it. The bench now sets
 ``rshunt`` to 10 TOhm (0.3 pA at most a node), and both crossings run to the
 end.
+
+32 Regulation samples with every supply at 0 V
+----------------------------------------------
+
+With the extracted core, two of the 20 mismatch samples of the regulation
+bench at slow_cold and 1.6 V gave an output of -0.91 V and power-good near
+0 V. Gmin and source stepping failed on nodes that float while a block is off,
+and ngspice's transient fallback returned a point with every supply still at
+0 V while it reported success. The DC and AC benches now set ``rshunt`` to
+10 TOhm, which lets Newton converge directly, and draw their load through
+``benches/island_load.spice``, which takes its current only once VOUT is up.
+All 120 regulation runs then converge, at 1.1954 to 1.2055 V.
