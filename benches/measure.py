@@ -125,6 +125,45 @@ def plateaus(t, level, least):
     return found
 
 
+def excursions(t, y, final, band, start):
+    """Times y leaves band x |final| around final after start.
+
+    An excursion ends only once y is back within 0.8 of the band, so a slow
+    settle that grazes the edge counts once.
+    """
+    deviation = np.abs(y[t >= start] - final) / abs(final)
+    count, outside = 0, False
+    for value in deviation:
+        if not outside and value > band:
+            count, outside = count + 1, True
+        elif outside and value < 0.8 * band:
+            outside = False
+    return count
+
+
+def event(t, y, start, stop, band=0.02, tail=0.5e-6):
+    """Peak, trough, settling time and excursions of y from start to stop.
+
+    The final value is the average over the last tail seconds before stop.
+    """
+    if stop - start <= 2 * tail:
+        raise MeasureError(f"the event from {start:g} to {stop:g} s is too short to settle")
+    final = average(t, y, stop - tail, stop)
+    inside = window(t, start, stop)
+    settle = settle_time(t[inside], y[inside], final, band, start)
+    return {"peak_v": float(np.max(y[inside])), "trough_v": float(np.min(y[inside])), "final_v": final,
+            "settle_us": math.nan if settle is None else settle * 1e6,
+            "excursions": float(excursions(t[inside], y[inside], final, band, start))}
+
+
+def stimulus_events(t, stimulus, least):
+    """(start, stop) of each change of a stepped stimulus, from the end of one plateau to the end of the next."""
+    found = plateaus(t, stimulus, least)
+    if len(found) < 2:
+        raise MeasureError("the stimulus has fewer than two plateaus")
+    return [(found[k][1], found[k + 1][1]) for k in range(len(found) - 1)]
+
+
 def worst_excess(t, supply, load, least):
     """Highest mean of supply - load over the second half of each load plateau."""
     found = plateaus(t, load, least)
@@ -237,6 +276,8 @@ def short(folder):
         "settle_us": math.nan if settle is None else settle * 1e6,
         "release_peak_v": float(np.max(column(table, "v(vout)")[t >= release])),
     }
+    release_event = event(t, column(table, "v(vout)"), release, t[-1])
+    figures |= {f"release_{key}": release_event[key] for key in ("trough_v", "settle_us", "excursions")}
     ready = column(table, "v(ready)")
     if onset > t_ss and np.max(ready[t < onset]) > vlogic / 2:
         drop = crossing(t, ready, vlogic / 2, onset, rising=False)
@@ -296,15 +337,61 @@ def psrr(folder):
 
 def load_step(folder):
     table = read_table(folder / "load_step.dat")
-    t, vout = column(table, "time"), column(table, "v(vout)")
-    step = crossing(t, column(table, "i(vload)"), 2.75e-3)
-    if step is None:
-        raise MeasureError("the load never steps")
-    before = average(t, vout, step - 1e-6, step - 0.05e-6)
+    t, vout, load = column(table, "time"), column(table, "v(vout)"), column(table, "i(vload)")
+    found = plateaus(t, load, 1e-6)
+    if len(found) < 3:
+        raise MeasureError("the load has no step up and back")
+    (_, step), (_, release) = found[0], found[1]
+    if np.interp(release, t, load) <= np.interp(step, t, load):
+        raise MeasureError("the load steps down first")
+    # The levels come from the plateaus, because the output already moves
+    # during a 1 us ramp.
+    before = average(t, vout, step - 1e-6, step)
+    high = average(t, vout, release - 1e-6, release)
+    loaded = (t >= step) & (t <= release)
     vlogic = float(np.max(column(table, "v(vlogic)")))
     ready = column(table, "v(ready)")[t >= step - 1e-6]
-    return {"undershoot_mv": float(before - np.min(vout[t >= step])) * 1e3,
+    return {"undershoot_mv": float(before - np.min(vout[loaded])) * 1e3,
+            "release_overshoot_mv": float(np.max(vout[t >= release]) - high) * 1e3,
             "ready_held": float(np.min(ready) > vlogic / 2)}
+
+
+def named_events(t, vout, stimulus, names, rising):
+    """Figures of each stimulus change, prefixed with its name; rising says which way each must go."""
+    found = stimulus_events(t, stimulus, 1e-6)
+    if len(found) != len(names):
+        raise MeasureError(f"the stimulus changes {len(found)} times, not {len(names)}")
+    figures = {}
+    for (start, stop), name, up in zip(found, names, rising):
+        before, after = np.interp(start - 1e-9, t, stimulus), np.interp(stop, t, stimulus)
+        if (after > before) != up:
+            raise MeasureError(f"the {name} goes the wrong way ({before:g} to {after:g})")
+        figures |= {f"{name}_{key}": value for key, value in event(t, vout, start, stop).items()}
+    return figures
+
+
+def fast_load(folder):
+    table = read_table(folder / "fast_load.dat")
+    return named_events(column(table, "time"), column(table, "v(vout)"), column(table, "i(vload)"),
+                        ("step", "release"), (True, False))
+
+
+def fast_line(folder):
+    table = read_table(folder / "fast_line.dat")
+    return named_events(column(table, "time"), column(table, "v(vout)"), column(table, "v(line_src)"),
+                        ("rise", "fall"), (True, False))
+
+
+def fast_wake(folder):
+    table = read_table(folder / "fast_wake.dat")
+    t, vout = column(table, "time"), column(table, "v(vout)")
+    vlogic = float(np.max(column(table, "v(vlogic)")))
+    t_en = crossing(t, column(table, "v(en)"), vlogic / 2)
+    if t_en is None:
+        raise MeasureError("en never rose")
+    figures = {f"wake_{key}": value for key, value in event(t, vout, t_en, t[-1]).items()}
+    figures["overshoot_mv"] = overshoot(t, vout, figures["wake_final_v"], t_en) * 1e3
+    return figures
 
 
 def powerup(folder):
@@ -314,7 +401,8 @@ def powerup(folder):
             "enable_max_v": float(max(np.max(enable) for enable in enables))}
 
 
-BENCHES = {function.__name__: function for function in (wakeup, short, quiescent, powerdown, powerup, stability, line, psrr, load_step)}
+BENCHES = {function.__name__: function for function in (wakeup, short, quiescent, powerdown, powerup, stability, line, psrr, load_step,
+                                                       fast_load, fast_line, fast_wake)}
 
 
 def main(arguments):

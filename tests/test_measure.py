@@ -221,6 +221,8 @@ def test_short_bench(tmp_path):
     assert figures["settle_us"] == pytest.approx(0.2 * math.log(27 / 0.542), rel=2e-2)
     assert figures["ready_drop_us"] == pytest.approx(3.0, rel=1e-2)
     assert figures["release_peak_v"] == pytest.approx(1.2)
+    assert figures["release_trough_v"] == pytest.approx(1.2)
+    assert figures["release_excursions"] == 0
 
 
 def test_quiescent_bench(tmp_path):
@@ -271,12 +273,176 @@ def test_psrr_bench_takes_the_worse_load(tmp_path, gains):
     assert figures["psrr_1khz_db"] == pytest.approx(40.0, abs=0.01)
 
 
-def test_load_step_bench(tmp_path):
+def load_step_case(tmp_path, vout, levels=(0.5e-3, 5e-3, 0.5e-3)):
     t = np.linspace(0, 22e-6, 22001)
-    load = np.interp(t, [0, 12e-6, 13e-6, 22e-6], [0.5e-3, 0.5e-3, 5e-3, 5e-3])
-    vout = 1.2 - 0.08 * np.exp(-((t - 13.5e-6) / 0.3e-6) ** 2)
-    write_table(tmp_path / "load_step.dat", {"time": t, "v(vout)": vout, "v(vlogic)": np.full_like(t, 1.2),
+    load = np.interp(t, [0, 12e-6, 13e-6, 17e-6, 18e-6, 22e-6], [levels[0], levels[0], levels[1], levels[1], levels[2], levels[2]])
+    write_table(tmp_path / "load_step.dat", {"time": t, "v(vout)": vout(t), "v(vlogic)": np.full_like(t, 1.2),
                                              "v(ready)": np.full_like(t, 1.2), "i(vload)": load})
-    figures = measure.load_step(tmp_path)
+    return measure.load_step(tmp_path)
+
+
+def test_load_step_bench(tmp_path):
+    def vout(t):
+        return 1.2 - 0.08 * np.exp(-((t - 13.5e-6) / 0.3e-6) ** 2) + 0.03 * np.exp(-((t - 18.5e-6) / 0.3e-6) ** 2)
+    figures = load_step_case(tmp_path, vout)
     assert figures["undershoot_mv"] == pytest.approx(80.0, rel=1e-3)
+    assert figures["release_overshoot_mv"] == pytest.approx(30.0, rel=1e-3)
     assert figures["ready_held"] == 1
+
+
+def test_load_step_level_comes_from_before_the_ramp(tmp_path):
+    # The output falls 120 mV during the ramp and recovers afterwards. A level
+    # averaged across the ramp's start reads about 100 mV.
+    def vout(t):
+        return 1.2 - np.interp(t, [12e-6, 13e-6, 15e-6], [0.0, 0.12, 0.0])
+    assert load_step_case(tmp_path, vout)["undershoot_mv"] == pytest.approx(120.0, rel=1e-3)
+
+
+def test_load_step_stepping_down_first_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="steps down"):
+        load_step_case(tmp_path, lambda t: np.full_like(t, 1.2), levels=(5e-3, 0.5e-3, 5e-3))
+
+
+def test_load_step_without_release_fails(tmp_path):
+    t = np.linspace(0, 22e-6, 22001)
+    write_table(tmp_path / "load_step.dat", {"time": t, "v(vout)": np.full_like(t, 1.2), "v(vlogic)": np.full_like(t, 1.2),
+                                             "v(ready)": np.full_like(t, 1.2),
+                                             "i(vload)": np.interp(t, [0, 12e-6, 13e-6], [0.5e-3, 0.5e-3, 5e-3])})
+    with pytest.raises(measure.MeasureError, match="no step up and back"):
+        measure.load_step(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Fast events
+# ------------------------------------------------------------------------------
+
+def ringing(t, start, amplitude, period, tau):
+    """1.2 V with a decaying sine from start."""
+    after = np.clip(t - start, 0, None)
+    return 1.2 + np.where(t > start, amplitude * np.sin(2 * np.pi * after / period) * np.exp(-after / tau), 0.0)
+
+
+def test_excursions_count_each_swing():
+    t = np.linspace(0, 10e-6, 100001)
+    # Swings of 0.1, -0.0607, 0.0368 and -0.0223 V, three of them beyond 24 mV
+    y = ringing(t, 1e-6, 0.1 / np.exp(-0.25), 2e-6, 2e-6)
+    assert measure.excursions(t, y, 1.2, 0.02, 0.0) == 3
+    assert measure.excursions(t, y, 1.2, 0.04, 0.0) == 2
+
+
+def test_excursions_count_a_grazing_settle_once():
+    t = np.linspace(0, 1, 10001)
+    y = 1.2 * (1 + 0.021 * np.exp(-t / 0.1) + 0.0005 * np.sin(2 * np.pi * 200 * t))
+    assert measure.excursions(t, y, 1.2, 0.02, 0.0) == 1
+
+
+def test_event_figures():
+    t = np.linspace(0, 10e-6, 100001)
+    y = 1.2 - 0.1 * np.exp(-np.clip(t - 2e-6, 0, None) / 0.5e-6) * (t > 2e-6)
+    figures = measure.event(t, y, 2e-6, 10e-6)
+    assert figures["trough_v"] == pytest.approx(1.1, abs=1e-4)
+    assert figures["peak_v"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["final_v"] == pytest.approx(1.2, abs=1e-6)
+    # 24 mV of 100 mV is reached after ln(100 / 24) time constants.
+    assert figures["settle_us"] == pytest.approx(0.5 * math.log(100 / 24), rel=1e-2)
+    assert figures["excursions"] == 1
+
+
+def test_event_rising_output_swaps_peak_and_trough():
+    t = np.linspace(0, 10e-6, 100001)
+    y = 1.2 + 0.1 * np.exp(-np.clip(t - 2e-6, 0, None) / 0.5e-6) * (t > 2e-6)
+    figures = measure.event(t, y, 2e-6, 10e-6)
+    assert figures["peak_v"] == pytest.approx(1.3, abs=1e-4)
+    assert figures["trough_v"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_event_unsettled_is_nan():
+    t = np.linspace(0, 10e-6, 10001)
+    y = ringing(t, 1e-6, 0.1, 1e-6, 1.0)
+    assert math.isnan(measure.event(t, y, 1e-6, 10e-6)["settle_us"])
+
+
+def test_event_too_short_fails():
+    t = np.linspace(0, 10e-6, 10001)
+    with pytest.raises(measure.MeasureError, match="too short"):
+        measure.event(t, np.full_like(t, 1.2), 9.5e-6, 10e-6)
+
+
+def test_stimulus_events():
+    t = np.linspace(0, 21e-6, 21001)
+    line = np.interp(t, [0, 1e-6, 9e-6, 10e-6, 15e-6, 16e-6, 21e-6], [0, 1.6, 1.6, 3.3, 3.3, 1.6, 1.6])
+    found = measure.stimulus_events(t, line, 1e-6)
+    assert [(round(a * 1e6, 3), round(b * 1e6, 3)) for a, b in found] == [(9.0, 15.0), (15.0, 21.0)]
+
+
+def test_stimulus_without_steps_fails():
+    t = np.linspace(0, 21e-6, 21001)
+    with pytest.raises(measure.MeasureError, match="fewer than two"):
+        measure.stimulus_events(t, t, 1e-6)
+
+
+def fast_load_case(tmp_path, levels, dip, bump):
+    t = np.linspace(0, 21e-6, 21001)
+    load = np.interp(t, [0, 9e-6, 10e-6, 15e-6, 16e-6], [levels[0], levels[0], levels[1], levels[1], levels[0]])
+    vout = (1.2 - dip * np.exp(-((t - 10e-6) / 0.3e-6) ** 2) + bump * np.exp(-((t - 16e-6) / 0.3e-6) ** 2)
+            - 0.002 * (t > 10e-6) * (t < 16e-6))
+    write_table(tmp_path / "fast_load.dat", {"time": t, "v(vout)": vout, "i(vload)": load})
+    return measure.fast_load(tmp_path)
+
+
+@pytest.mark.parametrize("dip, bump", [(0.15, 0.05), (0.05, 0.15)])
+def test_fast_load_bench(tmp_path, dip, bump):
+    figures = fast_load_case(tmp_path, (0.1e-3, 10e-3), dip, bump)
+    assert figures["step_trough_v"] == pytest.approx(1.198 - dip, abs=1e-3)
+    assert figures["step_final_v"] == pytest.approx(1.198, abs=1e-4)
+    assert figures["release_peak_v"] == pytest.approx(1.2 + bump, abs=1e-3)
+    assert figures["release_final_v"] == pytest.approx(1.2, abs=1e-4)
+    assert figures["step_excursions"] == 1
+    assert figures["release_excursions"] == 1
+
+
+def test_fast_load_bench_with_the_load_swapped_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="wrong way"):
+        fast_load_case(tmp_path, (10e-3, 0.1e-3), 0.1, 0.1)
+
+
+def test_fast_line_bench(tmp_path):
+    t = np.linspace(0, 21e-6, 21001)
+    line = np.interp(t, [0, 1e-6, 9e-6, 10e-6, 15e-6, 16e-6], [0, 1.6, 1.6, 3.3, 3.3, 1.6])
+    vout = ringing(t, 9e-6, 0.08, 0.4e-6, 0.3e-6) + np.where(t > 15e-6, ringing(t, 15e-6, -0.2, 0.4e-6, 10.0) - 1.2, 0)
+    write_table(tmp_path / "fast_line.dat", {"time": t, "v(vout)": vout, "v(line_src)": line})
+    figures = measure.fast_line(tmp_path)
+    assert figures["rise_peak_v"] == pytest.approx(1.2 + 0.08 * math.exp(-0.1 / 0.3), abs=2e-3)
+    assert figures["rise_excursions"] >= 2
+    assert figures["fall_trough_v"] == pytest.approx(1.0, abs=2e-3)
+    assert math.isnan(figures["fall_settle_us"])
+
+
+def test_fast_line_bench_missing_column_fails(tmp_path):
+    t = np.linspace(0, 21e-6, 21001)
+    write_table(tmp_path / "fast_line.dat", {"time": t, "v(vout)": np.full_like(t, 1.2)})
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.fast_line(tmp_path)
+
+
+def test_fast_wake_bench(tmp_path):
+    t = np.linspace(0, 12e-6, 24001)
+    t_en = 3e-6
+    after = np.clip(t - 3.5e-6, 0, None)
+    vout = np.where(t < 3.5e-6, 0.0, 1.2 * (1 - np.exp(-after / 0.5e-6)) + 0.05 * np.exp(-((after - 4e-6) / 0.5e-6) ** 2))
+    write_table(tmp_path / "fast_wake.dat", {"time": t, "v(vout)": vout, "v(en)": np.where(t > t_en, 1.2, 0.0),
+                                             "v(vlogic)": np.full_like(t, 1.2)})
+    figures = measure.fast_wake(tmp_path)
+    assert figures["wake_final_v"] == pytest.approx(1.2, abs=2e-3)
+    assert figures["overshoot_mv"] == pytest.approx(50.0, abs=1.0)
+    assert figures["wake_peak_v"] == pytest.approx(1.25, abs=1e-3)
+    # the rise itself and the bump
+    assert figures["wake_excursions"] == 2
+
+
+def test_fast_wake_bench_without_enable_fails(tmp_path):
+    t = np.linspace(0, 12e-6, 1201)
+    write_table(tmp_path / "fast_wake.dat", {"time": t, "v(vout)": np.full_like(t, 1.2), "v(en)": np.zeros_like(t),
+                                             "v(vlogic)": np.full_like(t, 1.2)})
+    with pytest.raises(measure.MeasureError, match="en never rose"):
+        measure.fast_wake(tmp_path)

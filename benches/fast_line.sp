@@ -1,0 +1,26 @@
+* Licora input steps between 1.6 and 3.3 V with 1 us edges
+
+.include ../circuits/licora.spice
+.include fixture.spice
+.include sequencer.spice
+.include sg13g2_stdcell.spice
+
+.param rload=12k
+.param t_rise=8u t_fall=13u
+
+* The fixture's own supply is left unloaded. The regulator runs from this
+* one, which wakes it at 1.6 V whatever the corner's supply.
+vline  line_src 0 dc 1.6 pwl(0 0 {t_ramp} 1.6 {t_rise} 1.6 {t_rise+1u} 3.3 {t_fall} 3.3 {t_fall+1u} 1.6)
+rline  line_src line_l 0.5
+lline  line_l vin_line 5n
+
+xdut vin_line vout 0 vlogic vref ibias en_bias en_amp en_pass ss_run pg licora
+rload vout 0 {rload}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(line_src)
+tran 2n 18u 0 5n
+wrdata fast_line.dat v(vout) v(line_src)
+.endc
