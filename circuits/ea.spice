@@ -1,5 +1,5 @@
 * ==============================================================================
-* ea.spice    Folded-cascode error amplifier with slew boost
+* ea.spice    Folded-cascode error amplifier with boosts and fast paths
 * ==============================================================================
 
 .subckt ea vin gnd inp inn out vout ibias nbias boost_cut bias_on bias_off amp_on amp_off
@@ -91,5 +91,67 @@ xboost_diode  detect      detect      gnd         gnd         sg13_hv_nmos w=1u 
 xboost        out         detect      gnd         gnd         sg13_hv_nmos w=150u  l=0.5u  ng=15 $ ratio 150, 100 to 170 uA of sink at full error
 xboost_cut    detect      boost_cut   gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
 xboost_off    detect      amp_off     gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
+
+* ------------------------------------------------------------------------------
+* Pull-up boost
+* ------------------------------------------------------------------------------
+
+* A second skewed pair, so the boost starts about 10 mV above inn on fb and
+* never overlaps the sink boost, which starts 30 to 40 mV below.
+
+xup_tail      up_tail     bias_tail   vin         vin         sg13_hv_pmos w=8u    l=2u    ng=1  $ one PMOS unit, 1 uA
+xup_inp       gnd         inp         up_tail     up_tail     sg13_hv_pmos w=27u   l=1u    ng=3  $ 1.35 times xup_inn: the halves meet 10 mV above inn
+xup_inn       up_sense    inn         up_tail     up_tail     sg13_hv_pmos w=20u   l=1u    ng=2  $ reference side
+xup_ref       up_sense    bias_sink   gnd         gnd         sg13_hv_nmos w=3u    l=4u    ng=1  $ 0.5 uA, half the tail
+xup_diode     up_sense    up_sense    gnd         gnd         sg13_hv_nmos w=1u    l=0.5u  ng=1  $ takes the excess
+xup_mirror    up_pgate    up_sense    gnd         gnd         sg13_hv_nmos w=16u   l=0.5u  ng=2  $ ratio 16
+xup_pdiode    up_pgate    up_pgate    vin         vin         sg13_hv_pmos w=2u    l=0.5u  ng=1  $ small diode for a fast node
+xup_boost     out         up_pgate    lid         vin         sg13_hv_pmos w=32u   l=0.5u  ng=4  $ ratio 16
+xup_off       up_sense    amp_off     gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
+
+* ------------------------------------------------------------------------------
+* Rise detector
+* ------------------------------------------------------------------------------
+
+* The 1 uA standing current is subtracted by a 1.45 uA replica before the
+* gain of 160, so mismatch cannot put current on the gate at rest.
+
+xrise_cap     vout        rise_in                             cap_cmim     w=6.8u  l=6.8u        $ 70 fF; 0.45 uA of dead zone is 6.4 V/us, above the wake-up slope
+xrise_bias    rise_in     bias_p      vin         vin         sg13_hv_pmos w=8u    l=2u    ng=1  $ one PMOS unit, 1 uA standing
+xrise_diode   rise_in     rise_in     gnd         gnd         sg13_hv_nmos w=8u    l=4u    ng=1  $ low-swing input; L 4 um keeps the copy within 3% at 3.3 V of drain
+xrise_copy    rise_out    rise_in     gnd         gnd         sg13_hv_nmos w=8u    l=4u    ng=1  $ unity copy
+xrise_replica rise_out    bias_p      vin         vin         sg13_hv_pmos w=11.6u l=2u    ng=1  $ 1.45 uA
+xrise_pdiode  rise_out    rise_out    vin         vin         sg13_hv_pmos w=0.5u  l=1u    ng=1  $ small diode, so the boost gains 160 and 70 fF acts as 11 pF
+xrise_boost   out         rise_out    lid         vin         sg13_hv_pmos w=40u   l=0.5u  ng=4  $ ratio 160
+
+xrise_block   rise_in     detect      gnd         gnd         sg13_hv_nmos w=4u    l=0.5u  ng=1  $ blocked while the sink boost conducts
+xrise_off     rise_in     amp_off     gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
+
+* pull-up lid
+* The pull-ups draw from VIN through a copy of 30 pass units, whose gate is
+* the pass gate. Near the light-load gate level the copy passes a few uA only,
+* so the pull-ups cannot drive the gate to VIN and leave the pass off.
+xlid          lid         out         vin         vin         sg13_hv_pmos w=60u   l=0.5u  ng=30 $ 30 pass units, 1/33 of the pass current
+
+* ------------------------------------------------------------------------------
+* Input feedforward
+* ------------------------------------------------------------------------------
+
+* A rising VIN pushes current into ff_in. Beyond the 0.5 uA sink it lifts
+* ff_in into xff_rdiode and pulls the gate up. A falling VIN adds to the
+* current in xff_cg, and what exceeds the 1.45 times replica sinks from the gate.
+
+xff_cap       vin         ff_in                               cap_cmim     w=29.4u l=29.4u       $ 1.3 pF
+xff_sink      ff_in       bias_sink   gnd         gnd         sg13_hv_nmos w=3u    l=4u    ng=1  $ 0.5 uA
+xff_cg        ff_drain    bias_ncas   ff_in       gnd         sg13_hv_nmos w=3u    l=0.6u  ng=1  $ density of the fold cascodes, ff_in near 0.2 V
+xff_pdiode    ff_drain    ff_drain    vin         vin         sg13_hv_pmos w=4u    l=1u    ng=1  $ carries 0.5 uA plus the falling current
+xff_pcopy     ff_fall     ff_drain    vin         vin         sg13_hv_pmos w=4u    l=1u    ng=1  $ unity
+xff_replica   ff_fall     bias_sink   gnd         gnd         sg13_hv_nmos w=4.35u l=4u    ng=1  $ 1.45 times the 0.5 uA
+xff_fdiode    ff_fall     ff_fall     gnd         gnd         sg13_hv_nmos w=1u    l=1u    ng=1  $ takes what exceeds the replica
+xff_sinkout   out         ff_fall     gnd         gnd         sg13_hv_nmos w=10u   l=1u    ng=1  $ ratio 10
+xff_rdiode    ff_in       ff_in       gnd         gnd         sg13_hv_nmos w=1u    l=1u    ng=1  $ takes the rising current beyond the sink
+xff_rcopy     ff_up       ff_in       gnd         gnd         sg13_hv_nmos w=10u   l=1u    ng=1  $ ratio 10
+xff_updiode   ff_up       ff_up       vin         vin         sg13_hv_pmos w=2u    l=0.5u  ng=1  $ same as xff_pushout
+xff_pushout   out         ff_up       vin         vin         sg13_hv_pmos w=2u    l=0.5u  ng=1  $ unity; ratio 3 overcorrected to 0.98 V after the rise
 
 .ends ea

@@ -174,3 +174,113 @@ The short bench gave no settling time with the short applied in regulation.
 Its window ended at the release edge, where the switch was already partly open,
 so the last sample lay outside the band. The window now stops 20 ns before the
 release.
+
+22 Diodes across the nulling resistor as a rise detector
+--------------------------------------------------------
+
+Two PMOS diodes across Rz were tried, so that a fast output rise would reach
+the pass gate through Cc without the 30 ns lag of Rz. The peak after a short
+opened did not move (1.62 V at typical in a design deck with the enables held
+high, schematic). The node behind Cc follows VOUT, and the diode threshold of
+about 0.6 V takes up the whole 0.6 V rise, so Cc delivers almost no charge. The
+diodes were removed, and a detector with its own capacitor and gain took their
+place.
+
+23 Pull-up boost drove the pass gate to VIN
+-------------------------------------------
+
+With the pull-up boost fed straight from VIN, the load release from 10 to
+0.1 mA at fast_hot swung the output between 1.03 and 1.28 V with a period near
+1 us (same design deck). At light load VOUT sheds its excess at only
+0.33 V/us, so the boost kept pushing until the gate reached VIN and the pass
+was off, and the 4 uA of the amplifier then took about 2 us to bring it back.
+The pull-ups now draw through a copy of 30 pass units whose gate is the pass
+gate, which passes only a few uA near the light-load gate level. The trough
+after the release rose to 1.16 V.
+
+24 Lid turned the pull-up into a sink
+-------------------------------------
+
+The first lid also fed the pull-up's diode. With the lid starved, the mirror
+pulled the diode node 1.5 V below VIN, and the output PMOS conducted from the
+gate back into the lid node and down through the diode, about 8 uA against the
+amplifier's 4 uA. The gate stuck 0.44 V below VIN and the output stayed at
+1.6 V after a short opened. The diodes now sit on VIN and only the output
+devices draw through the lid.
+
+25 Feedforward push overcorrected
+---------------------------------
+
+A pull-up ratio of 3 in the rising half of the input feedforward lowered the
+peak after a 1.6 to 3.3 V input step only from 1.50 to 1.43 V at fast_hot and
+left a trough of 0.98 to 0.99 V after the ramp at typical and fast_hot, because
+the push lasts the whole ramp. The ratio is back to 1.
+
+26 Fast-event rows still missed
+-------------------------------
+
+The fast paths lowered most peaks but did not bring the output within 1.0 to
+1.26 V. The attempts are listed below with the figure each gave, the first
+three from the design decks of entries 22 to 24 (enables held high, no
+sequencer, schematic) and the last from ``signoff sim`` on the fast-event,
+short and wake-up benches (schematic, typ, slow_cold and fast_hot).
+
+The following table lists the attempts at typical, or at the corner named.
+
+====================================  ============  ============  ============  ============
+Event                                 no paths      Rz diodes     direct pull   with lid
+====================================  ============  ============  ============  ============
+short opens at 0.1 mA, peak           1.62 V        1.62 V        1.49 V        1.53 V
+load 10 to 0.1 mA, peak               1.54 V        1.54 V        1.28 V        1.30 V
+load 10 to 0.1 mA, fast_hot trough    1.19 V        1.19 V        1.03 V        1.16 V
+load 0.1 to 10 mA, trough             0.95 V        0.95 V        1.04 V        0.95 V
+VIN 1.6 to 3.3 V, 0.1 mA, peak        2.42 V        not run       not run       1.54 V
+VIN 3.3 to 1.6 V, 0.1 mA, trough      0.84 V        not run       not run       0.97 V
+====================================  ============  ============  ============  ============
+
+The direct pull-ups met the load step at typical only because the relay of
+entry 23 held the gate low. The last column is the committed design, whose
+figures at every corner are the following.
+
+====================================  ============  ============  ============
+Figure                                typ           slow_cold     fast_hot
+====================================  ============  ============  ============
+short release peak                    1.553 V       1.554 V       1.681 V
+short release excursions              3             2 to 3        3
+load 0.1 to 10 mA trough              0.955 V       0.972 V       0.927 V
+load 0.1 to 10 mA excursions          2             1             3
+load 10 to 0.1 mA peak                1.300 V       1.298 V       1.312 V
+load 10 to 0.1 mA excursions          3             3             3
+load 0.5 to 5 mA trough               1.073 V       1.084 V       1.059 V
+load 5 to 0.5 mA peak                 1.265 V       1.265 V       1.265 V
+load 5 to 0.5 mA excursions           2             2             2
+VIN rise peak, 0.1 / 10 mA            1.538 / 1.368 V  1.592 / 1.362 V  1.495 / 1.374 V
+VIN rise excursions, 0.1 / 10 mA      2 / 1         2 / 1         2 / 2
+VIN fall trough, 0.1 / 10 mA          0.965 / 0.969 V  0.911 / 0.919 V  1.080 / 1.053 V
+VIN fall peak, 0.1 mA                 1.278 V       1.251 V       1.204 V
+VIN fall excursions, 0.1 mA           3             2             1
+wake-up into 0.1 mA, overshoot        5.4 mV        0.0 mV        86.8 mV
+wake-up into 0.1 mA, excursions       1             1             3
+====================================  ============  ============  ============
+
+Two causes remain. The rise detector reached the pass gate about 20 ns after
+the output started to rise, while the output passes 1.26 V within 10 ns of a
+short opening, so its charge came too late. With the longer input mirror of
+entry 27 it is slower still, and the short's release peaks as it did without
+the fast paths. The lid, which stopped the relay
+of entry 23, also weakens the pull-up boost near the light-load gate level,
+which is where the load release, the input rise and the light-load wake-up
+need it. The wake-up into 0.1 mA at fast_hot overshoots more than the 72 mV
+measured before the fast paths.
+
+27 Rise detector put current on the gate at rest
+------------------------------------------------
+
+Regulation with 20 mismatch samples at 3.3 V gave outputs of 1.12 to 1.18 V in
+six samples at each corner, and one sample at slow_cold and 1.6 V found no
+operating point. The unity copy of the detector's input diode (L 1 um) sat at
+3.3 V of drain against 0.45 V on the diode, so channel-length modulation and
+about 10% of mismatch brought it up to the 1.45 uA replica, and the gain of
+160 pulled the gate down until the sink boost balanced it. Input devices of
+W 8 um and L 4 um bring all 120 samples to 1.1948 to 1.2047 V. The detector
+input is slower with them.
