@@ -259,7 +259,7 @@ VIN rise excursions, 0.1 / 10 mA      2 / 1         2 / 1         2 / 2
 VIN fall trough, 0.1 / 10 mA          0.965 / 0.969 V  0.911 / 0.919 V  1.080 / 1.053 V
 VIN fall peak, 0.1 mA                 1.278 V       1.251 V       1.204 V
 VIN fall excursions, 0.1 mA           3             2             1
-wake-up into 0.1 mA, overshoot        5.4 mV        0.0 mV        86.8 mV
+wake-up into 0.1 mA, overshoot        5.4 mV        0.0 mV        86.7 mV
 wake-up into 0.1 mA, excursions       1             1             3
 ====================================  ============  ============  ============
 
