@@ -61,7 +61,7 @@ xbot12    bot9     gnd      gnd rppd w=1u l=31.4u b=3
 * lagged VOUT. At fast_hot the boosted gate moved VOUT faster than that, and
 * the output overshot by 137 mV on wake-up. A capacitor from vout to fb lets
 * fb follow VOUT at high frequency.
-xfeedforward vout  fb       cap_cmim w=18.3u l=18.3u                    $ 0.5 pF removed the overshoot; 1 and 2 pF slowed the wake-up by 0.1 and 0.5 us
+xfeedforward vout  fb       cap_cmim w=25.8u l=25.8u                    $ 1 pF; fb lagged a rising VOUT by 20 mV or more with 0.5 pF, and 2 pF slowed the wake-up by 0.5 us
 
 * ==============================================================================
 * Output discharge

@@ -106,32 +106,8 @@ xup_ref       up_sense    bias_sink   gnd         gnd         sg13_hv_nmos w=3u 
 xup_diode     up_sense    up_sense    gnd         gnd         sg13_hv_nmos w=1u    l=0.5u  ng=1  $ takes the excess
 xup_mirror    up_pgate    up_sense    gnd         gnd         sg13_hv_nmos w=16u   l=0.5u  ng=2  $ ratio 16
 xup_pdiode    up_pgate    up_pgate    vin         vin         sg13_hv_pmos w=2u    l=0.5u  ng=1  $ small diode for a fast node
-xup_boost     out         up_pgate    lid         vin         sg13_hv_pmos w=32u   l=0.5u  ng=4  $ ratio 16
+xup_boost     out         up_pgate    vin         vin         sg13_hv_pmos w=16u   l=0.5u  ng=2  $ ratio 8, about 20 gm1; 16 relayed at 10 mA as VIN rose
 xup_off       up_sense    amp_off     gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
-
-* ------------------------------------------------------------------------------
-* Rise detector
-* ------------------------------------------------------------------------------
-
-* The 1 uA standing current is subtracted by a 1.45 uA replica before the
-* gain of 160, so mismatch cannot put current on the gate at rest.
-
-xrise_cap     vout        rise_in                             cap_cmim     w=6.8u  l=6.8u        $ 70 fF; 0.45 uA of dead zone is 6.4 V/us, above the wake-up slope
-xrise_bias    rise_in     bias_p      vin         vin         sg13_hv_pmos w=8u    l=2u    ng=1  $ one PMOS unit, 1 uA standing
-xrise_diode   rise_in     rise_in     gnd         gnd         sg13_hv_nmos w=8u    l=4u    ng=1  $ low-swing input; L 4 um keeps the copy within 3% at 3.3 V of drain
-xrise_copy    rise_out    rise_in     gnd         gnd         sg13_hv_nmos w=8u    l=4u    ng=1  $ unity copy
-xrise_replica rise_out    bias_p      vin         vin         sg13_hv_pmos w=11.6u l=2u    ng=1  $ 1.45 uA
-xrise_pdiode  rise_out    rise_out    vin         vin         sg13_hv_pmos w=0.5u  l=1u    ng=1  $ small diode, so the boost gains 160 and 70 fF acts as 11 pF
-xrise_boost   out         rise_out    lid         vin         sg13_hv_pmos w=40u   l=0.5u  ng=4  $ ratio 160
-
-xrise_block   rise_in     detect      gnd         gnd         sg13_hv_nmos w=4u    l=0.5u  ng=1  $ blocked while the sink boost conducts
-xrise_off     rise_in     amp_off     gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
-
-* pull-up lid
-* The pull-ups draw from VIN through a copy of 30 pass units, whose gate is
-* the pass gate. Near the light-load gate level the copy passes a few uA only,
-* so the pull-ups cannot drive the gate to VIN and leave the pass off.
-xlid          lid         out         vin         vin         sg13_hv_pmos w=60u   l=0.5u  ng=30 $ 30 pass units, 1/33 of the pass current
 
 * ------------------------------------------------------------------------------
 * Input feedforward
@@ -153,5 +129,56 @@ xff_rdiode    ff_in       ff_in       gnd         gnd         sg13_hv_nmos w=1u 
 xff_rcopy     ff_up       ff_in       gnd         gnd         sg13_hv_nmos w=10u   l=1u    ng=1  $ ratio 10
 xff_updiode   ff_up       ff_up       vin         vin         sg13_hv_pmos w=2u    l=0.5u  ng=1  $ same as xff_pushout
 xff_pushout   out         ff_up       vin         vin         sg13_hv_pmos w=2u    l=0.5u  ng=1  $ unity; ratio 3 overcorrected to 0.98 V after the rise
+
+* ------------------------------------------------------------------------------
+* Output shunt
+* ------------------------------------------------------------------------------
+
+* A rise of VOUT faster than 5 V/us drives its excess current through xshunt_cap
+* into the diode, and the shunt takes 1000 times that from VOUT. With 8 pF the
+* shunt acts as 8 nF, so a released short lifts VOUT at about 3 V/us instead of
+* 90 V/us. The node rests at ground, so the shunt draws nothing at rest.
+
+xshunt_cap    vout        shunt_in                            cap_cmim     w=73u   l=73u         $ 8 pF
+xshunt_diode  shunt_in    shunt_in    gnd         gnd         sg13_hv_nmos w=1u    l=0.45u ng=1  $ unit
+xshunt        vout        shunt_in    gnd         gnd         sg13_hv_nmos w=1000u l=0.45u ng=100 $ ratio 1000, 27 mA near 1 V of gate; gate never above VOUT, so L 0.45 um
+xshunt_off    shunt_in    amp_off     gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
+
+* limit flag
+xcut_invp     cut_b       boost_cut   vin         vin         sg13_hv_pmos w=1u    l=0.5u  ng=1  $ minimum inverter
+xcut_invn     cut_b       boost_cut   gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ minimum inverter; L 0.6 um for a VIN gate
+
+* dead zone
+* The sinks hold the node at ground below 5 V/us, so the wake-up's 2.4 to
+* 4.5 V/us never reaches the shunt. While the current limit acts, only the
+* first sink stays and the dead zone drops to 1 V/us for the recovery.
+xdz_src       dz          bias_p      vin         vin         sg13_hv_pmos w=4u    l=2u    ng=1  $ half a PMOS unit, 0.5 uA
+xdz_diode     dz          dz          gnd         gnd         sg13_hv_nmos w=0.5u  l=0.5u  ng=1  $ unit
+xdz_sink      shunt_in    dz          gnd         gnd         sg13_hv_nmos w=8u    l=0.5u  ng=1  $ ratio 16, 8 uA is 1 V/us on 8 pF
+xdz_sink_cut  shunt_in    dz          dz_cut      gnd         sg13_hv_nmos w=32u   l=0.5u  ng=4  $ ratio 64, 32 uA more for 5 V/us
+xdz_cut       dz_cut      cut_b       gnd         gnd         sg13_hv_nmos w=10u   l=0.6u  ng=1  $ switch, wide against the 32 uA; L 0.6 um for a VIN gate
+
+* floor
+* While the current limit acts, a follower holds the node just below
+* conduction, so the shunt answers a release within a few ns. The node starts
+* from ground otherwise, and VOUT would pass 1.26 V before the shunt conducts.
+xfloor_src    floor_top   bias_p      vin         vin         sg13_hv_pmos w=8u    l=2u    ng=1  $ PMOS unit, 1 uA
+xfloor_sw     floor_gate  cut_b       floor_top   vin         sg13_hv_pmos w=1u    l=0.5u  ng=1  $ switch; PMOS, so the stack keeps its headroom at 1.6 V
+xfloor_fdiode floor_gate  floor_gate  floor_mid   gnd         sg13_hv_nmos w=66.5u l=0.6u  ng=5  $ 50 follower units, 0.02 uA each
+xfloor_ddiode floor_mid   floor_mid   gnd         gnd         sg13_hv_nmos w=50u   l=0.45u ng=5  $ 50 shunt diode units, 0.02 uA each
+xfloor_supply floor_drain cut_b       vin         vin         sg13_hv_pmos w=4u    l=0.5u  ng=1  $ switch; the follower would leak 40 nA from VIN at fast_hot
+xfloor        floor_drain floor_gate  shunt_in    gnd         sg13_hv_nmos w=533u  l=0.6u  ng=40 $ 400 units carry the 8 uA sink at 0.02 uA each, so the shunt idles near 20 uA
+xfloor_clear  floor_gate  cut_b       gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
+
+* gate pull-up
+* After a short opens, the pass gate must rise about 0.7 V, twice what Cc
+* couples from VOUT. The shunt current beyond 2 mA lifts it while the limit
+* flag lasts. Outside a limit event the path stays off, since at 10 mA it
+* relayed with the sink boost as VIN rose.
+xrise_copy    rise_out    shunt_in    rise_src    gnd         sg13_hv_nmos w=2u    l=0.9u  ng=1  $ W/L of the diode; L 0.9 um holds the copy within the replica at 0.8 V below VIN of drain
+xrise_sw      rise_src    boost_cut   gnd         gnd         sg13_hv_nmos w=4u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
+xrise_replica rise_out    bias_p      vin         vin         sg13_hv_pmos w=16u   l=2u    ng=2  $ two PMOS units, 2 uA, 100 times the floor
+xrise_pdiode  rise_out    rise_out    vin         vin         sg13_hv_pmos w=1u    l=0.5u  ng=1  $ unit
+xrise_boost   out         rise_out    vin         vin         sg13_hv_pmos w=32u   l=0.5u  ng=4  $ ratio 32
 
 .ends ea
