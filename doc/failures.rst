@@ -284,3 +284,132 @@ about 10% of mismatch brought it up to the 1.45 uA replica, and the gain of
 160 pulled the gate down until the sink boost balanced it. Input devices of
 W 8 um and L 4 um bring all 120 samples to 1.1948 to 1.2047 V. The detector
 input is slower with them.
+
+28 Output shunt conducted too late after a short opened
+-------------------------------------------------------
+
+The rise detector now drives an NMOS shunt on VOUT (ratio 1000) instead of
+the pass gate. Its diode node rests at ground and needs about 0.6 V more for
+27 mA, so with 4 pF into a node of 6 pF, VOUT had to rise about 0.9 V before
+the shunt took the current. The node was therefore held near conduction while
+the current limit acted. The attempts are listed below, each from a design
+deck with the enables held high, a 2 us short to 0.6 V at 0.1 mA and the
+schematic, peak after the release at typ, slow_cold and fast_hot.
+
+======================================================  ========  =========  ========
+Node held during the short                              typ       slow_cold  fast_hot
+======================================================  ========  =========  ========
+25 uA from VIN against a 20 uA dead zone                1.548 V   1.478 V    1.648 V
+1 uA from VIN, gate pull-up from the shunt current      1.302 V   1.325 V    1.404 V
+follower at 1 uA a unit behind an NMOS switch           1.347 V   1.421 V    1.352 V
+1.5 uA from VIN behind a PMOS switch                    1.311 V   1.334 V    1.267 V
+follower at 0.02 uA a unit behind a PMOS switch, 8 pF   1.278 V   1.252 V    1.297 V
+======================================================  ========  =========  ========
+
+The last two rows include the keeper of entry 30. A current into the node kept
+the shunt on after the release. The shunt then
+held VOUT near 0.9 V while the amplifier, which read a low output, pulled the
+gate down, and VOUT jumped when the current stopped. The first one also took
+19 mA of the short at typical. The follower behind an NMOS switch had no
+headroom at 1.6 V. The follower of the last row stops sourcing once VOUT lifts
+the node, and holds the shunt near 20 uA during the short, so the short's
+current moves by less than 0.1 mA. While the limit acts, the dead zone falls
+to 1 V/us, so the shunt also slows the recovery after the release.
+
+29 Gate pull-up latched the output low
+--------------------------------------
+
+The pull-up that lifts the pass gate after a release copies the shunt diode
+current and subtracts a replica. With 3 uA held in the node against a 2 uA
+replica, the copy lifted the gate during the short, and the output stayed at
+0.90 V after the release at typical and at 0 V from the start at fast_hot. A
+0.5 uA replica with a ratio of 32 left the output at 0.28 V at typical and at
+0 V at fast_hot. The replica is now 2 uA, 100 times the 0.02 uA that the
+follower leaves in the diode, and the path is switched off whenever the limit
+does not act.
+
+30 Held boost cut lost an operating point
+-----------------------------------------
+
+A keeper held boost_cut high while fb stayed more than about 37 mV below the
+reference, from the otherwise unused half of the pull-up detector, so the sink
+boost stayed cut through the recovery. It lowered the peak after a release to
+1.271, 1.256 and 1.299 V in the design deck. The regulation bench, however,
+found no operating point in sample 9 at slow_cold and 1.6 V (VOUT -0.77 V at
+0.1 mA), also with nodesets on boost_cut and its inverse. The keeper was
+removed, which gives 1.291, 1.242 and 1.327 V in the same deck.
+
+31 fb lagged VOUT after a short
+-------------------------------
+
+During a short fb sits near 0.3 V. As VOUT came back, fb lagged behind half of
+VOUT by 20 mV or more with the 0.5 pF of entry 11, and the pull-up boost
+started late. A 1 pF capacitor from vout to fb changed the typical figures of
+the design decks as follows: peak after a release 1.320 to 1.295 V, peak after
+the 10 to 0.1 mA release 1.280 to 1.270 V, peak after the input rise 1.379 to
+1.351 V, and trough of the 0.1 to 10 mA step 0.958 to 0.976 V. The wake-up
+takes 3.15, 3.53 and 2.84 us at typ, slow_cold and fast_hot (3.02, 3.41 and
+2.75 us before the fast paths).
+
+32 Pull-up boost relayed at 10 mA
+---------------------------------
+
+With the lid of entry 23 removed, the pull-up boost at ratio 16 (about 40
+times gm1) relayed with the sink boost while VIN rose at 10 mA. The output
+swung between 1.12 and 1.34 V with a period near 0.2 us, and the input-step
+bench counted 16 and 27 excursions at typ and slow_cold. The shunt-driven gate
+pull-up had also been on outside limit events and added a 60 ns relay of its
+own, so it now works only while the limit acts. The following table gives the
+design-deck figures for three boost ratios at typ, slow_cold and fast_hot.
+
+========  ===================================  ===================================
+Ratio     10 to 0.1 mA release, peak           VIN rise at 10 mA, trough
+========  ===================================  ===================================
+16        1.269 / 1.272 / 1.265 V              1.17 / 1.12 / 1.18 V, relaying
+8         1.271 / 1.280 / 1.273 V              1.19 / 1.20 / 1.18 V
+4         1.297 / 1.312 / 1.298 V              1.19 / 1.20 / 1.19 V
+========  ===================================  ===================================
+
+Ratio 8 was kept. The light-load wake-up no longer overshoots (0.06 mV at
+fast_hot), since nothing now limits the pull-up near the light-load gate level.
+
+33 Fast-event rows still missed after the output shunt
+------------------------------------------------------
+
+The shunt, the boosts of entry 32 and the feedforward of entry 31 met every
+wake-up row and the 5 to 0.5 mA release, and lowered the other peaks, but
+left the rows below missed. The figures come from ``signoff sim`` on the
+short and fast-event benches (schematic) and are given at typ, slow_cold and
+fast_hot.
+
+================================  ===================================  ============================
+Row                               Figure                               Attempts
+================================  ===================================  ============================
+short_release_peak                1.296 / 1.243 / 1.330 V              entries 26 to 30
+short_release_excursions          3 / 2 / 5                            entries 26 and 28
+fast_load_step_trough (10 mA)     0.976 / 0.992 / 0.950 V              entries 26 and 31
+fast_load_release_peak (10 mA)    1.274 / 1.281 / 1.279 V              entries 26, 31 and 32
+fast_load_step_excursions         1 / 1 / 2 (10 mA)                    entry 26
+fast_load_release_excursions      2 / 2 / 3 (10 mA)                    entries 26 and 32
+fast_line_rise_peak (0.1 mA)      1.348 / 1.339 / 1.357 V              entries 25, 26, 31 and 32
+fast_line_rise_peak (10 mA)       1.343 / 1.335 / 1.349 V              entries 25, 26, 31 and 32
+fast_line_fall_trough (0.1 mA)    0.976 / 0.933 / 1.084 V              entries 26 and 31
+fast_line_fall_trough (10 mA)     0.989 / 0.955 / 1.056 V              entries 26 and 31
+fast_line_rise_excursions         2 / 3 / 2 (0.1 mA)                   entries 26 and 32
+fast_line_fall_excursions         2 / 1 / 1 (0.1 mA)                   entry 26
+================================  ===================================  ============================
+
+Two further attempts gave nothing. A level hold, in which the pull-up
+detector also fed the shunt diode (ratios 4 and 12), left the 10 to 0.1 mA
+release at 1.278 V at typical, because the 40 uA dead zone took most of its
+current. A feedforward push of ratio 2 left the
+input-rise peak at 1.347 V and lowered the trough after the ramp from 1.05 to
+1.02 V.
+
+Three causes remain. The skewed detectors of both boosts start from a node at
+ground that their few tens of nA take 0.1 to 0.5 us to lift, so each boost
+acts well after VOUT has crossed its threshold. After a short, VOUT reaches
+1.2 V with the gate still 50 to 80 mV short of the light-load level, and the
+pull-up boost then takes 0.2 us to close it. The input rise lifts VOUT at
+about 1.2 V/us, below the shunt's dead zone, in the first 0.1 us, before the
+feedforward has lifted its own input node.
