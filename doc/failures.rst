@@ -291,3 +291,242 @@ and ngspice's transient fallback returned a point with every supply still at
 10 TOhm, which lets Newton converge directly, and draw their load through
 ``benches/island_load.spice``, which takes its current only once VOUT is up.
 All 120 regulation runs then converge, at 1.1954 to 1.2055 V.
+
+33 Diodes across the nulling resistor as a rise detector
+--------------------------------------------------------
+
+Two PMOS diodes across Rz were tried, so that a fast output rise would reach
+the pass gate through Cc without the 30 ns lag of Rz. The peak after a short
+opened did not move (1.62 V at typical in a design deck with the enables held
+high, schematic). The node behind Cc follows VOUT, and the diode threshold of
+about 0.6 V takes up the whole 0.6 V rise, so Cc delivers almost no charge. The
+diodes were removed, and a detector with its own capacitor and gain took their
+place.
+
+34 Pull-up boost drove the pass gate to VIN
+-------------------------------------------
+
+With the pull-up boost fed straight from VIN, the load release from 10 to
+0.1 mA at fast_hot swung the output between 1.03 and 1.28 V with a period near
+1 us (same design deck). At light load VOUT sheds its excess at only
+0.33 V/us, so the boost kept pushing until the gate reached VIN and the pass
+was off, and the 4 uA of the amplifier then took about 2 us to bring it back.
+The pull-ups now draw through a copy of 30 pass units whose gate is the pass
+gate, which passes only a few uA near the light-load gate level. The trough
+after the release rose to 1.16 V.
+
+35 Lid turned the pull-up into a sink
+-------------------------------------
+
+The first lid also fed the pull-up's diode. With the lid starved, the mirror
+pulled the diode node 1.5 V below VIN, and the output PMOS conducted from the
+gate back into the lid node and down through the diode, about 8 uA against the
+amplifier's 4 uA. The gate stuck 0.44 V below VIN and the output stayed at
+1.6 V after a short opened. The diodes now sit on VIN and only the output
+devices draw through the lid.
+
+36 Feedforward push overcorrected
+---------------------------------
+
+A pull-up ratio of 3 in the rising half of the input feedforward lowered the
+peak after a 1.6 to 3.3 V input step only from 1.50 to 1.43 V at fast_hot and
+left a trough of 0.98 to 0.99 V after the ramp at typical and fast_hot, because
+the push lasts the whole ramp. The ratio is back to 1.
+
+37 Fast-event rows still missed
+-------------------------------
+
+The fast paths lowered most peaks but did not bring the output within 1.0 to
+1.26 V. The attempts are listed below with the figure each gave, the first
+three from the design decks of entries 33 to 35 (enables held high, no
+sequencer, schematic) and the last from ``signoff sim`` on the fast-event,
+short and wake-up benches (schematic, typ, slow_cold and fast_hot).
+
+The following table lists the attempts at typical, or at the corner named.
+
+====================================  ============  ============  ============  ============
+Event                                 no paths      Rz diodes     direct pull   with lid
+====================================  ============  ============  ============  ============
+short opens at 0.1 mA, peak           1.62 V        1.62 V        1.49 V        1.53 V
+load 10 to 0.1 mA, peak               1.54 V        1.54 V        1.28 V        1.30 V
+load 10 to 0.1 mA, fast_hot trough    1.19 V        1.19 V        1.03 V        1.16 V
+load 0.1 to 10 mA, trough             0.95 V        0.95 V        1.04 V        0.95 V
+VIN 1.6 to 3.3 V, 0.1 mA, peak        2.42 V        not run       not run       1.54 V
+VIN 3.3 to 1.6 V, 0.1 mA, trough      0.84 V        not run       not run       0.97 V
+====================================  ============  ============  ============  ============
+
+The direct pull-ups met the load step at typical only because the relay of
+entry 34 held the gate low. The last column is the committed design, whose
+figures at every corner are the following.
+
+====================================  ============  ============  ============
+Figure                                typ           slow_cold     fast_hot
+====================================  ============  ============  ============
+short release peak                    1.553 V       1.554 V       1.681 V
+short release excursions              3             2 to 3        3
+load 0.1 to 10 mA trough              0.955 V       0.972 V       0.927 V
+load 0.1 to 10 mA excursions          2             1             3
+load 10 to 0.1 mA peak                1.300 V       1.298 V       1.312 V
+load 10 to 0.1 mA excursions          3             3             3
+load 0.5 to 5 mA trough               1.073 V       1.084 V       1.059 V
+load 5 to 0.5 mA peak                 1.265 V       1.265 V       1.265 V
+load 5 to 0.5 mA excursions           2             2             2
+VIN rise peak, 0.1 / 10 mA            1.538 / 1.368 V  1.592 / 1.362 V  1.495 / 1.374 V
+VIN rise excursions, 0.1 / 10 mA      2 / 1         2 / 1         2 / 2
+VIN fall trough, 0.1 / 10 mA          0.965 / 0.969 V  0.911 / 0.919 V  1.080 / 1.053 V
+VIN fall peak, 0.1 mA                 1.278 V       1.251 V       1.204 V
+VIN fall excursions, 0.1 mA           3             2             1
+wake-up into 0.1 mA, overshoot        5.4 mV        0.0 mV        86.7 mV
+wake-up into 0.1 mA, excursions       1             1             3
+====================================  ============  ============  ============
+
+Two causes remain. The rise detector reached the pass gate about 20 ns after
+the output started to rise, while the output passes 1.26 V within 10 ns of a
+short opening, so its charge came too late. With the longer input mirror of
+entry 38 it is slower still, and the short's release peaks as it did without
+the fast paths. The lid, which stopped the relay
+of entry 34, also weakens the pull-up boost near the light-load gate level,
+which is where the load release, the input rise and the light-load wake-up
+need it. The wake-up into 0.1 mA at fast_hot overshoots more than the 72 mV
+measured before the fast paths.
+
+38 Rise detector put current on the gate at rest
+------------------------------------------------
+
+Regulation with 20 mismatch samples at 3.3 V gave outputs of 1.12 to 1.18 V in
+six samples at each corner, and one sample at slow_cold and 1.6 V found no
+operating point. The unity copy of the detector's input diode (L 1 um) sat at
+3.3 V of drain against 0.45 V on the diode, so channel-length modulation and
+about 10% of mismatch brought it up to the 1.45 uA replica, and the gain of
+160 pulled the gate down until the sink boost balanced it. Input devices of
+W 8 um and L 4 um bring all 120 samples to 1.1948 to 1.2047 V. The detector
+input is slower with them.
+
+39 Output shunt conducted too late after a short opened
+-------------------------------------------------------
+
+The rise detector now drives an NMOS shunt on VOUT (ratio 1000) instead of
+the pass gate. Its diode node rests at ground and needs about 0.6 V more for
+27 mA, so with 4 pF into a node of 6 pF, VOUT had to rise about 0.9 V before
+the shunt took the current. The node was therefore held near conduction while
+the current limit acted. The attempts are listed below, each from a design
+deck with the enables held high, a 2 us short to 0.6 V at 0.1 mA and the
+schematic, peak after the release at typ, slow_cold and fast_hot.
+
+======================================================  ========  =========  ========
+Node held during the short                              typ       slow_cold  fast_hot
+======================================================  ========  =========  ========
+25 uA from VIN against a 20 uA dead zone                1.548 V   1.478 V    1.648 V
+1 uA from VIN, gate pull-up from the shunt current      1.302 V   1.325 V    1.404 V
+follower at 1 uA a unit behind an NMOS switch           1.347 V   1.421 V    1.352 V
+1.5 uA from VIN behind a PMOS switch                    1.311 V   1.334 V    1.267 V
+follower at 0.02 uA a unit behind a PMOS switch, 8 pF   1.278 V   1.252 V    1.297 V
+======================================================  ========  =========  ========
+
+The last two rows include the keeper of entry 41. A current into the node kept
+the shunt on after the release. The shunt then
+held VOUT near 0.9 V while the amplifier, which read a low output, pulled the
+gate down, and VOUT jumped when the current stopped. The first one also took
+19 mA of the short at typical. The follower behind an NMOS switch had no
+headroom at 1.6 V. The follower of the last row stops sourcing once VOUT lifts
+the node, and holds the shunt near 20 uA during the short, so the short's
+current moves by less than 0.1 mA. While the limit acts, the dead zone falls
+to 1 V/us, so the shunt also slows the recovery after the release.
+
+40 Gate pull-up latched the output low
+--------------------------------------
+
+The pull-up that lifts the pass gate after a release copies the shunt diode
+current and subtracts a replica. With 3 uA held in the node against a 2 uA
+replica, the copy lifted the gate during the short, and the output stayed at
+0.90 V after the release at typical and at 0 V from the start at fast_hot. A
+0.5 uA replica with a ratio of 32 left the output at 0.28 V at typical and at
+0 V at fast_hot. The replica is now 2 uA, 100 times the 0.02 uA that the
+follower leaves in the diode, and the path is switched off whenever the limit
+does not act.
+
+41 Held boost cut lost an operating point
+-----------------------------------------
+
+A keeper held boost_cut high while fb stayed more than about 37 mV below the
+reference, from the otherwise unused half of the pull-up detector, so the sink
+boost stayed cut through the recovery. It lowered the peak after a release to
+1.271, 1.256 and 1.299 V in the design deck. The regulation bench, however,
+found no operating point in sample 9 at slow_cold and 1.6 V (VOUT -0.77 V at
+0.1 mA), also with nodesets on boost_cut and its inverse. The keeper was
+removed, which gives 1.291, 1.242 and 1.327 V in the same deck.
+
+42 fb lagged VOUT after a short
+-------------------------------
+
+During a short fb sits near 0.3 V. As VOUT came back, fb lagged behind half of
+VOUT by 20 mV or more with the 0.5 pF of entry 11, and the pull-up boost
+started late. A 1 pF capacitor from vout to fb changed the typical figures of
+the design decks as follows: peak after a release 1.320 to 1.295 V, peak after
+the 10 to 0.1 mA release 1.280 to 1.270 V, peak after the input rise 1.379 to
+1.351 V, and trough of the 0.1 to 10 mA step 0.958 to 0.976 V. The wake-up
+takes 3.15, 3.53 and 2.84 us at typ, slow_cold and fast_hot (3.02, 3.41 and
+2.75 us before the fast paths).
+
+43 Pull-up boost relayed at 10 mA
+---------------------------------
+
+With the lid of entry 34 removed, the pull-up boost at ratio 16 (about 40
+times gm1) relayed with the sink boost while VIN rose at 10 mA. The output
+swung between 1.12 and 1.34 V with a period near 0.2 us, and the input-step
+bench counted 16 and 27 excursions at typ and slow_cold. The shunt-driven gate
+pull-up had also been on outside limit events and added a 60 ns relay of its
+own, so it now works only while the limit acts. The following table gives the
+design-deck figures for three boost ratios at typ, slow_cold and fast_hot.
+
+========  ===================================  ===================================
+Ratio     10 to 0.1 mA release, peak           VIN rise at 10 mA, trough
+========  ===================================  ===================================
+16        1.269 / 1.272 / 1.265 V              1.17 / 1.12 / 1.18 V, relaying
+8         1.271 / 1.280 / 1.273 V              1.19 / 1.20 / 1.18 V
+4         1.297 / 1.312 / 1.298 V              1.19 / 1.20 / 1.19 V
+========  ===================================  ===================================
+
+Ratio 8 was kept. The light-load wake-up no longer overshoots (0.06 mV at
+fast_hot), since nothing now limits the pull-up near the light-load gate level.
+
+44 Fast-event rows still missed after the output shunt
+------------------------------------------------------
+
+The shunt, the boosts of entry 43 and the feedforward of entry 42 met every
+wake-up row and the 5 to 0.5 mA release, and lowered the other peaks, but
+left the rows below missed. The figures come from ``signoff sim`` on the
+short and fast-event benches (schematic) and are given at typ, slow_cold and
+fast_hot.
+
+================================  ===================================  ============================
+Row                               Figure                               Attempts
+================================  ===================================  ============================
+short_release_peak                1.296 / 1.243 / 1.330 V              entries 37 to 41
+short_release_excursions          3 / 2 / 5                            entries 37 and 39
+fast_load_step_trough (10 mA)     0.976 / 0.992 / 0.950 V              entries 37 and 42
+fast_load_release_peak (10 mA)    1.274 / 1.281 / 1.279 V              entries 37, 42 and 43
+fast_load_step_excursions         1 / 1 / 2 (10 mA)                    entry 37
+fast_load_release_excursions      2 / 2 / 3 (10 mA)                    entries 37 and 43
+fast_line_rise_peak (0.1 mA)      1.348 / 1.339 / 1.357 V              entries 36, 37, 42 and 43
+fast_line_rise_peak (10 mA)       1.343 / 1.335 / 1.349 V              entries 36, 37, 42 and 43
+fast_line_fall_trough (0.1 mA)    0.976 / 0.933 / 1.084 V              entries 37 and 42
+fast_line_fall_trough (10 mA)     0.989 / 0.955 / 1.056 V              entries 37 and 42
+fast_line_rise_excursions         2 / 3 / 2 (0.1 mA)                   entries 37 and 43
+fast_line_fall_excursions         2 / 1 / 1 (0.1 mA)                   entry 37
+================================  ===================================  ============================
+
+Two further attempts gave nothing. A level hold, in which the pull-up
+detector also fed the shunt diode (ratios 4 and 12), left the 10 to 0.1 mA
+release at 1.278 V at typical, because the 40 uA dead zone took most of its
+current. A feedforward push of ratio 2 left the
+input-rise peak at 1.347 V and lowered the trough after the ramp from 1.05 to
+1.02 V.
+
+Three causes remain. The skewed detectors of both boosts start from a node at
+ground that their few tens of nA take 0.1 to 0.5 us to lift, so each boost
+acts well after VOUT has crossed its threshold. After a short, VOUT reaches
+1.2 V with the gate still 50 to 80 mV short of the light-load level, and the
+pull-up boost then takes 0.2 us to close it. The input rise lifts VOUT at
+about 1.2 V/us, below the shunt's dead zone, in the first 0.1 us, before the
+feedforward has lifted its own input node.
