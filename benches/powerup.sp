@@ -19,9 +19,10 @@ xdut vin vout 0 vlogic vref ibias en_bias en_amp en_pass ss_run pg licora
 rload vout 0 12k
 
 * The kit buffers' inner nodes float while VLOGIC is absent. At -20 C on the
-* 10 ms ramp ngspice lost its timestep on one of them, and 10 TOhm from every
-* node to ground (0.3 pA at most) lets it go on.
-.option rshunt=1e13
+* 10 ms ramp ngspice lost its timestep on one of them, and 1 TOhm from every
+* node to ground (3.3 pA at most) lets it go on. 10 TOhm still failed in one
+* sample at slow_cold.
+.option rshunt=1e12
 
 .tran {ramp/200} {2*ramp+2u}
 

@@ -10,13 +10,17 @@ Design review
 
 The plan was reviewed before design by readers who had no part in it. They
 worked concrete cases through it at the worst corners and recomputed its
-budgets. A second review of the plan added cases S1 to S3. Each finding is
-listed below with its severity, the fix and the test or run that covers it.
+budgets. A second review of the plan added cases S1 to S3. After the first
+cut met every locked row, review runs of fast events and of crossings of the
+corners, and a review of the fast paths and the drawn core, added cases R11 to
+R18. Each finding is listed below with its severity, the fix and the test or
+run that covers it.
 
-The status column gives the result of ``signoff run signoff/licora.toml`` on
-the schematic (transistor-level blocks, kit device models, estimated wire loads,
-no extraction yet). A status of "open" means that the row is printed as missed
-or not built and stands in ``signoff/pending``.
+The status column gives the result of ``signoff run signoff/licora.toml`` with
+the drawn core extracted (Magic, capacitance only, parallel fingers merged) and
+every other block as its schematic (kit device models, estimated wire loads).
+A status of "open" means that the row is printed as missed or not built and
+stands in ``signoff/pending``.
 
 2 Findings
 ----------
@@ -111,3 +115,51 @@ The table below holds one line for each finding.
      - Hysteresis placed outside the window, so the assert points stay at the window edge. Input pairs sized for 3 sigma of 2.4 mV.
      - Window block test deck with 20 samples at typ, run during design and not kept as a bench. Row power_good in the regulation bench, 20 samples at every corner and supply.
      - Met. Assert points 3.57 to 4.09% from 1.2 V. pg high in all 120 regulation runs.
+   * - R11
+     - The output leaves the island's range on fast events: a released short 1.55 to 1.69 V, load release 10 to 0.1 mA 1.52 to 1.59 V, VIN rise 2.39 to 2.43 V, VIN fall 0.84 to 0.86 V, load step 0.93 to 0.98 V.
+     - high
+     - An output shunt driven by a rise detector, a pull-up boost from VIN, an input feedforward and a 1 pF capacitor from VOUT to fb.
+     - Benches fast_load, fast_line and fast_wake at every corner, bench short with its release. Rows of the project's own for peak, trough and excursions, and short_release_peak.
+     - STATUS_R11
+   * - R12
+     - The load-step undershoot was measured from a level averaged during the ramp, 87 mV reported against 124 mV.
+     - medium
+     - The level before the step is taken from before the load leaves its first plateau, and the release's overshoot is printed too.
+     - Known-answer test of a ramped step whose output falls during the ramp, in ``tests/test_measure.py``. Stretch row load_step_undershoot.
+     - STATUS_R12
+   * - R13
+     - Wake-up into 0.1 mA overshoots 72 mV at fast_hot.
+     - medium
+     - The pull-up boost from VIN.
+     - Bench fast_wake at 0.1 and 10 mA at every corner, rows fast_wake_overshoot and fast_wake_peak.
+     - STATUS_R13
+   * - R14
+     - A rise detector's rest current into the gate shifts VOUT by 33 mV per uA, so output_low fails in some samples.
+     - medium
+     - The rise detector drives the output shunt instead of the gate, behind a dead zone, so no current reaches the gate at rest.
+     - Bench regulation with 20 samples at every corner and both supplies, rows output_low and output_high.
+     - STATUS_R14
+   * - R15
+     - A pull-up boost that starts at 30 mV on fb starts at the 1.26 V ceiling.
+     - high
+     - The pull-up boost starts about 10 mV above vref_ss on fb.
+     - Benches fast_wake and fast_line.
+     - STATUS_R15
+   * - R16
+     - Two boosts with late release relay around the regulation point, 1.02 to 1.36 V with a period near 0.3 us.
+     - high
+     - Proportional boosts that never conduct together, with bounded gain.
+     - Every fast-event bench prints its excursions beyond 2% and its settling time. Bench stability.
+     - STATUS_R16
+   * - R17
+     - A falling input has no fast path, so VOUT falls to 0.84 V.
+     - high
+     - A two-way feedforward from VIN's slope into the gate.
+     - Bench fast_line, VIN 3.3 to 1.6 V in 1 us at 0.1 and 10 mA, row fast_line_fall_trough.
+     - STATUS_R17
+   * - R18
+     - A rise detector into the gate has too little charge for a short's release at fast_hot.
+     - high
+     - The detector drives an NMOS shunt on VOUT, which needs far less charge, held near conduction while the limit acts.
+     - Bench short with its release at every corner, row short_release_peak.
+     - STATUS_R18

@@ -276,9 +276,10 @@ With VLOGIC absent and VIN ramping to 3.3 V in 10 ms at -20 C, the powerup
 bench stopped with a timestep too small at 1.7 ms, at node net1 of the kit's
 buffer xbuf_bias. Both samples failed on the fast process and one of two on
 the slow process, while the 1 us ramp ran. The buffer's inner node floats
-with no supply, and the solver lost its timestep on it. The bench now sets
-``rshunt`` to 10 TOhm (0.3 pA at most a node), and both crossings run to the
-end.
+with no supply, and the solver lost its timestep on it. The bench first set
+``rshunt`` to 10 TOhm, which mended both crossings, but one mismatch sample at
+slow_cold still stopped at 3.7 ms. It now sets 1 TOhm (3.3 pA at most a node),
+and the figures of every other run stay within 1 mV of their values before.
 
 32 Regulation samples with every supply at 0 V
 ----------------------------------------------
