@@ -18,13 +18,10 @@ ribias  ibias 0 100meg
 xdut vin vout 0 vlogic vref ibias en_bias en_amp en_pass ss_run pg licora
 rload vout 0 12k
 
-* The kit buffers' inner nodes float while VLOGIC is absent. At -20 C on the
-* 10 ms ramp ngspice lost its timestep on one of them, and 1 TOhm from every
-* node to ground (3.3 pA at most) lets it go on. 10 TOhm still failed in one
-* sample at slow_cold.
-.option rshunt=1e12
-
-.tran {ramp/200} {2*ramp+2u}
+* The kit buffers' inner nodes float while VLOGIC is absent. On the 10 ms ramp
+* at -20 C, steps of up to 0.4 ms lost ngspice's timestep on one of them in
+* some samples, so the step is held to a thousandth of the ramp.
+.tran {ramp/200} {2*ramp+2u} 0 {ramp/1000}
 
 .control
 set wr_singlescale

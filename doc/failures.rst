@@ -276,10 +276,12 @@ With VLOGIC absent and VIN ramping to 3.3 V in 10 ms at -20 C, the powerup
 bench stopped with a timestep too small at 1.7 ms, at node net1 of the kit's
 buffer xbuf_bias. Both samples failed on the fast process and one of two on
 the slow process, while the 1 us ramp ran. The buffer's inner node floats
-with no supply, and the solver lost its timestep on it. The bench first set
-``rshunt`` to 10 TOhm, which mended both crossings, but one mismatch sample at
-slow_cold still stopped at 3.7 ms. It now sets 1 TOhm (3.3 pA at most a node),
-and the figures of every other run stay within 1 mV of their values before.
+with no supply, and the solver lost its timestep on it. A shunt of 10 or
+1 TOhm on every node, and trapezoidal integration, each mended some of the
+failing runs and not others. The cause was the step size: ngspice took steps
+of up to 0.4 ms on the 10 ms ramp. The step is now held to a thousandth of the
+ramp, with no other option, and all 18 runs at the corners and 32 at the
+crossings go to the end, with figures within 1 mV of their values before.
 
 32 Regulation samples with every supply at 0 V
 ----------------------------------------------
