@@ -109,6 +109,11 @@ xup_pdiode    up_pgate    up_pgate    vin         vin         sg13_hv_pmos w=2u 
 xup_boost     out         up_pgate    vin         vin         sg13_hv_pmos w=16u   l=0.5u  ng=2  $ ratio 8, about 20 gm1; 16 relayed at 10 mA as VIN rose
 xup_off       up_sense    amp_off     gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
 
+* The mirror's leakage at fast_hot reached the gate eight times over and moved
+* VOUT with VIN. A small source into the diode takes it up, and carries no
+* current at rest, since the diode then sits at VIN.
+xup_bleed     up_pgate    bias_p      vin         vin         sg13_hv_pmos w=2u    l=2u    ng=1  $ quarter PMOS unit, 0.25 uA, 16 nA of detector excess
+
 * ------------------------------------------------------------------------------
 * Input feedforward
 * ------------------------------------------------------------------------------
@@ -129,6 +134,8 @@ xff_rdiode    ff_in       ff_in       gnd         gnd         sg13_hv_nmos w=1u 
 xff_rcopy     ff_up       ff_in       gnd         gnd         sg13_hv_nmos w=10u   l=1u    ng=1  $ ratio 10
 xff_updiode   ff_up       ff_up       vin         vin         sg13_hv_pmos w=2u    l=0.5u  ng=1  $ same as xff_pushout
 xff_pushout   out         ff_up       vin         vin         sg13_hv_pmos w=2u    l=0.5u  ng=1  $ unity; ratio 3 overcorrected to 0.98 V after the rise
+xff_bleed     ff_up       bias_p      vin         vin         sg13_hv_pmos w=2u    l=2u    ng=1  $ quarter PMOS unit, 0.25 uA takes the copy's leakage at rest, as xup_bleed
+xff_off       ff_in       amp_off     gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ switch; off, ff_in floated up on xff_cg's leakage and the copy drew ten times that; L 0.6 um for a VIN gate
 
 * ------------------------------------------------------------------------------
 * Output shunt

@@ -530,3 +530,34 @@ acts well after VOUT has crossed its threshold. After a short, VOUT reaches
 pull-up boost then takes 0.2 us to close it. The input rise lifts VOUT at
 about 1.2 V/us, below the shunt's dead zone, in the first 0.1 us, before the
 feedforward has lifted its own input node.
+
+45 Held boost cut lost operating points again
+--------------------------------------------
+
+The keeper of entry 41 was tried again with the load of
+``benches/island_load.spice`` and ``rshunt`` in the DC benches. The regulation
+bench with 20 mismatch samples (``signoff sim``, extracted core) converged at
+every sample at 1.6 V, but at 3.3 V it lost the first operating point in 14 of
+the 40 samples at typ and fast_hot. Gmin and source stepping failed, and the
+transient fallback returned its point with every supply near 0 V, so VOUT read
+-0.05 V at 0.1 mA while the later points of the sweep converged at 1.196 V.
+Nodesets on boost_cut, its inverse and the keeper nodes, 1000 Newton
+iterations and 200 gmin and source steps did not help in sample 1 at
+fast_hot. The keeper was removed again, so the sink boost is still released as
+soon as the limit lets go.
+
+46 Feedforward and pull-up boost leaked at fast_hot
+---------------------------------------------------
+
+The power-down current at fast_hot rose from 0.061 to 0.091 uA with the fast
+paths, and the output moved by 0.33 mV between 1.6 and 3.3 V at 10 mA
+(0.028 %, against 0.0023 % before them). Runs of the power-down and line decks
+at fast_hot with parts of the amplifier removed traced both to leakage that
+the fast paths multiply. In power-down, ff_in floated up on the leakage of
+xff_cg, and xff_rcopy drew ten times that from VIN (30 nA). In operation, the
+leakage of xup_mirror and xff_rcopy reached the gate through the pull-up
+boost and the feedforward push, and grew with VIN. A switch now grounds ff_in
+while the amplifier is off. A source of 0.25 uA from bias_p into each PMOS
+diode takes up the leakage at rest and leaves the diodes at VIN. With these,
+``signoff sim`` (extracted core) gives 0.0558 uA in power-down and 0.0023 %
+of line shift at fast_hot.
