@@ -186,6 +186,6 @@ xrise_copy    rise_out    shunt_in    rise_src    gnd         sg13_hv_nmos w=2u 
 xrise_sw      rise_src    boost_cut   gnd         gnd         sg13_hv_nmos w=4u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
 xrise_replica rise_out    bias_p      vin         vin         sg13_hv_pmos w=16u   l=2u    ng=2  $ two PMOS units, 2 uA, 100 times the floor
 xrise_pdiode  rise_out    rise_out    vin         vin         sg13_hv_pmos w=1u    l=0.5u  ng=1  $ unit
-xrise_boost   out         rise_out    vin         vin         sg13_hv_pmos w=32u   l=0.5u  ng=4  $ ratio 32
+xrise_boost   out         rise_out    vin         vin         sg13_hv_pmos w=192u  l=0.5u  ng=24 $ ratio 192; 32 left the release at 1.29 V at typ, 96 at 1.24 V
 
 .ends ea

@@ -561,3 +561,30 @@ while the amplifier is off. A source of 0.25 uA from bias_p into each PMOS
 diode takes up the leakage at rest and leaves the diodes at VIN. With these,
 ``signoff sim`` (extracted core) gives 0.0558 uA in power-down and 0.0023 %
 of line shift at fast_hot.
+
+47 Gate pull-up too weak after a short opened
+---------------------------------------------
+
+After a short opens, the shunt current reaches the pass gate through the
+pull-up of entry 40 only while the limit flag lasts, and at ratio 32 it closed
+too little of the gate before VOUT passed 1.26 V. Two ways of lifting the gate
+harder during the recovery were tried in a design deck (enables held high, a
+2 us short to 0.6 V at 0.1 mA, schematic). The following table gives the peak
+after the release at typ, slow_cold and fast_hot.
+
+==============================================  ========  =========  ========
+Design                                          typ       slow_cold  fast_hot
+==============================================  ========  =========  ========
+gate pull-up ratio 32 (before)                  1.291 V   1.242 V    1.327 V
+pull-up boost 16 more behind a cut_b switch     1.288 V   not run    1.330 V
+gate pull-up ratio 96                           1.239 V   1.229 V    1.299 V
+gate pull-up ratio 192                          1.226 V   1.230 V    1.280 V
+==============================================  ========  =========  ========
+
+The switched pull-up boost left VOUT at 1.166 V at the end of the fast_hot
+run and was dropped. Ratio 192 was kept. ``signoff sim`` on every bench at the
+three corners (extracted core) gives a release peak of 1.240, 1.227 and
+1.287 V with 2, 2 and 3 excursions, and leaves every other figure within
+1 mV, 0.1 dB or 0.1 degree of the run before it. Its leakage at rest moves
+VOUT by less than 0.1 mV at fast_hot. The fast_hot peak is still missed,
+because there the gate pull-up gains less at each step of its ratio.
