@@ -582,10 +582,11 @@ gate pull-up ratio 192                          1.226 V   1.230 V    1.280 V
 gate pull-up ratio 384                          1.243 V   1.212 V    1.278 V
 ==============================================  ========  =========  ========
 
-The switched pull-up boost left VOUT at 1.166 V at the end of the fast_hot
-run and was dropped. Ratio 384 gained nothing at fast_hot and lost at typ, so ratio 192 was kept. ``signoff sim`` on every bench at the
-three corners (extracted core) gives a release peak of 1.240, 1.227 and
-1.287 V with 2, 2 and 3 excursions, and leaves every other row's figure
-within 1.1 mV, 0.1 dB, 0.1 degree or 0.01 us of the run before it. Its leakage at rest moves
-VOUT by less than 0.1 mV at fast_hot. The fast_hot peak is still missed,
-because there the gate pull-up gains less at each step of its ratio.
+The switched pull-up boost left VOUT at 1.166 V at the end of the fast_hot run
+and was dropped. Ratio 384 gained nothing at fast_hot and lost at typ, so
+ratio 192 was kept. ``signoff sim`` on every bench at the three corners
+(extracted core) gives a release peak of 1.240, 1.227 and 1.287 V with 2, 2
+and 3 excursions, and leaves every other row's figure within 1.1 mV, 0.1 dB,
+0.1 degree or 0.01 us of the run before it. Its leakage at rest moves VOUT by
+less than 0.1 mV at fast_hot. The fast_hot peak is still missed, because there
+the gate pull-up gains less at each step of its ratio.
