@@ -9,7 +9,9 @@
 + v(xdut.xcore.bias_off)=0 v(xdut.xcore.amp_off)=0 v(xdut.xcore.pass_off)=0 v(xdut.xcore.ss_off)=0
 
 * Nodes that float with a block off kept Newton from converging in some
-* mismatch samples, and ngspice's transient fallback then returned a point
-* with every supply at 0 V. 10 TOhm from every node to ground (0.3 pA at most
-* a node) lets the operating point converge directly.
-.option rshunt=1e13
+* mismatch samples and crossings, and ngspice's transient fallback then
+* returned a point with every supply at 0 V. 100 GOhm from every node to
+* ground lets the operating point converge directly. The highest node
+* impedance of the enabled circuit is about 1 GOhm, and the figures moved by
+* less than 0.01% against 10 TOhm, which still failed at one crossing.
+.option rshunt=1e11

@@ -16,8 +16,8 @@ xdut vin vout 0 vlogic vref ibias en_bias en_amp en_pass ss_run pg fb amp_inp li
 + v(xdut.bias_on)={vdd} v(xdut.amp_on)={vdd} v(xdut.pass_on)={vdd} v(xdut.ss_on)={vdd}
 + v(xdut.bias_off)=0 v(xdut.amp_off)=0 v(xdut.pass_off)=0 v(xdut.ss_off)=0
 
-* 10 TOhm from every node, as in nodeset_on.spice
-.option rshunt=1e13
+* 100 GOhm from every node, as in nodeset_on.spice
+.option rshunt=1e11
 
 viset iset 0 dc {iload}
 xload vout iset island_load

@@ -290,10 +290,13 @@ With the extracted core, two of the 20 mismatch samples of the regulation
 bench at slow_cold and 1.6 V gave an output of -0.91 V and power-good near
 0 V. Gmin and source stepping failed on nodes that float while a block is off,
 and ngspice's transient fallback returned a point with every supply still at
-0 V while it reported success. The DC and AC benches now set ``rshunt`` to
-10 TOhm, which lets Newton converge directly, and draw their load through
-``benches/island_load.spice``, which takes its current only once VOUT is up.
-All 120 regulation runs then converge, at 1.1954 to 1.2055 V.
+0 V while it reported success. The DC and AC benches now set ``rshunt`` and
+draw their load through ``benches/island_load.spice``, which takes its current
+only once VOUT is up. With 10 TOhm all 120 regulation runs converged, but the
+loop gain at the crossing ss, -20 C, 1.6 V with VLOGIC at 1.32 V fell into the
+same state later. 100 GOhm, still a hundred times the highest node impedance
+of the enabled circuit, converges at every corner, sample and crossing, and
+moves no figure by more than 0.01%.
 
 33 Diodes across the nulling resistor as a rise detector
 --------------------------------------------------------

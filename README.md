@@ -11,9 +11,12 @@ The regulation loop is a PMOS-input folded-cascode error amplifier driving a
 PMOS pass device, Miller-compensated from the output to the pass gate through a
 nulling resistor. A sense unit beside the 1000 units of the pass array carries
 a thousandth of the output current into a 10:1 current comparator against
-2.5 uA, whose excess drives a PMOS clamp on the pass gate. A SystemVerilog
-sequencer in the 1.2 V logic domain brings the blocks up one clock apart and
-reports ready and timeout.
+2.5 uA, whose excess drives a PMOS clamp on the pass gate. Fast events (a short
+that opens, load and input steps in 1 us) are met by fast paths in the
+amplifier: an NMOS shunt on VOUT driven by a rise detector, a pull-up boost on
+the pass gate and a feedforward from VIN's slope. A SystemVerilog sequencer in
+the 1.2 V logic domain brings the blocks up one clock apart and reports ready
+and timeout.
 
 ## 1 Block diagram
 
@@ -31,9 +34,11 @@ reports ready and timeout.
 ```
 
 The blocks are hand-written SPICE subcircuits in `circuits/`, one a file, on
-sg13_hv devices, rppd resistors and cap_cmim capacitors. `circuits/licora.spice`
-is the top level with the four shifters, the output capacitor and the estimated
-wire loads. The sequencer is `logic/licora_seq.sv`.
+sg13_hv devices, rppd resistors and cap_cmim capacitors. The pass array, its
+sense unit and the current limit form one drawn cell, `core`
+(`circuits/core.spice`). `circuits/licora.spice` is the top level with the
+four shifters, the output capacitor and the estimated wire loads of the
+wiring outside the core. The sequencer is `logic/licora_seq.sv`.
 
 ## 2 Results at typical
 
