@@ -227,7 +227,8 @@ def write_record(folder, record=ROOT / RECORD):
 Each block's shortest testbench runs once at the crossings of process,
 temperature, supply, passives and VLOGIC that the specification's ranges
 allow beyond the three locked corners. The figures below come from the
-schematic netlists, in the run of ``make crossings`` on commit {commit()}.
+schematic netlists with the drawn core extracted (Magic, capacitance only),
+in the run of ``make crossings`` on commit {commit()}.
 
 1 Crossings
 -----------

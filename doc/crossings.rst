@@ -6,7 +6,8 @@ Licora crossings
 Each block's shortest testbench runs once at the crossings of process,
 temperature, supply, passives and VLOGIC that the specification's ranges
 allow beyond the three locked corners. The figures below come from the
-schematic netlists, in the run of ``make crossings`` on commit 960834b with uncommitted changes.
+schematic netlists with the drawn core extracted (Magic, capacitance only),
+in the run of ``make crossings`` on commit bc3ad8b with uncommitted changes.
 
 1 Crossings
 -----------
@@ -34,16 +35,16 @@ The following table gives the outcome of each run. A run is met when every
 row that it serves holds, missed when a row does not, and failed when a row
 got no figure.
 
-============================  ==========  ===  ===  ===  ===  ===  ===  ======  ===
-Block                         Testbench   C1   C2   C3   C4   C5   C6   C7      C8
-============================  ==========  ===  ===  ===  ===  ===  ===  ======  ===
-error amplifier               stability   met  met  met  met  met  met  failed  met
-divider and soft-start        softstart   met  met  met  met  met  met  met     met
-window comparator             regulation  met  met  met  met  met  met  met     met
-level shifters                powerup     met  met  met  met  met  met  met     met
-pass array and current limit  core_limit  met  met  met  met  met  met  met     met
-whole regulator               wakeup      met  met  met  met  met  met  met     met
-============================  ==========  ===  ===  ===  ===  ===  ===  ======  ===
+============================  ==========  ===  ===  ===  ===  ===  ===  ===  ===
+Block                         Testbench   C1   C2   C3   C4   C5   C6   C7   C8
+============================  ==========  ===  ===  ===  ===  ===  ===  ===  ===
+error amplifier               stability   met  met  met  met  met  met  met  met
+divider and soft-start        softstart   met  met  met  met  met  met  met  met
+window comparator             regulation  met  met  met  met  met  met  met  met
+level shifters                powerup     met  met  met  met  met  met  met  met
+pass array and current limit  core_limit  met  met  met  met  met  met  met  met
+whole regulator               wakeup      met  met  met  met  met  met  met  met
+============================  ==========  ===  ===  ===  ===  ===  ===  ===  ===
 
 3 Rows
 ------
@@ -51,34 +52,31 @@ whole regulator               wakeup      met  met  met  met  met  met  met     
 The following table gives the worst figure of each row at each crossing,
 in the row's unit, as judged by ``signoff sim``.
 
-==========  ========================  ===============================  ==========  ==========  ==========  ==========  ==========  ==========  ============  ==========
-Testbench   Row                       Limit                            C1          C2          C3          C4          C5          C6          C7            C8
-==========  ========================  ===============================  ==========  ==========  ==========  ==========  ==========  ==========  ============  ==========
-stability   phase_margin              at least 45 deg                  76.217      73.281      72.536      77.784      73.771      75.746      not measured  72.256
-stability   crossing_phase_margin     at least 45 deg                  77.941      73.281      73.486      77.784      73.771      77.617      not measured  73.283
-softstart   softstart_tau             at most 0.65 us                  0.61429     0.39517     0.4099      0.58916     0.40891     0.59839     0.60264       0.40354
-regulation  output_low                at least 1.164 V                 1.1945      1.1956      1.1946      1.1955      1.1955      1.1946      1.1955        1.1946
-regulation  output_high               at most 1.236 V                  1.1976      1.1982      1.1976      1.1983      1.1983      1.1976      1.1983        1.1976
-regulation  power_good                at least 0.97 V                  1.08        1.32        1.32        1.08        1.08        1.32        1.32          1.08
-powerup     powerup_output            at most 0.1 V                    0.042267    0.028995    0.045       0.029124    0.028929    0.040857    0.028377      0.043807
-powerup     powerup_enables           at most 0.1 V                    0.038433    0.051874    0.042626    0.050612    0.059521    0.033076    0.048715      0.039987
-powerup     crossing_powerup_output   at most 0.1 V                    0.00053804  0.0004516   0.0004516   0.00053804  0.00043514  0.00060892  0.00053804    0.0004516
-powerup     crossing_powerup_enables  at most 0.1 V                    0.028685    0.024782    0.024782    0.028685    0.034865    0.0205      0.028685      0.024782
-core_limit  core_current_limit        at least 15, at most 35 mA       27.585      26.995      27.027      26.998      27.384      26.908      27.384        26.908
-wakeup      function_typ              at least 1.164, at most 1.236 V  1.1999      1.1999      1.1999      1.1999      1.1999      1.1999      1.1999        1.1999
-wakeup      function                  at least 1.164, at most 1.236 V  1.1999      1.1999      1.1999      1.1999      1.1999      1.1999      1.1999        1.1999
-wakeup      wake_time                 at most 5 us                     4.004       2.5104      2.863       3.4737      2.5238      3.8772      3.5149        2.8274
-wakeup      wake_overshoot            at most 60 mV                    0.011964    0.00012168  8.3641e-05  0.00054591  8.0327e-05  0.0053228   0.00081668    2.5584e-05
-wakeup      wake_no_timeout           at most 0                        0           0           0           0           0           0           0             0
-==========  ========================  ===============================  ==========  ==========  ==========  ==========  ==========  ==========  ============  ==========
+==========  ========================  ===============================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+Testbench   Row                       Limit                            C1          C2          C3          C4          C5          C6          C7          C8
+==========  ========================  ===============================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+stability   phase_margin              at least 45 deg                  76.22       73.281      72.538      77.784      73.774      75.746      77.94       72.255
+stability   crossing_phase_margin     at least 45 deg                  77.943      73.281      73.488      77.784      73.774      77.617      77.94       73.283
+softstart   softstart_tau             at most 0.65 us                  0.61429     0.39517     0.4099      0.58916     0.40891     0.59839     0.60264     0.40354
+regulation  output_low                at least 1.164 V                 1.1945      1.1957      1.1946      1.1956      1.1955      1.1947      1.1956      1.1946
+regulation  output_high               at most 1.236 V                  1.1977      1.1983      1.1977      1.1984      1.1984      1.1977      1.1984      1.1977
+regulation  power_good                at least 0.97 V                  1.08        1.32        1.32        1.08        1.08        1.32        1.32        1.08
+powerup     powerup_output            at most 0.1 V                    0.042267    0.028995    0.045       0.029124    0.028929    0.040857    0.028377    0.043807
+powerup     powerup_enables           at most 0.1 V                    0.038433    0.051874    0.042626    0.050612    0.059521    0.033076    0.048715    0.039987
+powerup     crossing_powerup_output   at most 0.1 V                    0.00053804  0.0004516   0.0004516   0.00053804  0.00043514  0.00060892  0.00053804  0.0004516
+powerup     crossing_powerup_enables  at most 0.1 V                    0.028685    0.024782    0.024782    0.028685    0.034865    0.0205      0.028685    0.024782
+core_limit  core_current_limit        at least 15, at most 35 mA       27.585      26.995      27.027      26.998      27.384      26.908      27.384      26.908
+wakeup      function_typ              at least 1.164, at most 1.236 V  1.1999      1.1999      1.1999      1.1999      1.1999      1.1999      1.1999      1.1999
+wakeup      function                  at least 1.164, at most 1.236 V  1.1999      1.1999      1.1999      1.1999      1.1999      1.1999      1.1999      1.1999
+wakeup      wake_time                 at most 5 us                     4.004       2.5104      2.863       3.4737      2.5238      3.8772      3.5149      2.8274
+wakeup      wake_overshoot            at most 60 mV                    0.011964    0.00012168  8.3641e-05  0.00054591  8.0327e-05  0.0053228   0.00081668  2.5584e-05
+wakeup      wake_no_timeout           at most 0                        0           0           0           0           0           0           0           0
+==========  ========================  ===============================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 
 4 Misses and failures
 ---------------------
 
-The following rows were missed or could not be judged.
-
-- stability phase_margin at ss_logic_high: not measured: 1 of 3 runs gave no value: at ss_logic_high iload=10m, the post of bench stability exited with 1: measure.py stability: the loop gain is below unity at the lowest frequency
-- stability crossing_phase_margin at ss_logic_high: not measured: 1 of 3 runs gave no value: at ss_logic_high iload=10m temp=-20, the post of bench stability exited with 1: measure.py stability: the loop gain is below unity at the lowest frequency
+Every row held at every crossing.
 
 5 Not run
 ---------
