@@ -42,49 +42,49 @@ The table below holds one line for each finding.
      - high
      - Continuous slew boost in the amplifier, cut off by the current limit. Bias lines settle before ss_run.
      - Bench wakeup at every corner, rows wake_time, wake_overshoot and wake_no_timeout. It prints the gate's dead time, the 20 to 80% slope and the settling of vref_ss.
-     - Met. 2.75 to 3.41 us, no overshoot, timeout low. The boost reaches 40 uA at 56 to 82 mV of error, not at 40 mV. nbias settles 0.28 us after en_bias at typical.
+     - Met. 2.83 to 3.52 us, overshoot below 0.01 mV, timeout low. The boost reaches 40 uA at 56 to 82 mV of error, not at 40 mV. nbias settles 0.28 us after en_bias at typical.
    * - R2
      - Limit settling with the short present at wake-up: 4.6 to 5.0 us, since the gate moves at 5 uA.
      - high
      - The boost moves the gate. A leg of the limit's PMOS diode cuts the boost once the limit acts. Settling is timed from ss_run when the short is present at wake-up.
      - Bench short, short_at_wake 0 and 1 with a 0.1 mA pre-load, rows current_limit, current_limit_mismatch and limit_settling.
-     - Met. 26.7 to 27.2 mA at the corners, 24.4 to 28.2 mA in ten samples, settled in 0.18 to 1.33 us.
+     - Met. 26.7 to 27.2 mA at the corners, 24.9 to 28.1 mA in ten samples, settled in 0.27 to 1.23 us. The drawn core alone gives 26.9 to 27.4 mA after extraction.
    * - R3
      - Shifters power up undefined with VLOGIC absent. pass_on high with the amplifier off lets VOUT rise toward 2.8 V.
      - high
      - Keeper, asymmetric latch, a 150 fF lift capacitor and a 216 fF output capacitor in each shifter. A 20 um pass gate pull-up that tracks a 1 us VIN ramp.
      - Bench powerup at fast_hot and slow_cold, VIN ramps of 1 us and 10 ms, three mismatch samples, rows powerup_output and powerup_enables.
-     - Met. VOUT 47 mV and enables 56 mV at most.
+     - Met. VOUT 44 mV and enables 49 mV at most, and at most 60 mV at the crossings in ``doc/crossings.rst``.
    * - R4
      - The soft-start series switch has 1.0 V of gate drive at slow_cold and 1.6 V, so tau grows to 0.7 to 1.4 us.
      - high
      - Switch W/L 20 at L 0.6 um. Tau budgeted at 0.65 us with the switch and the reference's source counted.
      - Bench softstart at every corner, row softstart_tau. The wakeup bench prints the 2% settling of vref_ss.
-     - Met. Tau 0.40 to 0.60 us.
+     - Met. Tau 0.40 to 0.60 us, and 0.40 to 0.61 us at the crossings.
    * - R5
      - An ordinary folded cascode cannot reach 0.45 V at slow_cold and 10 mA, nor VIN - 0.48 V at fast_hot and 0.1 mA.
      - high
      - Sinks in moderate inversion under a low-voltage cascode bias, wide-swing cascode load.
      - Bench regulation at 1.6 and 3.3 V at every corner with 20 samples, rows output_low and output_high. It prints the gate's range. The output-stack margins come from the amplifier's block test decks, run during design and not kept as benches.
-     - Met. 1.1949 to 1.2058 V. The crossings ss, -20 C, 3.3 V and ff, 85 C, 1.6 V are among these runs, since each corner runs at both supplies. Passive corners against the transistors' have not been crossed yet.
+     - Met. 1.1946 to 1.2046 V. The crossings ss, -20 C, 3.3 V and ff, 85 C, 1.6 V are among these runs, since each corner runs at both supplies. The passive corners crossed against the transistors' give 1.1945 to 1.1984 V in ``doc/crossings.rst``.
    * - R6
      - With Rz of 17 kOhm the complex pole pair peaks at 10 mA and lifts the flattened gain above unity. A bench that reads the first crossing reports 117 degrees.
      - high
      - Rz of 5 kOhm, zero near 3 MHz.
      - Bench stability reads the margin at the last unity crossing and prints the number of crossings and the peak gain above the first, row phase_margin.
-     - Met. One crossing everywhere, 67.9 to 90.0 degrees, peak gain above the first crossing -18 dB or lower.
+     - Met. One crossing everywhere, 72.3 to 96.5 degrees, peak gain above the first crossing -15 dB or lower. 72.3 to 97.3 degrees at the crossings.
    * - R7
      - PMOS input pairs lack common-mode headroom at slow_cold and 1.6 V, so the tails enter triode.
      - medium
      - Pairs in weak inversion (W/L about 250) with their wells on their common sources, in the amplifier and in the window.
      - Block test decks of the amplifier and the window at slow_cold and 1.6 V, run during design and not kept as benches. Bench psrr at every corner.
-     - Met. Amplifier tail 0.218 V above saturation and within 2.2% of its 3.3 V current. Window tail 0.18 V above saturation. PSRR 49.7 dB at worst.
+     - Met. Amplifier tail 0.218 V above saturation and within 2.2% of its 3.3 V current. Window tail 0.18 V above saturation. PSRR 50.3 dB at worst.
    * - R8
      - A switch at the bottom of the ladder shifts the output by 1.35% between 1.6 and 3.3 V.
      - medium
      - No switch in the ladder. The output discharge switch holds it at ground in power-down.
      - Bench line at slow_cold, row line_regulation.
-     - Met. 0.0003%.
+     - Met. 0.0002%.
    * - R9
      - A 0.5 to 5 mA step dips the output below the window, and ready drops at the first clock with pg low.
      - medium
@@ -96,7 +96,7 @@ The table below holds one line for each finding.
      - low
      - The budget counts about 71 min of CPU, about 10 min on 8 cores.
      - CI's log gives each configuration's time.
-     - Met for what is built. The schematic configuration takes about 2 to 3 minutes on 8 cores.
+     - Met for what is built. The regulator's configuration takes about 7 minutes on 8 cores with the fast-event benches, and the core's about 15 s.
    * - S1
      - The power-down bench counts no sequencer current, because the RTL runs under d_cosim. About 80 cells and a running clock would draw several uA against the 1 uA limit.
      - high
@@ -108,7 +108,7 @@ The table below holds one line for each finding.
      - high
      - A fast shunt from VOUT to ground above the regulation range is needed. The gate loop alone cannot act within the few nanoseconds that 60 mV allows.
      - Bench short releases the short at 15 us, row short_release_peak (at most 1.26 V).
-     - Open. VOUT peaks at 1.55 to 1.69 V.
+     - Open at fast_hot. The output shunt of R11 and R18 brings the peak to 1.240, 1.227 and 1.287 V at typ, slow_cold and fast_hot.
    * - S3
      - Power-good has no offset budget. A sample at 1.166 V leaves 7.3 mV above the threshold, which hysteresis and an 8 mV offset can take.
      - medium
@@ -120,46 +120,46 @@ The table below holds one line for each finding.
      - high
      - An output shunt driven by a rise detector, a pull-up boost from VIN, an input feedforward and a 1 pF capacitor from VOUT to fb.
      - Benches fast_load, fast_line and fast_wake at every corner, bench short with its release. Rows of the project's own for peak, trough and excursions, and short_release_peak.
-     - STATUS_R11
+     - Open in part. Short release 1.227 to 1.287 V (missed at fast_hot), load step 0.1 to 10 mA 0.969 to 1.005 V (missed at typ and fast_hot), load release from 10 mA 1.275 to 1.284 V, VIN rise 1.340 to 1.360 V, VIN fall 0.943 V at slow_cold (met elsewhere). The 0.5 to 5 mA step, its release except 1.2616 V at fast_hot, the VIN fall's peak and every wake-up are met. Each miss stands in ``signoff/pending`` with its attempts in ``doc/failures.rst``.
    * - R12
      - The load-step undershoot was measured from a level averaged during the ramp, 87 mV reported against 124 mV.
      - medium
      - The level before the step is taken from before the load leaves its first plateau, and the release's overshoot is printed too.
      - Known-answer test of a ramped step whose output falls during the ramp, in ``tests/test_measure.py``. Stretch row load_step_undershoot.
-     - STATUS_R12
+     - Met. The test fails on the old window. Undershoot 100 to 121 mV against the stretch row's 200 mV.
    * - R13
      - Wake-up into 0.1 mA overshoots 72 mV at fast_hot.
      - medium
      - The pull-up boost from VIN.
      - Bench fast_wake at 0.1 and 10 mA at every corner, rows fast_wake_overshoot and fast_wake_peak.
-     - STATUS_R13
+     - Met. Overshoot below 0.01 mV and peak 1.2002 V at most, into 0.1 and 10 mA at every corner.
    * - R14
      - A rise detector's rest current into the gate shifts VOUT by 33 mV per uA, so output_low fails in some samples.
      - medium
      - The rise detector drives the output shunt instead of the gate, behind a dead zone, so no current reaches the gate at rest.
      - Bench regulation with 20 samples at every corner and both supplies, rows output_low and output_high.
-     - STATUS_R14
+     - Met. 1.1946 to 1.2046 V in all 120 runs, since no detector current reaches the gate.
    * - R15
      - A pull-up boost that starts at 30 mV on fb starts at the 1.26 V ceiling.
      - high
      - The pull-up boost starts about 10 mV above vref_ss on fb.
      - Benches fast_wake and fast_line.
-     - STATUS_R15
+     - Met for the wake-up. The input rise still peaks at 1.34 to 1.36 V, because VOUT rises at about 1.2 V/us, below the shunt's dead zone (open under R11).
    * - R16
      - Two boosts with late release relay around the regulation point, 1.02 to 1.36 V with a period near 0.3 us.
      - high
      - Proportional boosts that never conduct together, with bounded gain.
      - Every fast-event bench prints its excursions beyond 2% and its settling time. Bench stability.
-     - STATUS_R16
+     - Open in part. No sustained relay was seen, and the margin is 72.3 degrees at worst, but a load release from 10 mA and an input rise end with two excursions and a released short with up to three. The sink boost is not yet proportional.
    * - R17
      - A falling input has no fast path, so VOUT falls to 0.84 V.
      - high
      - A two-way feedforward from VIN's slope into the gate.
      - Bench fast_line, VIN 3.3 to 1.6 V in 1 us at 0.1 and 10 mA, row fast_line_fall_trough.
-     - STATUS_R17
+     - Open at slow_cold. The trough is 0.943 V at slow_cold and 1.000 to 1.154 V elsewhere.
    * - R18
      - A rise detector into the gate has too little charge for a short's release at fast_hot.
      - high
      - The detector drives an NMOS shunt on VOUT, which needs far less charge, held near conduction while the limit acts.
      - Bench short with its release at every corner, row short_release_peak.
-     - STATUS_R18
+     - Open at fast_hot. The shunt, held near conduction while the limit acts, gives 1.240 and 1.227 V at typ and slow_cold and 1.287 V at fast_hot.

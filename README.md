@@ -40,52 +40,130 @@ sense unit and the current limit form one drawn cell, `core`
 four shifters, the output capacitor and the estimated wire loads of the
 wiring outside the core. The sequencer is `logic/licora_seq.sv`.
 
-## 2 Results at typical
+## 2 Results
 
-The following figures come from `signoff run signoff/licora.toml` on the
-schematic (typical corner: tt, VIN 2.5 V, 25 C, VLOGIC 1.2 V). No layout is
-extracted yet.
+The figures below come from `signoff run signoff/licora.toml` at commit
+f5034d6, with the drawn core extracted (Magic, capacitance only, parallel
+fingers merged) and every other block simulated from its schematic with
+estimated wire loads. The typical corner is tt, VIN 2.5 V, 25 C and VLOGIC
+1.2 V, slow_cold is ss, 1.6 V, -20 C and 1.08 V, and fast_hot is ff, 3.3 V,
+85 C and 1.32 V.
 
-| Figure                                   | Value     | Limit          | Source    |
-|------------------------------------------|-----------|----------------|-----------|
-| Output at 5 mA after wake-up             | 1.1999 V  | 1.164 to 1.236 | schematic |
-| Wake-up, enable to 2% of final, 5 mA     | 3.02 us   | 5 us           | schematic |
-| Wake-up overshoot                        | 0 mV      | 60 mV          | schematic |
-| Quiescent current, 3.3 V, worst load     | 34.2 uA   | 50 uA          | schematic |
-| Phase margin, 0.1 / 1 / 10 mA            | 70 / 85 / 88 deg | 45 deg  | schematic |
-| Current limit into 0.6 V                 | 26.7 mA   | 15 to 35 mA    | schematic |
-| Limit settling, short in regulation      | 0.18 us   | 2 us           | schematic |
-| Limit settling, short at wake-up         | 1.11 us   | 2 us           | schematic |
-| Load step 0.5 to 5 mA, undershoot        | 87 mV     | 200 mV         | schematic |
-| PSRR at 1 kHz, worst of 0.1 and 10 mA    | 50.4 dB   | 45 dB          | schematic |
+The following table gives the figures of the specification's rows.
+
+| Figure                                   | typ       | slow_cold | fast_hot  | Limit          |
+|------------------------------------------|-----------|-----------|-----------|----------------|
+| Output at 5 mA after wake-up             | 1.1999 V  | 1.1999 V  | 1.1999 V  | 1.164 to 1.236 V |
+| Output over load, supply, 20 samples     | 1.1946 to 1.2046 V (all corners) | | | 1.164 to 1.236 V |
+| Line, 1.6 V against 3.3 V at 10 mA       |           | 0.0002 % |          | 1 %            |
+| Phase margin, 0.1 / 1 / 10 mA (deg)      | 75.1 / 91.1 / 94.0 | 77.9 / 94.0 / 96.5 | 72.3 / 88.3 / 91.1 | 45 deg      |
+| Wake-up, enable to 2% of final, 5 mA     | 3.13 us | 3.52 us | 2.83 us | 5 us |
+| Wake-up overshoot                        | below 0.01 mV at every corner | | | 60 mV |
+| Current limit into 0.6 V                 | 26.7 mA | 27.2 mA | 26.7 mA | 15 to 35 mA |
+| Current limit, 10 samples at typ         | 24.9 to 28.1 mA |        |           | 15 to 35 mA    |
+| Limit settling, short in regulation      | 0.27 us | 0.33 us | 0.29 us | 2 us |
+| Limit settling, short at wake-up         | 1.03 us | 1.23 us | 0.79 us | 2 us |
+| Quiescent current, 3.3 V, worst load     | 36.6 uA |           |           | 50 uA          |
+| Power-down current, 3.3 V, 85 C          |           |           | 0.056 uA | 1 uA          |
+| Load step 0.5 to 5 mA, undershoot (stretch) | 109 mV | 100 mV | 121 mV | 200 mV |
+| PSRR at 1 kHz, worst of 0.1 and 10 mA (stretch) | 50.9 dB | 50.6 dB | 50.3 dB | 45 dB |
 
 The wake-up at typical runs as planned. ss_run follows en by 0.52 us (two
-synchroniser clocks and three enable steps). nbias settles within 2% 0.28 us
-after en_bias, before ss_run. The boost takes the pass gate 0.5 V down from VIN
-0.36 us after ss_run, and VOUT leaves ground 0.38 us after ss_run. It then
-follows vref_ss at about 1.25 V/us with no overshoot and is within 2% of its
-final value 3.02 us after en. Ready rises 4.12 us after en, and timeout stays
-low.
+synchroniser clocks and three enable steps), and nbias settles before it. The
+slew boost takes the pass gate down from VIN, and VOUT follows vref_ss with no
+overshoot. Ready rises about 1.1 us after the output settles, and timeout
+stays low.
 
-Power-down current is judged at fast_hot (3.3 V, 85 C): 0.061 uA against
-1 uA, from the same run. Every corner's figure is in
-`build/signoff/licora/spec/table.md` after a run. The rows still missed, and
-the parts not built yet, are listed in `signoff/pending`.
+The amplifier's fast paths hold the output through fast events. The
+following table gives the rows of the project's own for them, from the same
+run: the highest and lowest output and the number of excursions beyond 2%
+after each event, at 0.1 and 10 mA where both apply.
 
-## 3 Getting started
+| Event                                    | typ       | slow_cold | fast_hot  | Limit   |
+|------------------------------------------|-----------|-----------|-----------|---------|
+| Short to 0.6 V opens at 0.1 mA, peak     | 1.240 V | 1.227 V | 1.287 V | 1.26 V |
+| Short opens, excursions                  | 2 | 2 | 3 | 1 |
+| Load 0.1 to 10 mA in 1 us, trough        | 0.991 V | 1.005 V | 0.969 V | 1.0 V |
+| Load 0.5 to 5 mA in 1 us, trough         | 1.091 V | 1.099 V | 1.079 V | 1.0 V |
+| Load 10 to 0.1 mA in 1 us, peak          | 1.275 V | 1.284 V | 1.279 V | 1.26 V |
+| Load 5 to 0.5 mA in 1 us, peak           | 1.2600 V | 1.2597 V | 1.2616 V | 1.26 V |
+| Load release 10 to 0.1 mA, excursions    | 2 | 2 | 2 | 1 |
+| VIN 1.6 to 3.3 V in 1 us, peak           | 1.352 V | 1.344 V | 1.360 V | 1.26 V |
+| VIN rise at 0.1 mA, excursions           | 2 | 2 | 2 | 1 |
+| VIN 3.3 to 1.6 V in 1 us, trough         | 1.000 V | 0.943 V | 1.121 V | 1.0 V |
+| Wake-up into 0.1 and 10 mA, peak         | 1.2002 V at most | | | 1.26 V |
+| Wake-up into 0.1 and 10 mA, overshoot    | below 0.01 mV at every corner | | | 60 mV |
+
+Eight of these rows are still missed at one corner or more: the short's
+release at fast_hot, the 0.1 to 10 mA load step, the load release from 10 mA
+(and from 5 mA at fast_hot, by 1.6 mV), the input rise, the input fall at
+slow_cold, and the excursions after a released short, a load
+release and an input rise. They stand in `signoff/pending` with their figures,
+and `doc/failures.rst` records the attempts made on each. The 0.1 to 10 mA
+step and the input fall (the review's 0.93 to 0.98 V and 0.84 to 0.86 V
+before the fast paths) now end within 60 mV of 1.0 V, and the released short
+within 30 mV of 1.26 V. The sink boost is still released as soon as the limit
+lets go, since a hold of its cut lost operating points in mismatch samples.
+
+Every corner's figure is in `build/signoff/licora/spec/table.md` after a run,
+and the crossings of the corners are recorded in `doc/crossings.rst`. The
+rows still missed, and the parts not built yet, are listed in
+`signoff/pending`.
+
+## 3 Drawn core
+
+The cell `core` holds the 1000 pass units, the sense unit and the current
+limit. `layout/core.tcl` draws it in Magic from the kit's device generators.
+Its 11 rows of pass fingers share one NWell with an ntap ring, with a dummy at
+each end of every row. The sense unit sits in the centre row with pass units
+on both sides at the same pitch. VIN and VOUT are strapped on Metal2 to
+Metal4 and reach TopMetal1 bars sized for 35 mA. The 10:1 NMOS mirror is one
+row of eleven units and two dummies with the scaled unit at the centre, inside
+a ptap ring, and the threshold source's units stand symmetric about the mirror
+diode. The core measures 88.7 x 68.2 um.
+
+![Drawn core](doc/core_layout.png)
+
+`signoff run signoff/core.toml` at commit f5034d6 gave zero DRC errors, an
+LVS match and the current limit of the core alone, the following figures from
+the extracted netlist.
+
+| Figure                           | typ       | slow_cold | fast_hot  | Limit       |
+|----------------------------------|-----------|-----------|-----------|-------------|
+| Current into a short to 0.6 V    | 26.9 mA | 27.4 mA | 26.9 mA | 15 to 35 mA |
+| Area                             | 6050 um2  |           |           |             |
+
+`layout/rules.py` measures two of the kit's rules on the GDS as the
+specification states them, LU.b (every part of an N+ area outside a well within
+20 um of a substrate tie) and the spacing beside wide Metal1 to Metal5 and
+TopMetal2 lines. It finds no violation on the core. Magic keeps every finger
+as its own device, so `layout/merge_fingers.py` merges parallel fingers before
+the netlist is simulated, and the core holds 18 devices instead of 1081.
+
+## 4 Getting started
 
 Two commands cover daily work:
 
 ```
 make typ     # whole regulator at typical: wake-up time, output voltage, quiescent current
-make test    # build, unit tests, signoff run on every configuration, pending list
+make test    # build, unit tests, rule script, signoff run on every configuration, pending list
 ```
 
-`make corners` runs every bench at every corner, and `make corners
-CORNER=slow_cold` at one. `make core`, `make model`, `make seq` and
-`make datasheet` are not built yet and exit with an error that says so.
+The other targets are listed in the following table.
 
-## 4 Tools
+| Target                        | Action |
+|-------------------------------|--------|
+| `make corners`                | every bench at every corner in one `signoff sim` over `JOBS` cores (default 8), about 6 minutes on 8 cores |
+| `make corners CORNER=slow_cold` | the same at one corner |
+| `make core`                   | draws the core, runs `signoff run signoff/core.toml`, then every regulator bench at typical with the extracted core |
+| `make rules`                  | LU.b and wide-metal spacing on `build/core/core.gds` |
+| `make crossings`              | each block's shortest bench at eight crossings of the corners, recorded in `doc/crossings.rst`, outside CI |
+| `make core-picture`           | redraws `doc/core_layout.png` from the GDS |
+
+`make model`, `make seq` and `make datasheet` are not built yet and exit with
+an error that says so.
+
+## 5 Tools
 
 The project needs the following tools, all installed on the development
 machines:
@@ -95,42 +173,50 @@ machines:
 | signoff                   | sign-off of every configuration in `signoff/`        |
 | ngspice 45                | every bench, with d_cosim for the sequencer          |
 | Icarus Verilog            | the sequencer's RTL under d_cosim                    |
-| IHP SG13G2 at `$PDK_ROOT` | device models and the sg13g2_buf_1 output buffers    |
-| Python 3, NumPy, pytest   | the bench measurements and their tests               |
+| Magic                     | the core's drawing script and its extraction         |
+| KLayout, netgen           | DRC and LVS inside `signoff`                         |
+| IHP SG13G2 at `$PDK_ROOT` | device models, device generators and the sg13g2_buf_1 output buffers |
+| Python 3, NumPy, pytest, klayout | the bench measurements, the rule script and their tests |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
 
-## 5 Bench CPU time
+## 6 Bench CPU time
 
 The table below lists the CPU time of one run of each bench at typical, as
 measured by `signoff sim signoff/licora.toml BENCH --corner typ --samples 0`
-on this machine.
+on this machine, with the extracted core.
 
 | Bench      | Analysis                                  | CPU a run |
 |------------|-------------------------------------------|-----------|
-| wakeup     | transient, sequencer under d_cosim        | 24 s      |
-| short      | transient, sequencer under d_cosim        | 28 s      |
-| quiescent  | transient, sequencer, four load plateaus  | 45 s      |
-| load_step  | transient, sequencer                      | 35 s      |
-| powerdown  | transient, enable low                     | 20 s      |
-| powerup    | transient, VLOGIC absent                  | 3 s       |
+| wakeup     | transient, sequencer under d_cosim        | 35 s      |
+| short      | transient, sequencer, short and release   | 52 s      |
+| quiescent  | transient, sequencer, four load plateaus  | 75 s      |
+| load_step  | transient, sequencer                      | 58 s      |
+| powerdown  | transient, enable low                     | 36 s      |
+| powerup    | transient, VLOGIC absent                  | 7 s       |
 | softstart  | transient, divider and shifters           | 4 s       |
-| regulation | DC sweep of the load                      | 2 s       |
-| line       | DC sweep of VIN                           | 3 s       |
-| stability  | AC, loop opened at the amplifier input    | 2 s       |
-| psrr       | AC on VIN at two loads                    | 3 s       |
+| regulation | DC sweep of the load                      | 4 s       |
+| line       | DC sweep of VIN                           | 6 s       |
+| stability  | AC, loop opened at the amplifier input    | 3 s       |
+| psrr       | AC on VIN at two loads                    | 7 s       |
+| fast_load  | transient, sequencer, load step and release | 47 s    |
+| fast_line  | transient, sequencer, VIN rise and fall   | 48 s      |
+| fast_wake  | transient, sequencer, wake-up             | 34 s      |
+| core_limit | transient, drawn core alone               | 3 s       |
 
-A whole `signoff run signoff/licora.toml` took 2 to 3 minutes on 8 cores.
+A whole `signoff run signoff/licora.toml` took 6 min 46 s on 8 cores, and
+`signoff run signoff/core.toml` about 15 s.
 
-## 6 Repository
+## 7 Repository
 
 | Path              | Content                                              |
 |-------------------|------------------------------------------------------|
 | `circuits/`       | block subcircuits and the top level                  |
 | `logic/`          | the wake-up sequencer                                |
-| `benches/`        | ngspice decks, their fixtures and `measure.py`       |
-| `signoff/`        | the configuration, the locked limits, the pending list |
+| `layout/`         | the core's drawing script, the rule script, the finger merge and the picture's script |
+| `benches/`        | ngspice decks, their fixtures, `measure.py` and the crossings' generator |
+| `signoff/`        | the configurations, the locked limits, the pending list |
 | `tests/`          | unit tests, their cases and the planted faults       |
-| `doc/`            | design review table and failure log                  |
+| `doc/`            | design review table, failure log, crossings record and the core's picture |
