@@ -59,8 +59,11 @@ xcout19 vout gnd cap_cmim w=100u l=100u
 xcout20 vout gnd cap_cmim w=100u l=100u
 
 * estimated wire loads
-* The pass gate and sense wiring lie inside the drawn core, whose extracted
-* netlist carries them. The loads below are the wiring between the blocks.
+* The pass gate's spread over the array and the sense wiring lie inside the
+* drawn core, whose extracted netlist carries them (0.42 pF on the gate). The
+* loads below are the wiring between the blocks, cw_gate the route from the
+* amplifier's output to the core.
+cw_gate    gate      gnd 50f
 cw_vout    vout      gnd 2p
 cw_fb      fb        gnd 50f
 cw_inp     amp_inp   gnd 50f

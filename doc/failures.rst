@@ -596,3 +596,12 @@ and 3 excursions, and leaves every other row's figure within 1.1 mV, 0.1 dB,
 0.1 degree or 0.01 us of the run before it. Its leakage at rest moves VOUT by
 less than 0.1 mV at fast_hot. The fast_hot peak is still missed, because there
 the gate pull-up gains less at each step of its ratio.
+
+48 Layout fault refused by its own build
+----------------------------------------
+
+Once the regulator took the merged netlist of the core, the layout fault's
+build remade that netlist too. ``signoff extract`` refuses a layout that does
+not match its schematic, so the planted slip stopped the build and was not
+counted as caught. The fault's build now remakes only the GDS, and LVS in
+``signoff run signoff/core.toml`` catches the slip as before.
