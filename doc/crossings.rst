@@ -7,7 +7,7 @@ Each block's shortest testbench runs once at the crossings of process,
 temperature, supply, passives and VLOGIC that the specification's ranges
 allow beyond the three locked corners. The figures below come from the
 schematic netlists with the drawn core extracted (Magic, capacitance only),
-in the run of ``make crossings`` on commit bc3ad8b with uncommitted changes.
+in the run of ``make crossings`` on commit 459c17a.
 
 1 Crossings
 -----------
@@ -52,26 +52,26 @@ whole regulator               wakeup      met  met  met  met  met  met  met  met
 The following table gives the worst figure of each row at each crossing,
 in the row's unit, as judged by ``signoff sim``.
 
-==========  ========================  ===============================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+==========  ========================  ===============================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ========
 Testbench   Row                       Limit                            C1          C2          C3          C4          C5          C6          C7          C8
-==========  ========================  ===============================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
-stability   phase_margin              at least 45 deg                  76.22       73.281      72.538      77.784      73.774      75.746      77.94       72.255
-stability   crossing_phase_margin     at least 45 deg                  77.943      73.281      73.488      77.784      73.774      77.617      77.94       73.283
+==========  ========================  ===============================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ========
+stability   phase_margin              at least 45 deg                  76.154      73.201      72.463      77.714      73.695      75.679      77.871      72.178
+stability   crossing_phase_margin     at least 45 deg                  77.874      73.201      73.409      77.714      73.695      77.547      77.871      73.203
 softstart   softstart_tau             at most 0.65 us                  0.61429     0.39517     0.4099      0.58916     0.40891     0.59839     0.60264     0.40354
 regulation  output_low                at least 1.164 V                 1.1945      1.1957      1.1946      1.1956      1.1955      1.1947      1.1956      1.1946
 regulation  output_high               at most 1.236 V                  1.1977      1.1983      1.1977      1.1984      1.1984      1.1977      1.1984      1.1977
 regulation  power_good                at least 0.97 V                  1.08        1.32        1.32        1.08        1.08        1.32        1.32        1.08
-powerup     powerup_output            at most 0.1 V                    0.042267    0.028995    0.045       0.029124    0.028929    0.040857    0.028377    0.043807
-powerup     powerup_enables           at most 0.1 V                    0.038433    0.051874    0.042626    0.050612    0.059521    0.033076    0.048715    0.039987
-powerup     crossing_powerup_output   at most 0.1 V                    0.00053804  0.0004516   0.0004516   0.00053804  0.00043514  0.00060892  0.00053804  0.0004516
-powerup     crossing_powerup_enables  at most 0.1 V                    0.028685    0.024782    0.024782    0.028685    0.034865    0.0205      0.028685    0.024782
+powerup     powerup_output            at most 0.1 V                    0.042542    0.02915     0.04537     0.029223    0.029029    0.041202    0.028473    0.044213
+powerup     powerup_enables           at most 0.1 V                    0.03843     0.051869    0.042626    0.050608    0.059516    0.033073    0.048712    0.039983
+powerup     crossing_powerup_output   at most 0.1 V                    0.00053989  0.000456    0.000456    0.00053989  0.00043701  0.00061357  0.00053989  0.000456
+powerup     crossing_powerup_enables  at most 0.1 V                    0.028684    0.02478     0.02478     0.028684    0.034863    0.020499    0.028684    0.02478
 core_limit  core_current_limit        at least 15, at most 35 mA       27.585      26.995      27.027      26.998      27.384      26.908      27.384      26.908
 wakeup      function_typ              at least 1.164, at most 1.236 V  1.1999      1.1999      1.1999      1.1999      1.1999      1.1999      1.1999      1.1999
 wakeup      function                  at least 1.164, at most 1.236 V  1.1999      1.1999      1.1999      1.1999      1.1999      1.1999      1.1999      1.1999
-wakeup      wake_time                 at most 5 us                     4.004       2.5104      2.863       3.4737      2.5238      3.8772      3.5149      2.8274
-wakeup      wake_overshoot            at most 60 mV                    0.011964    0.00012168  8.3641e-05  0.00054591  8.0327e-05  0.0053228   0.00081668  2.5584e-05
+wakeup      wake_time                 at most 5 us                     4.0046      2.5104      2.8636      3.4737      2.5241      3.8778      3.5154      2.8281
+wakeup      wake_overshoot            at most 60 mV                    0.012007    0.00012177  8.4634e-05  0.00054643  8.0112e-05  0.0053405   0.00081871  2.59e-05
 wakeup      wake_no_timeout           at most 0                        0           0           0           0           0           0           0           0
-==========  ========================  ===============================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+==========  ========================  ===============================  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ========
 
 4 Misses and failures
 ---------------------

@@ -72,7 +72,7 @@ The table below holds one line for each finding.
      - high
      - Rz of 5 kOhm, zero near 3 MHz.
      - Bench stability reads the margin at the last unity crossing and prints the number of crossings and the peak gain above the first, row phase_margin.
-     - Met. One crossing everywhere, 72.3 to 96.5 degrees, peak gain above the first crossing -15 dB or lower. 72.3 to 97.3 degrees at the crossings.
+     - Met. One crossing everywhere, 72.2 to 96.5 degrees, peak gain above the first crossing -15 dB or lower. 72.2 to 97.3 degrees at the crossings.
    * - R7
      - PMOS input pairs lack common-mode headroom at slow_cold and 1.6 V, so the tails enter triode.
      - medium
@@ -108,7 +108,7 @@ The table below holds one line for each finding.
      - high
      - A fast shunt from VOUT to ground above the regulation range is needed. The gate loop alone cannot act within the few nanoseconds that 60 mV allows.
      - Bench short releases the short at 15 us, row short_release_peak (at most 1.26 V).
-     - Open at fast_hot. The output shunt of R11 and R18 brings the peak to 1.240, 1.227 and 1.287 V at typ, slow_cold and fast_hot.
+     - Open at fast_hot. The output shunt of R11 and R18 brings the peak to 1.239, 1.228 and 1.287 V at typ, slow_cold and fast_hot.
    * - S3
      - Power-good has no offset budget. A sample at 1.166 V leaves 7.3 mV above the threshold, which hysteresis and an 8 mV offset can take.
      - medium
@@ -120,13 +120,13 @@ The table below holds one line for each finding.
      - high
      - An output shunt driven by a rise detector, a pull-up boost from VIN, an input feedforward and a 1 pF capacitor from VOUT to fb.
      - Benches fast_load, fast_line and fast_wake at every corner, bench short with its release. Rows of the project's own for peak, trough and excursions, and short_release_peak.
-     - Open in part. Short release 1.227 to 1.287 V (missed at fast_hot), load step 0.1 to 10 mA 0.969 to 1.005 V (missed at typ and fast_hot), load release from 10 mA 1.275 to 1.284 V, VIN rise 1.340 to 1.360 V, VIN fall 0.943 V at slow_cold (met elsewhere). The 0.5 to 5 mA step, its release except 1.2616 V at fast_hot, the VIN fall's peak and every wake-up are met. Each miss stands in ``signoff/pending`` with its attempts in ``doc/failures.rst``.
+     - Open in part. Short release 1.228 to 1.287 V (missed at fast_hot), load step 0.1 to 10 mA 0.968 to 1.004 V (missed at typ and fast_hot), load release from 10 mA 1.275 to 1.284 V, VIN rise 1.341 to 1.361 V, VIN fall 0.942 V at slow_cold and 0.995 V at typ and 10 mA (met at fast_hot). The 0.5 to 5 mA step, its release except 1.2601 and 1.2617 V at typ and fast_hot, the VIN fall's peak and every wake-up are met. Each miss stands in ``signoff/pending`` with its attempts in ``doc/failures.rst``.
    * - R12
      - The load-step undershoot was measured from a level averaged during the ramp, 87 mV reported against 124 mV.
      - medium
      - The level before the step is taken from before the load leaves its first plateau, and the release's overshoot is printed too.
      - Known-answer test of a ramped step whose output falls during the ramp, in ``tests/test_measure.py``. Stretch row load_step_undershoot.
-     - Met. The test fails on the old window. Undershoot 100 to 121 mV against the stretch row's 200 mV.
+     - Met. The test fails on the old window. Undershoot 100 to 122 mV against the stretch row's 200 mV.
    * - R13
      - Wake-up into 0.1 mA overshoots 72 mV at fast_hot.
      - medium
@@ -150,16 +150,16 @@ The table below holds one line for each finding.
      - high
      - Proportional boosts that never conduct together, with bounded gain.
      - Every fast-event bench prints its excursions beyond 2% and its settling time. Bench stability.
-     - Open in part. No sustained relay was seen, and the margin is 72.3 degrees at worst, but a load release from 10 mA and an input rise end with two excursions and a released short with up to three. The sink boost is not yet proportional.
+     - Open in part. No sustained relay was seen, and the margin is 72.2 degrees at worst, but a load release from 10 mA, an input rise and, at typ, an input fall end with two excursions and a released short with up to three. The sink boost is not yet proportional.
    * - R17
      - A falling input has no fast path, so VOUT falls to 0.84 V.
      - high
      - A two-way feedforward from VIN's slope into the gate.
      - Bench fast_line, VIN 3.3 to 1.6 V in 1 us at 0.1 and 10 mA, row fast_line_fall_trough.
-     - Open at slow_cold. The trough is 0.943 V at slow_cold and 1.000 to 1.154 V elsewhere.
+     - Open at typ and slow_cold. The trough is 0.942 V at slow_cold, 0.995 V at typ and 10 mA, and 1.021 to 1.152 V elsewhere.
    * - R18
      - A rise detector into the gate has too little charge for a short's release at fast_hot.
      - high
      - The detector drives an NMOS shunt on VOUT, which needs far less charge, held near conduction while the limit acts.
      - Bench short with its release at every corner, row short_release_peak.
-     - Open at fast_hot. The shunt, held near conduction while the limit acts, gives 1.240 and 1.227 V at typ and slow_cold and 1.287 V at fast_hot.
+     - Open at fast_hot. The shunt, held near conduction while the limit acts, gives 1.239 and 1.228 V at typ and slow_cold and 1.287 V at fast_hot.

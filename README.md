@@ -43,7 +43,7 @@ wiring outside the core. The sequencer is `logic/licora_seq.sv`.
 ## 2 Results
 
 The figures below come from `signoff run signoff/licora.toml` at commit
-f5034d6, with the drawn core extracted (Magic, capacitance only, parallel
+459c17a, with the drawn core extracted (Magic, capacitance only, parallel
 fingers merged) and every other block simulated from its schematic with
 estimated wire loads. The typical corner is tt, VIN 2.5 V, 25 C and VLOGIC
 1.2 V, slow_cold is ss, 1.6 V, -20 C and 1.08 V, and fast_hot is ff, 3.3 V,
@@ -56,7 +56,7 @@ The following table gives the figures of the specification's rows.
 | Output at 5 mA after wake-up             | 1.1999 V  | 1.1999 V  | 1.1999 V  | 1.164 to 1.236 V |
 | Output over load, supply, 20 samples     | 1.1946 to 1.2046 V (all corners) | | | 1.164 to 1.236 V |
 | Line, 1.6 V against 3.3 V at 10 mA       |           | 0.0002 % |          | 1 %            |
-| Phase margin, 0.1 / 1 / 10 mA (deg)      | 75.1 / 91.1 / 94.0 | 77.9 / 94.0 / 96.5 | 72.3 / 88.3 / 91.1 | 45 deg      |
+| Phase margin, 0.1 / 1 / 10 mA (deg)      | 75.0 / 91.0 / 94.0 | 77.9 / 94.0 / 96.5 | 72.2 / 88.3 / 91.1 | 45 deg      |
 | Wake-up, enable to 2% of final, 5 mA     | 3.13 us | 3.52 us | 2.83 us | 5 us |
 | Wake-up overshoot                        | below 0.01 mV at every corner | | | 60 mV |
 | Current limit into 0.6 V                 | 26.7 mA | 27.2 mA | 26.7 mA | 15 to 35 mA |
@@ -65,8 +65,8 @@ The following table gives the figures of the specification's rows.
 | Limit settling, short at wake-up         | 1.03 us | 1.23 us | 0.79 us | 2 us |
 | Quiescent current, 3.3 V, worst load     | 36.6 uA |           |           | 50 uA          |
 | Power-down current, 3.3 V, 85 C          |           |           | 0.056 uA | 1 uA          |
-| Load step 0.5 to 5 mA, undershoot (stretch) | 109 mV | 100 mV | 121 mV | 200 mV |
-| PSRR at 1 kHz, worst of 0.1 and 10 mA (stretch) | 50.9 dB | 50.6 dB | 50.3 dB | 45 dB |
+| Load step 0.5 to 5 mA, undershoot (stretch) | 110 mV | 100 mV | 122 mV | 200 mV |
+| PSRR at 1 kHz, worst of 0.1 and 10 mA (stretch) | 50.8 dB | 50.6 dB | 50.3 dB | 45 dB |
 
 The wake-up at typical runs as planned. ss_run follows en by 0.52 us (two
 synchroniser clocks and three enable steps), and nbias settles before it. The
@@ -81,24 +81,25 @@ after each event, at 0.1 and 10 mA where both apply.
 
 | Event                                    | typ       | slow_cold | fast_hot  | Limit   |
 |------------------------------------------|-----------|-----------|-----------|---------|
-| Short to 0.6 V opens at 0.1 mA, peak     | 1.240 V | 1.227 V | 1.287 V | 1.26 V |
+| Short to 0.6 V opens at 0.1 mA, peak     | 1.239 V | 1.228 V | 1.287 V | 1.26 V |
 | Short opens, excursions                  | 2 | 2 | 3 | 1 |
-| Load 0.1 to 10 mA in 1 us, trough        | 0.991 V | 1.005 V | 0.969 V | 1.0 V |
-| Load 0.5 to 5 mA in 1 us, trough         | 1.091 V | 1.099 V | 1.079 V | 1.0 V |
+| Load 0.1 to 10 mA in 1 us, trough        | 0.990 V | 1.004 V | 0.968 V | 1.0 V |
+| Load 0.5 to 5 mA in 1 us, trough         | 1.090 V | 1.099 V | 1.078 V | 1.0 V |
 | Load 10 to 0.1 mA in 1 us, peak          | 1.275 V | 1.284 V | 1.279 V | 1.26 V |
-| Load 5 to 0.5 mA in 1 us, peak           | 1.2600 V | 1.2597 V | 1.2616 V | 1.26 V |
+| Load 5 to 0.5 mA in 1 us, peak           | 1.2601 V | 1.2598 V | 1.2617 V | 1.26 V |
 | Load release 10 to 0.1 mA, excursions    | 2 | 2 | 2 | 1 |
-| VIN 1.6 to 3.3 V in 1 us, peak           | 1.352 V | 1.344 V | 1.360 V | 1.26 V |
+| VIN 1.6 to 3.3 V in 1 us, peak           | 1.353 V | 1.345 V | 1.361 V | 1.26 V |
 | VIN rise at 0.1 mA, excursions           | 2 | 2 | 2 | 1 |
-| VIN 3.3 to 1.6 V in 1 us, trough         | 1.000 V | 0.943 V | 1.121 V | 1.0 V |
+| VIN 3.3 to 1.6 V in 1 us, trough         | 0.995 V | 0.942 V | 1.116 V | 1.0 V |
+| VIN fall at 0.1 mA, excursions           | 2 | 1 | 1 | 1 |
 | Wake-up into 0.1 and 10 mA, peak         | 1.2002 V at most | | | 1.26 V |
 | Wake-up into 0.1 and 10 mA, overshoot    | below 0.01 mV at every corner | | | 60 mV |
 
-Eight of these rows are still missed at one corner or more: the short's
+Nine of these rows are still missed at one corner or more: the short's
 release at fast_hot, the 0.1 to 10 mA load step, the load release from 10 mA
-(and from 5 mA at fast_hot, by 1.6 mV), the input rise, the input fall at
-slow_cold, and the excursions after a released short, a load
-release and an input rise. They stand in `signoff/pending` with their figures,
+(and from 5 mA at typ and fast_hot, by 0.1 and 1.7 mV), the input rise, the input fall at
+typ and slow_cold, and the excursions after a released short, a load
+release, an input rise and, at typ, an input fall. They stand in `signoff/pending` with their figures,
 and `doc/failures.rst` records the attempts made on each. The 0.1 to 10 mA
 step and the input fall (the review's 0.93 to 0.98 V and 0.84 to 0.86 V
 before the fast paths) now end within 60 mV of 1.0 V, and the released short
@@ -124,7 +125,7 @@ diode. The core measures 88.7 x 68.2 um.
 
 ![Drawn core](doc/core_layout.png)
 
-`signoff run signoff/core.toml` at commit f5034d6 gave zero DRC errors, an
+`signoff run signoff/core.toml` at commit 459c17a gave zero DRC errors, an
 LVS match and the current limit of the core alone, the following figures from
 the extracted netlist.
 
@@ -153,7 +154,7 @@ The other targets are listed in the following table.
 
 | Target                        | Action |
 |-------------------------------|--------|
-| `make corners`                | every bench at every corner in one `signoff sim` over `JOBS` cores (default 8), about 6 minutes on 8 cores |
+| `make corners`                | every bench at every corner in one `signoff sim` over `JOBS` cores (default 8) |
 | `make corners CORNER=slow_cold` | the same at one corner |
 | `make core`                   | draws the core, runs `signoff run signoff/core.toml`, then every regulator bench at typical with the extracted core |
 | `make rules`                  | LU.b and wide-metal spacing on `build/core/core.gds` |
@@ -206,7 +207,7 @@ on this machine, with the extracted core.
 | fast_wake  | transient, sequencer, wake-up             | 34 s      |
 | core_limit | transient, drawn core alone               | 3 s       |
 
-A whole `signoff run signoff/licora.toml` took 6 min 46 s on 8 cores, and
+A whole `signoff run signoff/licora.toml` took about 7 minutes on 8 cores, and
 `signoff run signoff/core.toml` about 15 s.
 
 ## 7 Repository
