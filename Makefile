@@ -22,7 +22,7 @@ CORE_NET := build/core/core_extracted.spice
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all build typ corners crossings test unit rules signoff core core-picture model seq datasheet clean
+.PHONY: all build typ corners crossings test unit rules signoff core core-picture model model-phases seq datasheet clean
 
 all: build
 
@@ -138,10 +138,34 @@ core-picture: $(CORE_GDS)
 	$(PYTHON_EXE) layout/core_png.py
 
 # ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+# The model bench at each corner, then the model's wake-up beside the
+# transistors'. Every corner runs, and the target fails at the end on a miss.
+model:
+	@mkdir -p build/model
+	@failed=""; \
+	for corner in $(CORNER); do \
+	  echo "== model at $$corner"; \
+	  rm -f build/model/$$corner/spec/model/$$corner/fit.json; \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/model/$$corner $(SIM_FLAGS) || failed="$$failed $$corner"; \
+	  test -f build/model/$$corner/spec/model/$$corner/fit.json || failed="$$failed $$corner"; \
+	done; \
+	echo "== wake-up, enable to 2% of final, 240 Ohm"; \
+	$(PYTHON) benches/model.py report $(foreach corner,$(CORNER),build/model/$(corner)/spec/model/$(corner)/fit.json) || exit 1; \
+	if [ -n "$$failed" ]; then echo "missed or failed:$$failed"; exit 1; fi
+
+# The model's wake-up over 25 phases of en against the clock at each corner's
+# fitted parameters, written to doc/model_phases.rst. Too long for CI.
+model-phases:
+	$(PYTHON) benches/model_phases.py
+
+# ------------------------------------------------------------------------------
 # Parts not built yet
 # ------------------------------------------------------------------------------
 
-model seq datasheet:
+seq datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"
 	@exit 1
 

@@ -1,0 +1,87 @@
+* Licora model fit: bias settling, boost current, gate travel and Miller capacitance
+
+.include ../../circuits/ea.spice
+.include ../../circuits/core.spice
+.include ../../circuits/shifter.spice
+.include sg13g2_stdcell.spice
+
+.param vdd=2.5 vlogic=1.2
+.param t_step=2u
+
+* ------------------------------------------------------------------------------
+* Supplies, bias and enables
+* ------------------------------------------------------------------------------
+
+vvin  vin_src 0 {vdd}
+rvin  vin_src vin 0.5
+vvlogic vlogic_src 0 {vlogic}
+rvlogic vlogic_src vlogic 10
+
+* 1 uA into each amplifier's bias input, as from the fixture
+iibias_a 0 ibias_a 1u
+ribias_a ibias_a 0 100meg
+cibias_a ibias_a 0 0.2p
+iibias_b 0 ibias_b 1u
+ribias_b ibias_b 0 100meg
+cibias_b ibias_b 0 0.2p
+
+* enables one clock apart through the kit buffers and the shifters
+ven_bias bias_src 0 pwl(0 0 0.2u 0 0.201u {vlogic})
+ven_amp  amp_src  0 pwl(0 0 0.3u 0 0.301u {vlogic})
+ven_pass pass_src 0 pwl(0 0 0.4u 0 0.401u {vlogic})
+xbuf_bias en_bias bias_src vlogic 0 sg13g2_buf_1
+xbuf_amp  en_amp  amp_src  vlogic 0 sg13g2_buf_1
+xbuf_pass en_pass pass_src vlogic 0 sg13g2_buf_1
+cw_en_bias en_bias 0 20f
+cw_en_amp  en_amp  0 20f
+cw_en_pass en_pass 0 20f
+xshift_bias vlogic vin 0 en_bias bias_on bias_off shifter
+xshift_amp  vlogic vin 0 en_amp  amp_on  amp_off  shifter
+xshift_pass vlogic vin 0 en_pass pass_on pass_off shifter
+
+* ------------------------------------------------------------------------------
+* Gate free: amplifier and drawn core, output held at ground
+* ------------------------------------------------------------------------------
+
+* The feedback input sits at 0 V and the reference input steps to 0.6 V in
+* 10 ns, so the boost pulls the gate from VIN at full error, as after ss_run.
+vfb_a   fb_a_src 0 0
+rfb_a   fb_a_src fb_a 1k
+vss_a   ss_a_src 0 pwl(0 0 {t_step} 0 {t_step+10n} 0.6)
+rss_a   ss_a_src ss_a 1k
+xea_a   vin 0 fb_a ss_a gate_a vout_a ibias_a nbias_a cut_a bias_on bias_off amp_on amp_off ea
+xcore_a vin 0 gate_a vout_a nbias_a cut_a amp_on pass_on core
+cw_gate_a gate_a 0 50f
+cw_cut_a  cut_a  0 50f
+vout_a  vout_a_src 0 0
+rout_a  vout_a_src vout_a 1
+
+* ------------------------------------------------------------------------------
+* Gate held: amplifier alone
+* ------------------------------------------------------------------------------
+
+* The gate is held halfway down its travel, so the source takes the boost
+* current. The reference input rises through 100 kOhm and 5 pF, the
+* soft-start's own filter, so the boost answers an error as fast as at
+* wake-up. VOUT then ramps at 0.5 V/us, and the change of the source current
+* gives the capacitance from VOUT to the gate.
+vfb_b   fb_b_src 0 0
+rfb_b   fb_b_src fb_b 1k
+vss_b   ss_b_src 0 pwl(0 0 1u 0 1.01u 0.6)
+rss_b   ss_b_src ss_b 100k
+css_b   ss_b 0 5p
+xea_b   vin 0 fb_b ss_b gate_b vout_b ibias_b nbias_b cut_b bias_on bias_off amp_on amp_off ea
+cw_cut_b cut_b 0 50f
+vhold_b hold_b 0 {vdd-0.8}
+rhold_b hold_b gate_b 1
+vout_b  vout_b_src 0 pwl(0 0 3.8u 0 4.8u 0.5)
+rout_b  vout_b_src vout_b 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vin) v(vlogic) v(en_bias) v(en_pass) v(bias_on) v(pass_on) v(nbias_a) v(gate_a) v(ss_a) v(ss_b) i(vout_a) i(vhold_b) v(vout_b)
+tran 1n 5u 0 2n
+wrdata ea.dat v(vin) v(vlogic) v(en_bias) v(en_pass) v(bias_on) v(pass_on) v(nbias_a) v(gate_a) v(ss_a) v(ss_b) i(vout_a) i(vhold_b) v(vout_b)
+.endc
+.end

@@ -1,0 +1,282 @@
+# ==============================================================================
+# test_model.py    Known-answer tests of the model bench's fits
+# ==============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import model  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+STEP = 1e-9
+
+
+def ramp(t, start, stop, low, high):
+    """low before start, high after stop, a straight line between."""
+    return low + (high - low) * np.clip((t - start) / (stop - start), 0.0, 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Loop crossover
+# ------------------------------------------------------------------------------
+
+def first_order(frequency, gain, pole):
+    return gain / (1 + 1j * frequency / pole)
+
+
+def test_crossover_of_a_single_pole():
+    frequency = np.logspace(1, 9, 321)
+    fc = model.crossover(frequency, first_order(frequency, 1000.0, 300.0))
+    assert fc == pytest.approx(300.0 * math.sqrt(1000.0 ** 2 - 1), rel=0.01)
+
+
+def test_crossover_takes_the_last_crossing():
+    frequency = np.logspace(1, 9, 321)
+    gain = first_order(frequency, 1000.0, 300.0) * (1 + 2.0 * np.exp(-((np.log10(frequency) - 6.0) / 0.2) ** 2))
+    assert model.crossover(frequency, gain) > 300.0 * 1000.0
+
+
+def test_crossover_below_unity_fails():
+    frequency = np.logspace(1, 9, 321)
+    with pytest.raises(MeasureError, match="below unity"):
+        model.crossover(frequency, first_order(frequency, 0.5, 300.0))
+
+
+def test_crossover_that_never_falls_fails():
+    frequency = np.logspace(1, 3, 21)
+    with pytest.raises(MeasureError, match="never falls"):
+        model.crossover(frequency, first_order(frequency, 1000.0, 1e6))
+
+
+def test_positive_feedback_loop_fails():
+    frequency = np.logspace(1, 9, 321)
+    gain = first_order(frequency, 1000.0, 300.0)
+    table = {"frequency": frequency + 0j, "v(fb)": gain, "v(amp_inp)": np.ones_like(gain)}
+    with pytest.raises(MeasureError, match="negative"):
+        model.fit_loop(table)
+    table["v(fb)"] = -gain
+    assert model.fit_loop(table)["fc"] == pytest.approx(3e5, rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Soft-start and shifter
+# ------------------------------------------------------------------------------
+
+def softstart_table(tau=0.5e-6, rise=2.5e-9, fall=1.5e-9):
+    t = np.arange(0.0, 7e-6, STEP)
+    ss_run = ramp(t, 2.0300e-6, 2.0310e-6, 0.0, 1.2) - ramp(t, 6.0e-6, 6.001e-6, 0.0, 1.2)
+    on_rise, on_fall = 2.0305e-6 + rise, 6.0005e-6 + fall
+    ss_on = ramp(t, on_rise - 0.5e-9, on_rise + 0.5e-9, 0.0, 2.5) - ramp(t, on_fall - 0.5e-9, on_fall + 0.5e-9, 0.0, 2.5)
+    vref_ss = np.where(t > on_rise, 0.6 * (1 - np.exp(-(t - on_rise) / tau)), 0.0)
+    return {"time": t, "v(vin)": np.full_like(t, 2.5), "v(vlogic)": np.full_like(t, 1.2),
+            "v(ss_run)": ss_run, "v(ss_on)": ss_on, "v(vref_ss)": vref_ss}
+
+
+def test_softstart_known_answer():
+    figures = model.fit_softstart(softstart_table())
+    assert figures["tau_ss"] == pytest.approx(0.5e-6, rel=0.01)
+    assert figures["t_shift_rise"] == pytest.approx(2.5e-9, abs=0.1e-9)
+    assert figures["t_shift_fall"] == pytest.approx(1.5e-9, abs=0.1e-9)
+
+
+def test_softstart_catches_a_halved_tau():
+    assert model.fit_softstart(softstart_table(tau=0.25e-6))["tau_ss"] == pytest.approx(0.25e-6, rel=0.01)
+
+
+def test_softstart_without_shifter_edge_fails():
+    table = softstart_table()
+    table["v(ss_on)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError, match="ss_on rising"):
+        model.fit_softstart(table)
+
+
+def test_softstart_missing_column_fails():
+    table = softstart_table()
+    del table["v(vref_ss)"]
+    with pytest.raises(MeasureError, match="no column"):
+        model.fit_softstart(table)
+
+
+# ------------------------------------------------------------------------------
+# Amplifier and gate
+# ------------------------------------------------------------------------------
+
+def ea_table(boost=150e-6, miller=10e-12, detect=0.15, full=0.21):
+    t = np.arange(0.0, 5e-6, STEP)
+    vin = np.full_like(t, 2.5)
+    en_bias = ramp(t, 0.2e-6, 0.201e-6, 0.0, 1.2)
+    nbias = np.where(t > 0.21e-6, 0.78 * (1 - np.exp(-(t - 0.21e-6) / 50e-9)), 0.0)
+    ss_a = ramp(t, 2.0e-6, 2.01e-6, 0.0, 0.6)
+    gate_a = 2.5 - ramp(t, 2.005e-6, 2.155e-6, 0.0, 0.65)
+    current_a = ramp(t, 2.1e-6, 2.2e-6, 0.0, 1e-3)
+    ss_b = np.where(t > 1e-6, 0.6 * (1 - np.exp(-(t - 1e-6) / 0.5e-6)), 0.0)
+    vout_b = ramp(t, 3.8e-6, 4.8e-6, 0.0, 0.5)
+    share = np.clip((ss_b - detect) / (full - detect), 0.0, 1.0)
+    held = -(1e-6 + share * boost + miller * np.gradient(vout_b, t))
+    return {"time": t, "v(vin)": vin, "v(vlogic)": np.full_like(t, 1.2), "v(en_bias)": en_bias,
+            "v(nbias_a)": nbias, "v(gate_a)": gate_a, "v(ss_a)": ss_a, "v(ss_b)": ss_b,
+            "i(vout_a)": current_a, "i(vhold_b)": held, "v(vout_b)": vout_b}
+
+
+def test_ea_known_answer():
+    figures = model.fit_ea(ea_table())
+    assert figures["t_bias"] == pytest.approx(0.01e-6 + 50e-9 * math.log(50), rel=0.02)
+    assert figures["v_nbias"] == pytest.approx(0.78, rel=0.001)
+    assert figures["t_gate"] == pytest.approx(0.15e-6 - 0.005e-6, rel=0.01)
+    assert figures["v_on"] == pytest.approx(0.65 * 0.145 / 0.15, rel=0.01)
+    assert figures["i_boost"] == pytest.approx(150e-6, rel=0.01)
+    assert figures["v_detect"] == pytest.approx(0.156, abs=0.002)
+    assert figures["v_full"] == pytest.approx(0.204, abs=0.002)
+    assert figures["c_miller"] == pytest.approx(10e-12, rel=0.02)
+    assert figures["c_gate"] == pytest.approx(figures["i_boost"] * figures["t_gate"] / figures["v_on"])
+
+
+def test_ea_catches_a_halved_boost_and_doubled_miller():
+    figures = model.fit_ea(ea_table(boost=75e-6, miller=20e-12))
+    assert figures["i_boost"] == pytest.approx(75e-6, rel=0.01)
+    assert figures["c_miller"] == pytest.approx(20e-12, rel=0.02)
+
+
+def test_ea_without_boost_fails():
+    with pytest.raises(MeasureError, match="boost"):
+        model.fit_ea(ea_table(boost=0.0))
+
+
+def test_ea_without_pass_current_fails():
+    table = ea_table()
+    table["i(vout_a)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError, match="pass current"):
+        model.fit_ea(table)
+
+
+# ------------------------------------------------------------------------------
+# Window
+# ------------------------------------------------------------------------------
+
+def window_table(edges=None, rise=0.6e-6, fall=0.4e-6):
+    t = np.arange(0.0, 45e-6, 5e-9)
+    tap_lo = np.interp(t, [0, 1e-6, 1.01e-6, 3e-6, 3.01e-6, 5e-6, 5.01e-6, 15e-6, 25e-6, 25.01e-6, 45e-6],
+                       [0.59, 0.59, 0.62, 0.62, 0.58, 0.58, 0.59, 0.61, 0.59, 0.61, 0.61])
+    tap_hi = np.interp(t, [0, 25.01e-6, 35e-6, 45e-6], [0.59, 0.59, 0.61, 0.59])
+    lo_up, lo_down = 1e-6 + 0.01e-6 / 3, 3e-6 + 0.01e-6 * 0.5
+    if edges is None:
+        edges = [lo_up + rise, lo_down + fall, 5e-6 + 6.5e-6, 15e-6 + 6e-6, 25.005e-6,
+                 25e-6 + 6.5e-6, 35e-6 + 6e-6]
+    pg = np.zeros_like(t)
+    for k, edge in enumerate(edges):
+        pg = np.where(t >= edge, 1.2 if k % 2 == 0 else 0.0, pg)
+    return {"time": t, "v(vlogic)": np.full_like(t, 1.2), "v(vref)": np.full_like(t, 0.6),
+            "v(tap_lo)": tap_lo, "v(tap_hi)": tap_hi, "v(pg)": pg}
+
+
+def test_window_known_answer():
+    figures = model.fit_window(window_table())
+    assert figures["t_pg_rise"] == pytest.approx(0.6e-6, abs=10e-9)
+    assert figures["t_pg_fall"] == pytest.approx(0.4e-6, abs=10e-9)
+    assert figures["pg_lo_on"] == pytest.approx(0.003, abs=0.0002)
+    assert figures["pg_lo_off"] == pytest.approx(-0.002, abs=0.0002)
+    assert figures["pg_hi_off"] == pytest.approx(0.003, abs=0.0002)
+    assert figures["pg_hi_on"] == pytest.approx(-0.002, abs=0.0002)
+
+
+def test_window_catches_swapped_delays():
+    figures = model.fit_window(window_table(rise=0.4e-6, fall=0.6e-6))
+    assert figures["t_pg_rise"] == pytest.approx(0.4e-6, abs=10e-9)
+    assert figures["t_pg_fall"] == pytest.approx(0.6e-6, abs=10e-9)
+
+
+def test_window_with_a_missing_edge_fails():
+    table = window_table(edges=[1.6e-6, 3.4e-6, 11.5e-6, 21e-6, 25.005e-6, 31.5e-6])
+    with pytest.raises(MeasureError, match="switched"):
+        model.fit_window(table)
+
+
+# ------------------------------------------------------------------------------
+# Wake-up error, printed values and logs
+# ------------------------------------------------------------------------------
+
+def test_wake_error_in_both_orders():
+    assert model.wake_error(3.3, 3.0) == pytest.approx(10.0)
+    assert model.wake_error(2.7, 3.0) == pytest.approx(10.0)
+    assert model.wake_error(3.0, 3.3) == pytest.approx(0.3 / 3.3 * 100)
+
+
+@pytest.mark.parametrize("model_us, spice_us", [(math.nan, 3.0), (3.0, math.nan), (None, 3.0), (3.0, 0.0)])
+def test_wake_error_unmeasured_fails(model_us, spice_us):
+    with pytest.raises(MeasureError, match="not measured"):
+        model.wake_error(model_us, spice_us)
+
+
+def test_printed_value():
+    log = "ilimit_ma = 2.688446e+01\ndrift_ma = -1.2e-03\n"
+    assert model.printed(log, "ilimit_ma") == pytest.approx(26.88446)
+
+
+@pytest.mark.parametrize("log", ["", "ilimit_ma = abc\n", "ilimit_ma = nan\n"])
+def test_printed_missing_or_garbled_fails(log):
+    with pytest.raises(MeasureError):
+        model.printed(log, "ilimit_ma")
+
+
+@pytest.mark.parametrize("line", ["Error: unknown subckt: xdut", "run simulation(s) aborted",
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-6"])
+def test_log_with_an_error_fails(line):
+    with pytest.raises(MeasureError, match="ngspice reported"):
+        model.check_log(f"Circuit: deck\n{line}\nDone\n", "deck")
+
+
+def test_clean_log_passes():
+    model.check_log("Circuit: deck\nNo. of Data Rows : 2001\nilimit_ma = 2.6e+01\n", "deck")
+
+
+# ------------------------------------------------------------------------------
+# Deck expansion
+# ------------------------------------------------------------------------------
+
+def test_expand_drops_leaf_cells_and_kit_cells(tmp_path):
+    (tmp_path / "leaf.spice").write_text(".subckt ea a b\n.ends ea\n")
+    (tmp_path / "top.spice").write_text(".include leaf.spice\n.subckt top a\nxea a 0 ea\n.ends top\n")
+    (tmp_path / "seq.spice").write_text('.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/x.vvp"]\n')
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include top.spice\n.include seq.spice\n.include sg13g2_stdcell.spice\n.end\n")
+    text = model.expand(deck, {"ea"}, vvp="/run/seq.vvp")
+    assert ".subckt top" in text
+    assert ".subckt ea" not in text
+    assert "sg13g2_stdcell" not in text
+    assert 'sim_args=["/run/seq.vvp"]' in text
+
+
+def test_expand_missing_include_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include absent.spice\n")
+    with pytest.raises(MeasureError, match="missing"):
+        model.expand(deck, set())
+
+
+# ------------------------------------------------------------------------------
+# Model in Icarus
+# ------------------------------------------------------------------------------
+
+def test_model_wakes_at_typical_defaults(tmp_path):
+    vvp = model.compile_model(tmp_path)
+    figures = model.run_model(vvp, tmp_path / "run", {}, 2.5, 1.2)
+    assert figures["vout_v"] == pytest.approx(1.2, abs=0.005)
+    assert 2.5 < figures["wake_us"] < 4.0
+    assert figures["ss_run_us"] == pytest.approx(0.52, abs=0.06)
+    assert figures["timeout"] == 0
+
+
+def test_model_short_at_wakeup_is_stable(tmp_path):
+    vvp = model.compile_model(tmp_path)
+    folder = tmp_path / "short"
+    model.run_model(vvp, folder, {"ilim": 26.7e-3}, 2.5, 1.2, extra=["+load_r=1", "+load_v=0.6"])
+    table = model.read_table(folder / "wakeup.dat")
+    t, vout = table["time"], table["v(vout)"]
+    late = vout[t > 10e-6]
+    assert np.mean(late) == pytest.approx(0.6 + 26.7e-3 * 1.0, abs=1e-3)
+    assert np.ptp(late) < 1e-4
