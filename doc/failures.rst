@@ -605,3 +605,39 @@ build remade that netlist too. ``signoff extract`` refuses a layout that does
 not match its schematic, so the planted slip stopped the build and was not
 counted as caught. The fault's build now remakes only the GDS, and LVS in
 ``signoff run signoff/core.toml`` catches the slip as before.
+
+60 Boost threshold found on the enables' kick
+---------------------------------------------
+
+The model's amplifier deck first took the start of the reference ramp as the
+first time the input passed 5 mV. The bias kick capacitors couple the enable
+edges into the reference input through its 1 kOhm source, so that crossing
+came at 0.2 us, long before the ramp, and the boost threshold was read as
+0.3 mV. The ramp is now found back from its top, where the input is last
+below 5 mV.
+
+61 Model gate arrived early on a ramp-fitted boost
+--------------------------------------------------
+
+The model's amplifier deck first found the boost on a linear ramp of the
+reference input at 0.3 V/us, where it rose from 10 % to 90 % between 0.10 and
+0.21 V of error. With these points the model's output left ground 0.24 us
+after ss_run at typical against the transistors' 0.42 us, and the model woke
+in 3.28 us against 3.13 us. The soft-start rises four times faster than that
+ramp at first, and the boost lags it. The held copy's reference input now
+rises through 100 kOhm and 5 pF as the soft-start does, which puts the points
+at 156 and 213 mV, and the boost's slew over the Miller capacitance was added
+to the loop while the error lies beyond them. ``make model`` then gives
+3.25 us against 3.13 us (3.9 %) at typical. The model's output still leaves
+ground at 0.25 us.
+
+62 Model output slow after the gate arrives
+-------------------------------------------
+
+Between 20 and 80 % of its final value the model's output rises at 0.68 V/us
+at typical against the transistors' 1.19 V/us, since its loop pole is fitted
+at 0.35 MHz at the 5 mA operating point and the boost adds little once the
+error is below its threshold. The early start of entry 61 partly makes up for
+it. The wake-up errors of 3.9, 1.7 and 8.1 % at typ, slow_cold and fast_hot
+meet the 15 % limit, so the pole was left at its small-signal fit, and the
+difference is kept in ``doc/model.rst``.

@@ -160,9 +160,11 @@ The other targets are listed in the following table.
 | `make rules`                  | LU.b and wide-metal spacing on `build/core/core.gds` |
 | `make crossings`              | each block's shortest bench at eight crossings of the corners, recorded in `doc/crossings.rst`, outside CI |
 | `make core-picture`           | redraws `doc/core_layout.png` from the GDS |
+| `make model`                  | the model bench at each corner (`CORNER` as above), then the model's wake-up beside the transistors' |
+| `make model-phases`           | the model's wake-up over 25 phases of en against the clock at every corner, recorded in `doc/model_phases.rst`, outside CI |
 
-`make model`, `make seq` and `make datasheet` are not built yet and exit with
-an error that says so.
+`make seq` and `make datasheet` are not built yet and exit with an error that
+says so. The real-number model and its bench are described in `doc/model.rst`.
 
 ## 5 Tools
 
@@ -206,6 +208,7 @@ on this machine, with the extracted core.
 | fast_line  | transient, sequencer, VIN rise and fall   | 48 s      |
 | fast_wake  | transient, sequencer, wake-up             | 34 s      |
 | core_limit | transient, drawn core alone               | 3 s       |
+| model      | block decks, wake-up deck, model in Icarus | 65 s      |
 
 A whole `signoff run signoff/licora.toml` took about 7 minutes on 8 cores, and
 `signoff run signoff/core.toml` about 15 s.
@@ -216,8 +219,9 @@ A whole `signoff run signoff/licora.toml` took about 7 minutes on 8 cores, and
 |-------------------|------------------------------------------------------|
 | `circuits/`       | block subcircuits and the top level                  |
 | `logic/`          | the wake-up sequencer                                |
+| `model/`          | the real-number model and its wake-up testbench      |
 | `layout/`         | the core's drawing script, the rule script, the finger merge and the picture's script |
-| `benches/`        | ngspice decks, their fixtures, `measure.py` and the crossings' generator |
+| `benches/`        | ngspice decks, their fixtures, `measure.py`, the crossings' generator, and the model bench (`model.py`, block decks in `benches/model/`, `model_phases.py`) |
 | `signoff/`        | the configurations, the locked limits, the pending list |
 | `tests/`          | unit tests, their cases and the planted faults       |
-| `doc/`            | design review table, failure log, crossings record and the core's picture |
+| `doc/`            | design review table, failure log, crossings record, the core's picture, the model's description and its phase record |
