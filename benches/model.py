@@ -165,29 +165,19 @@ def fit_softstart(table):
 
 
 def fit_ea(table):
-    """Bias settling, gate travel, boost current, its threshold and the Miller capacitance."""
+    """Bias settling, boost current and its thresholds, gate travel and the Miller capacitance."""
     t = column(table, "time")
     vin, vlogic = float(np.median(column(table, "v(vin)"))), float(np.max(column(table, "v(vlogic)")))
 
-    # gate free
-    step = must(crossing(t, column(table, "v(ss_a)"), 0.3), "the reference step")
-    bias_edge = must(crossing(t, column(table, "v(en_bias)"), vlogic / 2), "en_bias rising")
-    nbias = column(table, "v(nbias_a)")
-    before = t < step
-    settle = settle_time(t[before], nbias[before], nbias[before][-1], 0.02, bias_edge)
-    pass_current = np.abs(column(table, "i(vout_a)"))
-    arrived = must(crossing(t, pass_current, I_ON, step), f"the pass current at {I_ON * 1e3:g} mA")
-    gate = column(table, "v(gate_a)")
-    figures = {"t_bias": must(settle, "nbias settling"), "v_nbias": float(nbias[before][-1]),
-               "t_gate": arrived - step, "v_on": vin - float(np.interp(arrived, t, gate))}
-
     # gate held
     reference, held = column(table, "v(ss_b)"), np.abs(column(table, "i(vhold_b)"))
-    # The enables kick the reference input, so the ramp is found from its top.
-    ramp_top = must(crossing(t, reference, 0.59), "the top of the reference ramp")
-    low = np.flatnonzero((t < ramp_top) & (reference < 0.005))
+    # The error is taken from the inputs' common start. The enables kick the
+    # reference input, so the rise is found back from its top.
+    ramp_top = must(crossing(t, reference, 0.59), "the top of the reference rise")
+    base = float(np.percentile(reference[t < ramp_top], 10))
+    low = np.flatnonzero((t < ramp_top) & (reference - base < 0.005))
     if low.size == 0:
-        raise MeasureError("the reference ramp starts above 5 mV")
+        raise MeasureError("the reference rise starts above 5 mV")
     ramp_start = float(t[low[-1]])
     vout = column(table, "v(vout_b)")
     rise = must(crossing(t, vout, 0.01, ramp_top), "the VOUT ramp")
@@ -202,9 +192,22 @@ def fit_ea(table):
     full = must(crossing(t, held, idle + 0.9 * (boost - idle), start), "90 % of the boost")
     slope = (np.interp(top - 0.1e-6, t, vout) - np.interp(rise + 0.3e-6, t, vout)) / (top - rise - 0.4e-6)
     during = average(t, held, rise + 0.3e-6, top - 0.1e-6)
-    figures.update({"i_boost": boost - idle, "v_detect": float(np.interp(start, t, reference)),
-                    "v_full": float(np.interp(full, t, reference)), "c_miller": abs(during - boost) / slope})
-    figures["c_gate"] = figures["i_boost"] * figures["t_gate"] / figures["v_on"]
+    figures = {"i_boost": boost - idle, "v_detect": float(np.interp(start, t, reference)) - base,
+               "v_full": float(np.interp(full, t, reference)) - base, "c_miller": abs(during - boost) / slope}
+
+    # gate free, from ss_on as in a wake-up
+    bias_edge = must(crossing(t, column(table, "v(en_bias)"), vlogic / 2), "en_bias rising")
+    ss_on = must(crossing(t, column(table, "v(ss_on)"), vin / 2, bias_edge), "ss_on rising")
+    nbias = column(table, "v(nbias_a)")
+    settled = t < ramp_start
+    settle = settle_time(t[settled], nbias[settled], nbias[settled][-1], 0.02, bias_edge)
+    detect = must(crossing(t, column(table, "v(ss_a)"), figures["v_detect"], ss_on), "the boost threshold")
+    arrived = must(crossing(t, np.abs(column(table, "i(vout_a)")), I_ON, ss_on), f"the pass current at {I_ON * 1e3:g} mA")
+    if arrived <= detect:
+        raise MeasureError("the pass conducts before the boost threshold")
+    figures.update({"t_bias": must(settle, "nbias settling"), "v_nbias": float(nbias[settled][-1]),
+                    "t_dead": arrived - ss_on, "t_travel": arrived - detect,
+                    "v_on": vin - float(np.interp(arrived, t, column(table, "v(gate_a)")))})
     return figures
 
 
@@ -245,10 +248,10 @@ PARAMETERS = {
     "fc":           ("fc_mhz", 1e-6),
     "i_boost":      ("i_boost_ua", 1e6),
     "c_miller":     ("c_miller_pf", 1e12),
-    "t_gate":       ("t_gate_us", 1e6),
     "v_detect":     ("v_detect_mv", 1e3),
     "v_full":       ("v_full_mv", 1e3),
-    "c_gate":       ("c_gate_pf", 1e12),
+    "t_dead":       ("t_dead_us", 1e6),
+    "t_travel":     ("t_travel_us", 1e6),
     "v_on":         ("v_on_v", 1.0),
     "tau_ss":       ("tau_ss_us", 1e6),
     "ilim":         ("ilim_ma", 1e3),

@@ -620,24 +620,37 @@ below 5 mV.
 --------------------------------------------------
 
 The model's amplifier deck first found the boost on a linear ramp of the
-reference input at 0.3 V/us, where it rose from 10 % to 90 % between 0.10 and
-0.21 V of error. With these points the model's output left ground 0.24 us
-after ss_run at typical against the transistors' 0.42 us, and the model woke
-in 3.28 us against 3.13 us. The soft-start rises four times faster than that
-ramp at first, and the boost lags it. The held copy's reference input now
-rises through 100 kOhm and 5 pF as the soft-start does, which puts the points
-at 156 and 213 mV, and the boost's slew over the Miller capacitance was added
-to the loop while the error lies beyond them. ``make model`` then gives
-3.25 us against 3.13 us (3.9 %) at typical. The model's output still leaves
-ground at 0.25 us.
+reference input at 0.3 V/us, with the feedback input at ground and the bias
+settled, where the boost rose from 10 % to 90 % between 0.10 and 0.21 V of
+error. The model's gate then fell at the boost current over a gate
+capacitance fitted from a step, and its output left ground 0.24 us after
+ss_run at typical against the transistors' 0.42 us, with a wake-up of 3.28 us
+against 3.13 us. In a wake-up the bias lines are still settling when ss_run
+rises, and the gate stalls until the error nears 0.33 V. The gate-free copy
+now runs the divider's soft-start with the enables one clock apart, and the
+model counts t_travel from the boost threshold to conduction as fitted
+there. The held copy's inputs start at 0.25 V, where they sit while VOUT
+rises, and its reference input rises through the soft-start's own 100 kOhm
+and 5 pF. The model's output now leaves ground at 0.375 us, and ``make
+model`` gives 3.23 us against 3.13 us (3.3 %) at typical.
 
-62 Model output slow after the gate arrives
+62 Boost held off in the amplifier deck at fast_hot
+---------------------------------------------------
+
+With VIN applied at full from the start of the amplifier deck, boost_cut
+powered up near VIN while the bias was off. After en_bias its 0.2 uA hold
+took about 0.8 us to pull it down, so the boost stayed cut and the fitted
+dead time read 0.90 us at fast_hot against the transistors' 0.28 us. The
+deck's supplies and reference now ramp up in 1 us as in the fixture, and the
+enables follow 1.2 us later, which gives 0.24 us.
+
+63 Model output slow after the gate arrives
 -------------------------------------------
 
-Between 20 and 80 % of its final value the model's output rises at 0.68 V/us
-at typical against the transistors' 1.19 V/us, since its loop pole is fitted
-at 0.35 MHz at the 5 mA operating point and the boost adds little once the
-error is below its threshold. The early start of entry 61 partly makes up for
-it. The wake-up errors of 3.9, 1.7 and 8.1 % at typ, slow_cold and fast_hot
-meet the 15 % limit, so the pole was left at its small-signal fit, and the
-difference is kept in ``doc/model.rst``.
+Between 20 and 80 % of its final value the model's output rises at 0.77 to
+0.82 V/us against the transistors' 1.20 to 1.22 V/us, since its loop pole is
+fitted at the 5 mA operating point (0.33 to 0.36 MHz) and the boost adds
+little once the error is below its threshold. The wake-up errors of 3.3, 1.3
+and 6.9 % at typ, slow_cold and fast_hot meet the 15 % limit, so the pole was
+left at its small-signal fit, and the difference is kept in
+``doc/model.rst``.

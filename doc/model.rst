@@ -51,7 +51,7 @@ Block      Model
 shifter    each enable reaches the VIN domain after t_shift_rise or t_shift_fall, and stays off while VLOGIC is below 0.6 V or VIN below 1.0 V
 bias       nbias rises to v_nbias with a time constant of t_bias / ln 50, and the amplifier acts once t_bias has passed after bias_on
 divider    fb, tap_lo and tap_hi are 1/2, 25/48 and 25/52 of VOUT, vref_ss follows VREF with tau_ss while ss_on is high and is held at 0 V otherwise, and 580 Ohm discharges VOUT while pass_on is low
-ea, pass   the gate falls from VIN at i_boost x s(e) / c_gate, where s rises from 0 at v_detect to 1 at v_full, and the pass conducts once the gate is v_on below VIN; VOUT then moves by a single pole at fc towards the set point, plus the boost's slew s(e) x i_boost / c_miller
+ea, pass   once the error passes v_detect the gate leaves VIN, and the pass conducts t_travel later; VOUT then moves by a single pole at fc towards the set point, plus the boost's slew s(e) x i_boost / c_miller, where s rises from 0 at v_detect to 1 at v_full
 ilimit     the pass current is bounded by 0 and ilim, and the boost is cut while the bound holds
 window     power-good asserts once tap_lo lies pg_lo_on above VREF and tap_hi pg_hi_on below it, releases at pg_lo_off and pg_hi_off, and changes t_pg_rise or t_pg_fall after its comparators
 =========  ======================================================================
@@ -74,20 +74,20 @@ The model bench (``benches/model.py``) runs the block decks of
 ``benches/model/`` and the core's limit deck through the corner's models and
 cells, with the drawn core extracted and every other block from its
 schematic. The following table gives each parameter, the deck that gives it
-and its fit at each corner, from ``make model`` at commit a28f920.
+and its fit at each corner, from ``make model`` at commit COMMIT.
 
 ============  ===========================================  ==========  ==========  ==========
 Parameter     Deck and measurement                         typ         slow_cold   fast_hot
 ============  ===========================================  ==========  ==========  ==========
 fc            loop (ac, 5 mA), last unity crossing         0.352 MHz   0.362 MHz   0.329 MHz
-i_boost       ea, gate held, boost at full error           152 uA      96.9 uA     212 uA
-v_detect      ea, error at 10 % of the boost               156 mV      158 mV      151 mV
-v_full        ea, error at 90 % of the boost               213 mV      193 mV      263 mV
-c_miller      ea, gate held, VOUT ramped at 0.5 V/us       10.2 pF     11.2 pF     9.30 pF
-t_gate        ea, gate free, step to 0.5 mA of pass        68.3 ns     113 ns      35.9 ns
-v_on          ea, VIN less the gate at 0.5 mA              0.639 V     0.754 V     0.500 V
-c_gate        i_boost x t_gate / v_on                      16.3 pF     14.6 pF     15.2 pF
-t_bias        ea, nbias within 2 % after en_bias           0.367 us    0.380 us    0.359 us
+i_boost       ea, gate held, boost at full error           152 uA      96.6 uA     210 uA
+v_detect      ea, gate held, error at 10 % of the boost    121 mV      108 mV      119 mV
+v_full        ea, gate held, error at 90 % of the boost    169 mV      149 mV      196 mV
+c_miller      ea, gate held, VOUT ramped at 0.5 V/us       10.2 pF     11.1 pF     9.07 pF
+t_dead        ea, gate free, ss_on to 0.5 mA of pass       0.374 us    0.578 us    0.238 us
+t_travel      ea, gate free, v_detect to 0.5 mA of pass    0.260 us    0.453 us    0.160 us
+v_on          ea, gate free, VIN less the gate at 0.5 mA   0.638 V     0.753 V     0.500 V
+t_bias        ea, nbias within 2 % after en_bias           0.341 us    0.368 us    0.262 us
 tau_ss        softstart, ss_on to 63 % of vref_ss          0.488 us    0.596 us    0.401 us
 t_shift_rise  softstart, ss_run to ss_on rising            2.26 ns     5.31 ns     1.56 ns
 t_shift_fall  softstart, ss_run to ss_on falling           2.36 ns     4.36 ns     1.73 ns
@@ -100,12 +100,16 @@ t_pg_rise     window, 20 mV step of tap_lo                 0.636 us    0.594 us 
 t_pg_fall     window, 20 mV step of tap_lo                 0.405 us    0.393 us    0.398 us
 ============  ===========================================  ==========  ==========  ==========
 
-The window's thresholds are taken on a 2 mV/us ramp of each tap, so they
-include about 1 mV of the comparators' delay. In the amplifier deck the
-reference input of the held copy rises through 100 kOhm and 5 pF, the
-soft-start's own filter, so the boost is seen to start at the error it starts
-at during a wake-up. The pass device's gate-drain overlap is not in c_miller,
-since the held copy has no pass device.
+The amplifier deck holds two copies. In the first, the divider's soft-start
+and ladder drive the amplifier and the drawn core with VOUT held at ground,
+and the enables come one clock apart through the kit's buffers and the
+shifters, so the gate leaves VIN as in a wake-up while the bias lines still
+settle. In the second, the gate is held 0.8 V below VIN, both inputs start at
+0.25 V, where they sit while VOUT follows the soft-start, and the reference
+input rises through 100 kOhm and 5 pF, the soft-start's own filter. The
+pass device's gate-drain overlap is not in c_miller, since the held copy has
+no pass device. The window's thresholds are taken on a 2 mV/us ramp of each
+tap, so they include about 1 mV of the comparators' delay.
 
 4 Wake-up against the transistors
 ---------------------------------
@@ -116,23 +120,24 @@ Icarus with the same RTL under ``model/wakeup_tb.sv``, which repeats the
 fixture's supplies, 10 MHz clock from 50 ns, reset, en at 3.03 us and the
 240 Ohm load. Both are timed by ``benches/measure.py wakeup``, from en to VOUT
 within 2 % of its final value. The following table gives the figures of
-``make model`` at commit a28f920.
+``make model`` at commit COMMIT.
 
 ==========  ===========  ===========  ==========  =========
 Corner      Model        Transistors  Error       CPU a run
 ==========  ===========  ===========  ==========  =========
-typ         3.249 us     3.127 us     3.9 %       65 s
-slow_cold   3.575 us     3.516 us     1.7 %       82 s
-fast_hot    3.056 us     2.828 us     8.1 %       57 s
+typ         3.231 us     3.127 us     3.3 %       60 s
+slow_cold   3.561 us     3.516 us     1.3 %       72 s
+fast_hot    3.023 us     2.828 us     6.9 %       56 s
 ==========  ===========  ===========  ==========  =========
 
-The specification's limit is 15 % at every corner. The model's output starts
-to rise about 0.17 us earlier than the transistors' at typical but rises more
-slowly (0.68 against 1.19 V/us between 20 and 80 %), since the loop's pole is
-fitted at the 5 mA operating point, while during the rise the transistors'
-boost still acts on the lag of fb behind vref_ss. The two errors partly
-cancel. ``doc/model_phases.rst`` records the model's wake-up over 25 phases of
-en against the clock.
+The specification's limit is 15 % at every corner. The model's output leaves
+ground (2 % of its final value) 0.05, 0.06 and 0.03 us before the
+transistors' at typ, slow_cold and fast_hot, and then rises more slowly, at
+0.77 to 0.82 V/us against 1.20 to 1.22 V/us between 20 and 80 %. The loop's
+pole is fitted at the 5 mA operating point, while in the transistors the
+boost still acts on the lag of fb behind vref_ss during the rise, so the
+model's wake-up ends later. ``doc/model_phases.rst`` records the model's
+wake-up over 25 phases of en against the clock.
 
 5 Running
 ---------

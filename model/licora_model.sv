@@ -10,7 +10,8 @@
 
 // Every block advances on the same tick. Outputs between blocks are written
 // with nonblocking assignments, so each block reads the others' previous step
-// in Icarus and Verilator alike.
+// in Icarus and Verilator alike. The plusargs' defaults are the typical fit.
+/* verilator lint_off DECLFILENAME */
 package licora_model_pkg;
   localparam real STEP_NS = 1.0;
   localparam real STEP_S  = STEP_NS * 1e-9;
@@ -22,6 +23,7 @@ package licora_model_pkg;
     return fallback;
   endfunction
 endpackage
+/* verilator lint_on DECLFILENAME */
 
 // -----------------------------------------------------------------------------
 // Shifter: VLOGIC enable to the VIN domain
@@ -43,8 +45,8 @@ module licora_shifter (
   logic seen;
 
   initial begin
-    delay_rise_s = plusarg_real("t_shift_rise", 2.2e-9);
-    delay_fall_s = plusarg_real("t_shift_fall", 1.6e-9);
+    delay_rise_s = plusarg_real("t_shift_rise", 2.26e-9);
+    delay_fall_s = plusarg_real("t_shift_fall", 2.36e-9);
     changed_s    = 0.0;
     seen         = 1'b0;
     on           = 1'b0;
@@ -89,8 +91,8 @@ module licora_bias (
   real started_s;
 
   initial begin
-    settle_s  = plusarg_real("t_bias", 0.28e-6);
-    level_v   = plusarg_real("v_nbias", 0.62);
+    settle_s  = plusarg_real("t_bias", 0.341e-6);
+    level_v   = plusarg_real("v_nbias", 0.782);
     started_s = 0.0;
     nbias     = 0.0;
     settled   = 1'b0;
@@ -143,7 +145,7 @@ module licora_divider (
   real state_v;
 
   initial begin
-    tau_ss_s    = plusarg_real("tau_ss", 0.49e-6);
+    tau_ss_s    = plusarg_real("tau_ss", 0.488e-6);
     ratio       = plusarg_real("ladder", 0.5);
     ratio_lo    = 25.0 / 48.0;
     ratio_hi    = 25.0 / 52.0;
@@ -186,7 +188,7 @@ module licora_ilimit (
   real ilim_a;
 
   initial begin
-    ilim_a    = plusarg_real("ilim", 26.7e-3);
+    ilim_a    = plusarg_real("ilim", 26.9e-3);
     i_max     = ilim_a;
     boost_cut = 1'b0;
   end
@@ -232,26 +234,26 @@ module licora_ea_pass (
   real fc_hz;
   real i_boost_a;
   real c_miller_f;
-  real c_gate_f;
+  real t_travel_s;
   real v_detect;
   real v_full;
   real v_on;
   real ratio;
   real c_out_f;
-  real drop;
+  real travel;
   real v_state;
 
   initial begin
-    fc_hz      = plusarg_real("fc", 0.33e6);
-    i_boost_a  = plusarg_real("i_boost", 120e-6);
-    c_miller_f = plusarg_real("c_miller", 11e-12);
-    c_gate_f   = plusarg_real("c_gate", 16.8e-12);
-    v_detect   = plusarg_real("v_detect", 0.10);
-    v_full     = plusarg_real("v_full", 0.21);
-    v_on       = plusarg_real("v_on", 0.65);
+    fc_hz      = plusarg_real("fc", 0.352e6);
+    i_boost_a  = plusarg_real("i_boost", 152e-6);
+    c_miller_f = plusarg_real("c_miller", 10.2e-12);
+    t_travel_s = plusarg_real("t_travel", 0.260e-6);
+    v_detect   = plusarg_real("v_detect", 0.121);
+    v_full     = plusarg_real("v_full", 0.169);
+    v_on       = plusarg_real("v_on", 0.638);
     ratio      = plusarg_real("ladder", 0.5);
     c_out_f    = plusarg_real("c_out", 302e-12);
-    drop       = 0.0;
+    travel     = 0.0;
     v_state    = 0.0;
     gate       = 0.0;
     i_pass     = 0.0;
@@ -278,9 +280,9 @@ module licora_ea_pass (
     i_source = load_v * g_load;
     g_total  = g_load + g_ladder + g_discharge;
 
-    // Gate travel from VIN to conduction. The boost grows from v_detect to
-    // v_full of error, and its current discharges the gate and Miller
-    // capacitance.
+    // Gate travel from VIN to conduction, which takes t_travel once the
+    // error passes the boost threshold. The boost's share grows from
+    // v_detect to v_full of error.
     active = amp_on && pass_on && bias_settled;
     error  = vref_ss - fb;
     share  = (error - v_detect) / (v_full - v_detect);
@@ -289,12 +291,12 @@ module licora_ea_pass (
     else if (share > 1.0)
       share = 1.0;
     if (!pass_on)
-      drop = 0.0;
-    else if (active && drop < v_on)
-      drop = drop + share * i_boost_a * STEP_S / c_gate_f;
-    if (drop > v_on)
-      drop = v_on;
-    conducting = active && drop >= v_on && vin > v_state;
+      travel = 0.0;
+    else if (active && error > v_detect)
+      travel = travel + STEP_S / t_travel_s;
+    if (travel > 1.0)
+      travel = 1.0;
+    conducting = active && travel >= 1.0 && vin > v_state;
 
     // First-order loop with its pole at fc. While the error lies beyond the
     // boost threshold, the boost adds its slew over the Miller capacitance.
@@ -323,7 +325,7 @@ module licora_ea_pass (
       v_state = v_final + (v_state - v_final) * $exp(-STEP_S * g_total / c_out_f);
     end
 
-    gate   <= vin - drop;
+    gate   <= vin - travel * v_on;
     i_pass <= current;
     vout   <= v_state;
   end
@@ -356,12 +358,12 @@ module licora_window (
   real  changed_s;
 
   initial begin
-    lo_assert_v  = plusarg_real("pg_lo_on", 0.0);
-    lo_release_v = plusarg_real("pg_lo_off", -0.005);
-    hi_assert_v  = plusarg_real("pg_hi_on", 0.0);
-    hi_release_v = plusarg_real("pg_hi_off", 0.005);
-    delay_rise_s = plusarg_real("t_pg_rise", 0.3e-6);
-    delay_fall_s = plusarg_real("t_pg_fall", 0.3e-6);
+    lo_assert_v  = plusarg_real("pg_lo_on", 0.0039);
+    lo_release_v = plusarg_real("pg_lo_off", -0.0079);
+    hi_assert_v  = plusarg_real("pg_hi_on", -0.0059);
+    hi_release_v = plusarg_real("pg_hi_off", 0.0076);
+    delay_rise_s = plusarg_real("t_pg_rise", 0.636e-6);
+    delay_fall_s = plusarg_real("t_pg_fall", 0.405e-6);
     ok_lo        = 1'b0;
     ok_hi        = 1'b0;
     seen         = 1'b0;
@@ -435,7 +437,6 @@ module licora_model (
   logic ss_on;
   logic bias_settled;
   logic boost_cut;
-  real  nbias;
   real  vref_ss;
   real  fb;
   real  tap_lo;
@@ -444,7 +445,12 @@ module licora_model (
   real  g_discharge;
   real  i_max;
   real  i_pass;
+
+  // probed by the testbenches only
+  /* verilator lint_off UNUSEDSIGNAL */
   real  gate;
+  real  nbias;
+  /* verilator lint_on UNUSEDSIGNAL */
 
   // enable shifters
   licora_shifter shift_bias (.tick, .in(en_bias), .vlogic, .vin, .on(bias_on));

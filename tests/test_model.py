@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
 import model  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -106,40 +108,50 @@ def test_softstart_missing_column_fails():
 # Amplifier and gate
 # ------------------------------------------------------------------------------
 
-def ea_table(boost=150e-6, miller=10e-12, detect=0.15, full=0.21):
-    t = np.arange(0.0, 5e-6, STEP)
+def ea_table(boost=150e-6, miller=10e-12, detect=0.12, full=0.18, base=0.25):
+    t = np.arange(0.0, 5.5e-6, STEP)
     vin = np.full_like(t, 2.5)
     en_bias = ramp(t, 0.2e-6, 0.201e-6, 0.0, 1.2)
+    ss_on = ramp(t, 0.502e-6, 0.503e-6, 0.0, 2.5)
     nbias = np.where(t > 0.21e-6, 0.78 * (1 - np.exp(-(t - 0.21e-6) / 50e-9)), 0.0)
-    ss_a = ramp(t, 2.0e-6, 2.01e-6, 0.0, 0.6)
-    gate_a = 2.5 - ramp(t, 2.005e-6, 2.155e-6, 0.0, 0.65)
-    current_a = ramp(t, 2.1e-6, 2.2e-6, 0.0, 1e-3)
-    ss_b = np.where(t > 1e-6, 0.6 * (1 - np.exp(-(t - 1e-6) / 0.5e-6)), 0.0)
-    vout_b = ramp(t, 3.8e-6, 4.8e-6, 0.0, 0.5)
-    share = np.clip((ss_b - detect) / (full - detect), 0.0, 1.0)
+
+    # gate free: the threshold is passed at 0.5025 + 0.5 ln(0.6 / 0.48) us
+    ss_a = np.where(t > 0.5025e-6, 0.6 * (1 - np.exp(-(t - 0.5025e-6) / 0.5e-6)), 0.0)
+    gate_a = 2.5 - ramp(t, 0.5025e-6, 0.9025e-6, 0.0, 0.8)
+    current_a = ramp(t, 0.8e-6, 0.9e-6, 0.0, 1e-3)
+
+    # gate held
+    ss_b = base + np.where(t > 1.5e-6, (0.6 - base) * (1 - np.exp(-(t - 1.5e-6) / 0.5e-6)), 0.0)
+    vout_b = ramp(t, 4.3e-6, 5.3e-6, 0.0, 0.5)
+    share = np.clip((ss_b - base - detect) / (full - detect), 0.0, 1.0)
     held = -(1e-6 + share * boost + miller * np.gradient(vout_b, t))
     return {"time": t, "v(vin)": vin, "v(vlogic)": np.full_like(t, 1.2), "v(en_bias)": en_bias,
-            "v(nbias_a)": nbias, "v(gate_a)": gate_a, "v(ss_a)": ss_a, "v(ss_b)": ss_b,
+            "v(ss_on)": ss_on, "v(nbias_a)": nbias, "v(gate_a)": gate_a, "v(ss_a)": ss_a, "v(ss_b)": ss_b,
             "i(vout_a)": current_a, "i(vhold_b)": held, "v(vout_b)": vout_b}
 
 
 def test_ea_known_answer():
     figures = model.fit_ea(ea_table())
+    assert figures["i_boost"] == pytest.approx(150e-6, rel=0.01)
+    assert figures["v_detect"] == pytest.approx(0.126, abs=0.002)
+    assert figures["v_full"] == pytest.approx(0.174, abs=0.002)
+    assert figures["c_miller"] == pytest.approx(10e-12, rel=0.02)
     assert figures["t_bias"] == pytest.approx(0.01e-6 + 50e-9 * math.log(50), rel=0.02)
     assert figures["v_nbias"] == pytest.approx(0.78, rel=0.001)
-    assert figures["t_gate"] == pytest.approx(0.15e-6 - 0.005e-6, rel=0.01)
-    assert figures["v_on"] == pytest.approx(0.65 * 0.145 / 0.15, rel=0.01)
-    assert figures["i_boost"] == pytest.approx(150e-6, rel=0.01)
-    assert figures["v_detect"] == pytest.approx(0.156, abs=0.002)
-    assert figures["v_full"] == pytest.approx(0.204, abs=0.002)
-    assert figures["c_miller"] == pytest.approx(10e-12, rel=0.02)
-    assert figures["c_gate"] == pytest.approx(figures["i_boost"] * figures["t_gate"] / figures["v_on"])
+    assert figures["t_dead"] == pytest.approx(0.85e-6 - 0.5025e-6, rel=0.01)
+    detect = 0.5025e-6 + 0.5e-6 * math.log(0.6 / (0.6 - 0.126))
+    assert figures["t_travel"] == pytest.approx(0.85e-6 - detect, rel=0.02)
+    assert figures["v_on"] == pytest.approx(0.8 * (0.85 - 0.5025) / 0.4, rel=0.01)
 
 
 def test_ea_catches_a_halved_boost_and_doubled_miller():
     figures = model.fit_ea(ea_table(boost=75e-6, miller=20e-12))
     assert figures["i_boost"] == pytest.approx(75e-6, rel=0.01)
     assert figures["c_miller"] == pytest.approx(20e-12, rel=0.02)
+
+
+def test_ea_threshold_is_taken_from_the_common_start():
+    assert model.fit_ea(ea_table(base=0.0))["v_detect"] == pytest.approx(0.126, abs=0.002)
 
 
 def test_ea_without_boost_fails():
@@ -151,6 +163,13 @@ def test_ea_without_pass_current_fails():
     table = ea_table()
     table["i(vout_a)"] = np.zeros_like(table["time"])
     with pytest.raises(MeasureError, match="pass current"):
+        model.fit_ea(table)
+
+
+def test_ea_pass_ahead_of_the_boost_fails():
+    table = ea_table()
+    table["i(vout_a)"] = ramp(table["time"], 0.55e-6, 0.6e-6, 0.0, 1e-3)
+    with pytest.raises(MeasureError, match="before the boost"):
         model.fit_ea(table)
 
 
@@ -280,3 +299,22 @@ def test_model_short_at_wakeup_is_stable(tmp_path):
     late = vout[t > 10e-6]
     assert np.mean(late) == pytest.approx(0.6 + 26.7e-3 * 1.0, abs=1e-3)
     assert np.ptp(late) < 1e-4
+
+
+def test_model_runs_alike_in_verilator(tmp_path):
+    vvp = model.compile_model(tmp_path)
+    icarus = model.run_model(vvp, tmp_path / "icarus", {}, 2.5, 1.2)
+
+    # The testbench's delays come from plusargs, which Verilator warns of.
+    sources = [str(model.ROOT / name) for name in model.MODEL_SOURCES]
+    built = subprocess.run(["verilator", "--binary", "--timing", "-Wno-ZERODLY", "-j", "1", "--top-module", "wakeup_tb",
+                            "-Mdir", str(tmp_path / "verilated")] + sources, capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    folder = tmp_path / "verilator"
+    folder.mkdir()
+    ran = subprocess.run([str(tmp_path / "verilated" / "Vwakeup_tb"), "+out=wakeup.dat"], cwd=folder,
+                         capture_output=True, text=True)
+    assert ran.returncode == 0 and "wakeup_tb: done" in ran.stdout
+    verilator = measure.wakeup(folder)
+    assert verilator["wake_us"] == pytest.approx(icarus["wake_us"], rel=0.001)
+    assert verilator["ready_us"] == pytest.approx(icarus["ready_us"], abs=0.001)
