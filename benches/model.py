@@ -323,6 +323,9 @@ def bench():
     netlist = Path(env["netlist"])
     if not netlist.is_file() or not Path(env["header"]).is_file():
         raise MeasureError("the corner's header or netlist is missing")
+    header = Path(env["header"]).read_text()
+    if not re.search(r"^\.lib\s.*cornerMOShv", header, re.MULTILINE) or ".temp" not in header:
+        raise MeasureError(f"{env['header']} sets no device corner or temperature")
     cells = subckt_names(netlist.read_text())
     for needed in ("ea", "core", "divider", "window", "shifter", "sg13g2_buf_1"):
         if needed not in cells:
