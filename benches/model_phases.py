@@ -5,6 +5,7 @@
 import json
 import subprocess
 import sys
+import textwrap
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -63,22 +64,28 @@ def table(rows):
     return lines
 
 
+def fill(text):
+    return textwrap.fill(text, width=78)
+
+
 def document(fits, results, revision):
     title = "Licora model wake-up over the enable phase"
     text = [title, "=" * len(title), "",
             ".. This file is written by make model-phases (benches/model_phases.py). Do not edit it.", "",
-            f"The real-number model wakes the regulator with the sequencer RTL in Icarus, "
-            f"with en placed at {PHASES} phases {PERIOD_NS / PHASES:g} ns apart across one 100 ns "
-            f"clock period from 3.03 us, into 240 Ohm. Every figure below comes from the model, with the "
-            f"parameters that the model bench fitted from the schematic block decks (the core extracted) "
-            f"at each corner, in the run of ``make model-phases`` on commit {revision}. Wake-up is timed "
-            f"from en to VOUT within 2% of its final value, as the transistor wake-up bench times it.", ""]
+            fill(f"The real-number model wakes the regulator with the sequencer RTL in Icarus, "
+                 f"with en placed at {PHASES} phases {PERIOD_NS / PHASES:g} ns apart across one 100 ns "
+                 f"clock period from 3.03 us, into 240 Ohm. Every figure below comes from the model, with "
+                 f"the parameters that the model bench fitted from the schematic block decks (the core "
+                 f"extracted) at each corner, in the run of ``make model-phases`` on commit {revision}. "
+                 f"Wake-up is timed from en to VOUT within 2% of its final value, as the transistor "
+                 f"wake-up bench times it. The synchroniser takes en at the next rising clock edge, so "
+                 f"the wake-up moves by one clock period over the phases."), ""]
 
     section = 1
     title = f"{section} Summary"
     text += [title, "-" * len(title), "",
-             "The following table gives the spread of the wake-up over the phases, and the "
-             "transistor wake-up of the same model bench run at the fixture's own phase.", "",
+             fill("The following table gives the spread of the wake-up over the phases, and the "
+                  "transistor wake-up of the same model bench run at the fixture's own phase."), "",
              "=========  ==========  ==========  ==========  =============",
              "Corner     Shortest    Longest     Spread      Transistors",
              "=========  ==========  ==========  ==========  ============="]
@@ -93,8 +100,8 @@ def document(fits, results, revision):
         section += 1
         title = f"{section} {corner}"
         text += [title, "-" * len(title), "",
-                 f"The following table gives the model's wake-up at {corner} for each phase of en after "
-                 f"3.03 us.", ""]
+                 fill(f"The following table gives the model's wake-up at {corner} for each phase of en "
+                      f"after 3.03 us."), ""]
         text += table(results[corner]) + [""]
     return "\n".join(text)
 

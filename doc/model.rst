@@ -74,7 +74,8 @@ The model bench (``benches/model.py``) runs the block decks of
 ``benches/model/`` and the core's limit deck through the corner's models and
 cells, with the drawn core extracted and every other block from its
 schematic. The following table gives each parameter, the deck that gives it
-and its fit at each corner, from ``make model`` at commit COMMIT.
+and its fit at each corner, from the model bench runs of ``make
+model-phases`` at commit 81b8fa7 (``make model`` gave the same figures).
 
 ============  ===========================================  ==========  ==========  ==========
 Parameter     Deck and measurement                         typ         slow_cold   fast_hot
@@ -119,15 +120,15 @@ with its fixture and the sequencer under d_cosim), and the model runs in
 Icarus with the same RTL under ``model/wakeup_tb.sv``, which repeats the
 fixture's supplies, 10 MHz clock from 50 ns, reset, en at 3.03 us and the
 240 Ohm load. Both are timed by ``benches/measure.py wakeup``, from en to VOUT
-within 2 % of its final value. The following table gives the figures of
-``make model`` at commit COMMIT.
+within 2 % of its final value. The following table gives the figures of the
+same runs, with the bench's CPU time while three corners ran side by side.
 
 ==========  ===========  ===========  ==========  =========
 Corner      Model        Transistors  Error       CPU a run
 ==========  ===========  ===========  ==========  =========
-typ         3.231 us     3.127 us     3.3 %       60 s
-slow_cold   3.561 us     3.516 us     1.3 %       72 s
-fast_hot    3.023 us     2.828 us     6.9 %       56 s
+typ         3.231 us     3.127 us     3.3 %       51 s
+slow_cold   3.561 us     3.516 us     1.3 %       69 s
+fast_hot    3.023 us     2.828 us     6.9 %       52 s
 ==========  ===========  ===========  ==========  =========
 
 The specification's limit is 15 % at every corner. The model's output leaves
@@ -161,7 +162,22 @@ run three. The model can be run by hand at a fit, for example::
     iverilog -g2012 -o build/model.vvp model/licora_model.sv logic/licora_seq.sv model/wakeup_tb.sv
     vvp -n build/model.vvp +tau_ss=0.52e-6 +load_r=1 +load_v=0.6
 
-6 Limits of the model
+6 Planted fault
+---------------
+
+``tests/faults/softstart_cap_copied.patch`` draws the soft-start capacitor
+at the Miller capacitor's size (81.6 um square, about 10 pF), and its
+``[[fault]]`` entry expects the row softstart_tau to fail. In a copy of the
+project at commit 81b8fa7 with the patch applied, ``signoff sim`` of the
+soft-start bench gave 0.975, 1.19 and 0.800 us at typ, slow_cold and
+fast_hot against the 0.65 us limit (0.491, 0.603 and 0.403 us without it),
+and the model bench at typ fitted a
+tau_ss of 0.936 us instead of 0.488 us and woke the model in 4.79 us against
+the transistors' 4.98 us. The wake-up row alone would not catch this slip,
+since 4.98 us is within its 5 us limit. ``signoff run --only faults`` was not
+run, because it first runs every row of the configuration on a clean copy.
+
+7 Limits of the model
 ---------------------
 
 The model is fitted for the wake-up. It carries none of the amplifier's fast

@@ -12,10 +12,11 @@ module wakeup_tb;
 
   // The SPICE fixture's edges take 1 or 2 ns, so each one is placed at its
   // half-swing point. +t_en moves enable against the clock for the phase
-  // record, and +load_r and +load_v change the load.
+  // record, +t_off drops it again, and +load_r and +load_v change the load.
   real  vdd;
   real  vlogic_level;
   real  t_en_ns;
+  real  t_off_ns;
   real  t_stop_ns;
   real  load_r;
   real  load_v;
@@ -46,6 +47,7 @@ module wakeup_tb;
     if (!$value$plusargs("vdd=%f", vdd))            vdd = 2.5;
     if (!$value$plusargs("vlogic=%f", vlogic_level)) vlogic_level = 1.2;
     if (!$value$plusargs("t_en=%f", t_en_ns))        t_en_ns = 3030.0;
+    if (!$value$plusargs("t_off=%f", t_off_ns))      t_off_ns = 0.0;
     if (!$value$plusargs("t_stop=%f", t_stop_ns))    t_stop_ns = 13000.0;
     if (!$value$plusargs("load_r=%f", load_r))       load_r = 240.0;
     if (!$value$plusargs("load_v=%f", load_v))       load_v = 0.0;
@@ -92,6 +94,9 @@ module wakeup_tb;
   initial begin
     #(1.0);
     #(t_en_ns) en = 1'b1;
+    if (t_off_ns > t_en_ns) begin
+      #(t_off_ns - t_en_ns) en = 1'b0;
+    end
   end
 
   // ---------------------------------------------------------------------------

@@ -318,3 +318,18 @@ def test_model_runs_alike_in_verilator(tmp_path):
     verilator = measure.wakeup(folder)
     assert verilator["wake_us"] == pytest.approx(icarus["wake_us"], rel=0.001)
     assert verilator["ready_us"] == pytest.approx(icarus["ready_us"], abs=0.001)
+
+
+def test_model_powers_down_after_enable_falls(tmp_path):
+    vvp = model.compile_model(tmp_path)
+    ran = subprocess.run(["vvp", "-n", str(vvp), "+t_off=9000", "+out=wakeup.dat"], cwd=tmp_path,
+                         capture_output=True, text=True)
+    assert ran.returncode == 0 and "wakeup_tb: done" in ran.stdout
+    table = model.read_table(tmp_path / "wakeup.dat")
+    t = table["time"]
+    on, off = (t > 8.5e-6) & (t < 9e-6), t > 12e-6
+    assert np.mean(table["v(vout)"][on]) == pytest.approx(1.2, abs=0.005)
+    assert np.max(table["v(vout)"][off]) < 0.01
+    assert np.min(table["v(xdut.xcore.gate)"][off]) == pytest.approx(2.5, abs=0.001)
+    assert np.max(table["v(xdut.xcore.vref_ss)"][off]) == 0.0
+    assert np.max(table["v(en_bias)"][off]) == 0.0

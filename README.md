@@ -208,7 +208,7 @@ on this machine, with the extracted core.
 | fast_line  | transient, sequencer, VIN rise and fall   | 48 s      |
 | fast_wake  | transient, sequencer, wake-up             | 34 s      |
 | core_limit | transient, drawn core alone               | 3 s       |
-| model      | block decks, wake-up deck, model in Icarus | 65 s      |
+| model      | block decks, wake-up deck, model in Icarus | 52 s      |
 
 A whole `signoff run signoff/licora.toml` took about 7 minutes on 8 cores, and
 `signoff run signoff/core.toml` about 15 s.
