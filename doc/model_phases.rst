@@ -3,12 +3,20 @@ Licora model wake-up over the enable phase
 
 .. This file is written by make model-phases (benches/model_phases.py). Do not edit it.
 
-The real-number model wakes the regulator with the sequencer RTL in Icarus, with en placed at 25 phases 4 ns apart across one 100 ns clock period from 3.03 us, into 240 Ohm. Every figure below comes from the model, with the parameters that the model bench fitted from the schematic block decks (the core extracted) at each corner, in the run of ``make model-phases`` on commit 81b8fa7. Wake-up is timed from en to VOUT within 2% of its final value, as the transistor wake-up bench times it.
+The real-number model wakes the regulator with the sequencer RTL in Icarus,
+with en placed at 25 phases 4 ns apart across one 100 ns clock period from
+3.03 us, into 240 Ohm. Every figure below comes from the model, with the
+parameters that the model bench fitted from the schematic block decks (the
+core extracted) at each corner, in the run of ``make model-phases`` on commit
+f1b510b. Wake-up is timed from en to VOUT within 2% of its final value, as the
+transistor wake-up bench times it. The synchroniser takes en at the next
+rising clock edge, so the wake-up moves by one clock period over the phases.
 
 1 Summary
 ---------
 
-The following table gives the spread of the wake-up over the phases, and the transistor wake-up of the same model bench run at the fixture's own phase.
+The following table gives the spread of the wake-up over the phases, and the
+transistor wake-up of the same model bench run at the fixture's own phase.
 
 =========  ==========  ==========  ==========  =============
 Corner     Shortest    Longest     Spread      Transistors
@@ -21,7 +29,8 @@ fast_hot    3.007 us    3.103 us    0.096 us    2.828 us
 2 typ
 -----
 
-The following table gives the model's wake-up at typ for each phase of en after 3.03 us.
+The following table gives the model's wake-up at typ for each phase of en
+after 3.03 us.
 
 =========  ==========  ==========  ==========
 en phase   ss_run      wake-up     ready
@@ -56,7 +65,8 @@ en phase   ss_run      wake-up     ready
 3 slow_cold
 -----------
 
-The following table gives the model's wake-up at slow_cold for each phase of en after 3.03 us.
+The following table gives the model's wake-up at slow_cold for each phase of
+en after 3.03 us.
 
 =========  ==========  ==========  ==========
 en phase   ss_run      wake-up     ready
@@ -91,7 +101,8 @@ en phase   ss_run      wake-up     ready
 4 fast_hot
 ----------
 
-The following table gives the model's wake-up at fast_hot for each phase of en after 3.03 us.
+The following table gives the model's wake-up at fast_hot for each phase of en
+after 3.03 us.
 
 =========  ==========  ==========  ==========
 en phase   ss_run      wake-up     ready
