@@ -296,6 +296,8 @@ def test_model_short_at_wakeup_is_stable(tmp_path):
     model.run_model(vvp, folder, {"ilim": 26.7e-3}, 2.5, 1.2, extra=["+load_r=1", "+load_v=0.6"])
     table = model.read_table(folder / "wakeup.dat")
     t, vout = table["time"], table["v(vout)"]
+    held_off = (t > 3e-6) & (table["v(xdut.xcore.vref_ss)"] < 0.29)
+    assert np.max(vout[held_off]) < 0.6001
     late = vout[t > 10e-6]
     assert np.mean(late) == pytest.approx(0.6 + 26.7e-3 * 1.0, abs=1e-3)
     assert np.ptp(late) < 1e-4

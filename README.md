@@ -74,6 +74,13 @@ slew boost takes the pass gate down from VIN, and VOUT follows vref_ss with no
 overshoot. Ready rises about 1.1 us after the output settles, and timeout
 stays low.
 
+The real-number model (`model/licora_model.sv`), fitted from block decks at
+each corner, wakes in 3.231, 3.561 and 3.023 us at typ, slow_cold and
+fast_hot, within 3.3, 1.3 and 6.9 % of the transistors' 3.127, 3.516 and
+2.828 us against the specification's 15 %. These figures come from the model
+bench's runs of `make model-phases` at commit f1b510b, and `doc/model.rst`
+describes the model.
+
 The amplifier's fast paths hold the output through fast events. The
 following table gives the rows of the project's own for them, from the same
 run: the highest and lowest output and the number of excursions beyond 2%
