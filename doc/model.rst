@@ -168,8 +168,8 @@ run three. The model can be run by hand at a fit, for example::
 ``tests/faults/softstart_cap_copied.patch`` draws the soft-start capacitor at
 the Miller capacitor's size (81.6 um square, about 10 pF), and its
 ``[[fault]]`` entry expects the row softstart_tau to fail. In a copy of the
-project at commit 81b8fa7 with the patch applied, ``signoff sim`` of the soft-
-start bench gave 0.975, 1.19 and 0.800 us at typ, slow_cold and fast_hot
+project at commit 81b8fa7 with the patch applied, ``signoff sim`` of the
+soft-start bench gave 0.975, 1.19 and 0.800 us at typ, slow_cold and fast_hot
 against the 0.65 us limit (0.491, 0.603 and 0.403 us without it), and the
 model bench at typ fitted a tau_ss of 0.936 us instead of 0.488 us and woke
 the model in 4.79 us against the transistors' 4.98 us. The wake-up row alone
