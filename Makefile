@@ -22,7 +22,7 @@ CORE_NET := build/core/core_extracted.spice
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all build typ corners crossings test unit rules signoff core core-picture model seq datasheet clean
+.PHONY: all build typ corners crossings test unit rules signoff core core-picture model seq seq-sim datasheet clean
 
 all: build
 
@@ -138,11 +138,28 @@ core-picture: $(CORE_GDS)
 	$(PYTHON_EXE) layout/core_png.py
 
 # ------------------------------------------------------------------------------
+# Sequencer
+# ------------------------------------------------------------------------------
+
+# The testbench in Icarus and Verilator around the model, and the reset test
+seq-sim:
+	@mkdir -p build/seq
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) sequencer --corner typ --out build/seq/sim > build/seq/sim.log 2>&1 || status=$$?; \
+	sed -n 's/^sequencer typ: //p' build/seq/sim.log | tr ',' '\n' | sed 's/^ *//; s/=/ = /'; \
+	grep -v '^sequencer typ: ' build/seq/sim.log; \
+	exit $$status
+
+# ------------------------------------------------------------------------------
 # Parts not built yet
 # ------------------------------------------------------------------------------
 
-model seq datasheet:
+model:
 	@echo "make $@: not built yet (listed in signoff/pending)"
+	@exit 1
+
+seq: seq-sim
+	@echo "make seq: the Yosys and OpenROAD flow is not built yet (listed in signoff/pending)"
 	@exit 1
 
 clean:
