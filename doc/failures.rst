@@ -605,3 +605,21 @@ build remade that netlist too. ``signoff extract`` refuses a layout that does
 not match its schematic, so the planted slip stopped the build and was not
 counted as caught. The fault's build now remakes only the GDS, and LVS in
 ``signoff run signoff/core.toml`` catches the slip as before.
+
+70 Verilator refused a comment in the sequencer's pin wrapper
+-------------------------------------------------------------
+
+Verilator stopped with BADVLTPRAGMA on the wrapper that gives the sequencer
+one input vector and one output vector. A comment that began with the word
+"Verilator" was read as a ``/*verilator ...*/`` directive. The comment now
+begins with another word, and the wrapper builds in both simulators.
+
+71 Load steps left the sequencer's pg-low filter untested
+---------------------------------------------------------
+
+With the real-number model, load steps between 0.1 and 10 mA in 1 us never
+pulled power-good low, so the check that ready survives a load step passed
+without the 32-clock filter counting at all. The testbench now also shorts
+the output to 0.6 V for 1 us in regulation, which holds the synchronised pg
+low for 22 clocks, and checks that ready stays high. The check fails unless pg
+was low for 5 to 31 clocks, so a model change cannot make it pass unexercised.

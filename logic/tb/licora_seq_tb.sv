@@ -190,6 +190,11 @@ module licora_seq_tb;
 
   // Events seen on the outputs in the current step
   logic ready_rose, ready_fell, timeout_rose, any_rose;
+  int   longest_pg_low;
+
+  always @(negedge clk)
+    if (pg_low_clocks > longest_pg_low)
+      longest_pg_low = pg_low_clocks;
 
   always @(posedge ready)   ready_rose   = 1'b1;
   always @(negedge ready)   ready_fell   = 1'b1;
@@ -197,10 +202,11 @@ module licora_seq_tb;
   always @(posedge en_bias) any_rose     = 1'b1;
 
   task automatic clear_events();
-    ready_rose   = 1'b0;
-    ready_fell   = 1'b0;
-    timeout_rose = 1'b0;
-    any_rose     = 1'b0;
+    ready_rose     = 1'b0;
+    ready_fell     = 1'b0;
+    timeout_rose   = 1'b0;
+    any_rose       = 1'b0;
+    longest_pg_low = 0;
   endtask
 
   task automatic check(input logic condition, input string what);
@@ -275,7 +281,8 @@ module licora_seq_tb;
     clear_events();
     set_en(1'b1);
     wait_ready(80, clocks);
-    check(ready === 1'b1 && clocks <= 50, $sformatf("ready within 50 clocks of en into %s (%0d)", name, clocks));
+    $display("  ready %0d clocks after en rose", clocks);
+    check(ready === 1'b1 && clocks <= 50, $sformatf("ready within 50 clocks of en into %s", name));
     wait_clocks(20);
     check(!timeout_rose, $sformatf("no timeout on a wake-up into %s", name));
     if (!stay_on)
@@ -383,8 +390,22 @@ module licora_seq_tb;
     wait_clocks(40);
     ramp_load(10.0e-3, 5.0e-3);
     wait_clocks(40);
+    $display("  synchronised pg low for %0d clocks in a row at most", longest_pg_low);
     check(!ready_fell && ready === 1'b1, "ready held through load steps between 0.1 and 10 mA");
     finish_step("load steps inside the range");
+
+    // A short of 1 us holds pg low for fewer than 32 clocks, so ready stays.
+    clear_events();
+    load_r = 1.0;
+    load_v = 0.6;
+    #1000;
+    load_r = 240.0;
+    load_v = 0.0;
+    wait_clocks(40);
+    $display("  synchronised pg low for %0d clocks in a row at most", longest_pg_low);
+    check(longest_pg_low >= 5 && longest_pg_low < 32, "a 1 us short holds pg low for 5 to 31 clocks");
+    check(!ready_fell && ready === 1'b1, "ready held through a 1 us short");
+    finish_step("short of 1 us in regulation");
 
     // short in regulation, then released
     clear_events();
