@@ -110,11 +110,17 @@ rules:
 	@test -f $(CORE_GDS) || { echo "make rules: $(CORE_GDS) is missing (make core draws it)"; exit 1; }
 	$(PYTHON) layout/rules.py $(CORE_GDS) core
 
+# The commit is written beside each run for the datasheet, also after a
+# failed run, and "-dirty" marks a tree with uncommitted changes.
 signoff: build
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  status=0; \
+	  $(SIGNOFF) run $$config || status=$$?; \
+	  run=build/signoff/$$(basename $$config .toml); \
+	  if [ -d $$run ]; then git describe --always --dirty --abbrev=7 > $$run/commit || rm -f $$run/commit; fi; \
+	  [ $$status -eq 0 ] || exit 1; \
 	done
 
 # ------------------------------------------------------------------------------
@@ -150,6 +156,10 @@ seq-sim:
 	grep -v '^sequencer typ: ' build/seq/sim.log; \
 	exit $$status
 
+seq: seq-sim
+	@echo "make seq: the Yosys and OpenROAD flow is not built yet (listed in signoff/pending)"
+	@exit 1
+
 # ------------------------------------------------------------------------------
 # Parts not built yet
 # ------------------------------------------------------------------------------
@@ -158,9 +168,13 @@ model:
 	@echo "make $@: not built yet (listed in signoff/pending)"
 	@exit 1
 
-seq: seq-sim
-	@echo "make seq: the Yosys and OpenROAD flow is not built yet (listed in signoff/pending)"
-	@exit 1
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+
+# doc/datasheet.md and doc/datasheet/*.png from the last make signoff
+datasheet:
+	$(PYTHON) doc/datasheet.py
 
 clean:
 	rm -rf build
