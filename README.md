@@ -111,6 +111,27 @@ and the crossings of the corners are recorded in `doc/crossings.rst`. The
 rows still missed, and the parts not built yet, are listed in
 `signoff/pending`.
 
+The sequencer's testbench `logic/tb/licora_seq_tb.sv` connects `licora_seq`
+to the real-number model as in the regulator, with a 10 MHz clock, and runs in
+Icarus and in Verilator. A reference inside the testbench synchronises en and
+pg with two flops of its own, and every output is compared with it on each
+falling clock edge. The following table gives the steps it runs.
+
+| Step                               | Expected                                                  |
+|------------------------------------|-----------------------------------------------------------|
+| wake-up into 0.1, 5 and 10 mA      | enables one clock apart after the synchronised en, ready on the fourth clock of pg with ss_run, within 50 clocks of en |
+| load steps of 1 us inside the range, a 1 us short | ready held (pg low for fewer than 32 clocks) |
+| short to 0.6 V through 1 Ohm in regulation | ready low on the 32nd clock of pg low, no timeout, ready back after the short opens |
+| short present at wake-up           | timeout 64 clocks after en_bias, held with the regulator on until en falls |
+| en low                             | every output low at the next clock after the synchronised en |
+| en pulses and dips shorter than a clock at several phases | either nothing changes or the whole sequence runs and ends, never a part of the outputs |
+| rst_n low with clk high and low    | every output low within 1 ns                              |
+
+en changes only while clk is low, except in the short pulses. The reset test
+`logic/tb/licora_seq_reset_tb.sv` holds rst_n low with clk, en and pg at 0, 1
+and x in turn and counts every output that is not 0 or 1. The testbench sees
+only the outputs, so the flops inside the sequencer are checked through them.
+
 ## 3 Drawn core
 
 The cell `core` holds the 1000 pass units, the sense unit and the current
@@ -160,9 +181,13 @@ The other targets are listed in the following table.
 | `make rules`                  | LU.b and wide-metal spacing on `build/core/core.gds` |
 | `make crossings`              | each block's shortest bench at eight crossings of the corners, recorded in `doc/crossings.rst`, outside CI |
 | `make core-picture`           | redraws `doc/core_layout.png` from the GDS |
+| `make seq-sim`                | the sequencer's testbench in Icarus and Verilator around the model, and its reset test in Icarus |
+| `make datasheet`              | writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the last `make signoff` |
 
-`make model`, `make seq` and `make datasheet` are not built yet and exit with
-an error that says so.
+`make seq` runs `make seq-sim` and then stops, because the Yosys and OpenROAD
+part is not built yet. `make model` is not built yet either, and exits with an
+error that says so. `make signoff` writes the commit of each run to
+`build/signoff/NAME/commit`, and the datasheet names it.
 
 ## 5 Tools
 
@@ -173,11 +198,13 @@ machines:
 |---------------------------|------------------------------------------------------|
 | signoff                   | sign-off of every configuration in `signoff/`        |
 | ngspice 45                | every bench, with d_cosim for the sequencer          |
-| Icarus Verilog            | the sequencer's RTL under d_cosim                    |
+| Icarus Verilog            | the sequencer's RTL under d_cosim, its testbench and reset test |
+| Verilator 5               | the sequencer's testbench (`--binary --timing`)      |
 | Magic                     | the core's drawing script and its extraction         |
 | KLayout, netgen           | DRC and LVS inside `signoff`                         |
 | IHP SG13G2 at `$PDK_ROOT` | device models, device generators and the sg13g2_buf_1 output buffers |
 | Python 3, NumPy, pytest, klayout | the bench measurements, the rule script and their tests |
+| matplotlib                | the datasheet's plots                                |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
@@ -206,6 +233,7 @@ on this machine, with the extracted core.
 | fast_line  | transient, sequencer, VIN rise and fall   | 48 s      |
 | fast_wake  | transient, sequencer, wake-up             | 34 s      |
 | core_limit | transient, drawn core alone               | 3 s       |
+| sequencer  | Icarus, Verilator build and run, reset test | 18 s    |
 
 A whole `signoff run signoff/licora.toml` took about 7 minutes on 8 cores, and
 `signoff run signoff/core.toml` about 15 s.
@@ -215,9 +243,9 @@ A whole `signoff run signoff/licora.toml` took about 7 minutes on 8 cores, and
 | Path              | Content                                              |
 |-------------------|------------------------------------------------------|
 | `circuits/`       | block subcircuits and the top level                  |
-| `logic/`          | the wake-up sequencer                                |
+| `logic/`          | the wake-up sequencer, and in `logic/tb/` its testbench and reset test |
 | `layout/`         | the core's drawing script, the rule script, the finger merge and the picture's script |
 | `benches/`        | ngspice decks, their fixtures, `measure.py` and the crossings' generator |
 | `signoff/`        | the configurations, the locked limits, the pending list |
 | `tests/`          | unit tests, their cases and the planted faults       |
-| `doc/`            | design review table, failure log, crossings record and the core's picture |
+| `doc/`            | design review table, failure log, crossings record, the core's picture and the datasheet's generator |
