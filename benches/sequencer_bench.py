@@ -39,6 +39,13 @@ def read_count(text, name):
     return counts[0]
 
 
+def check_errors(text, label):
+    """A run that reported an error fails even when it exited with 0."""
+    for line in text.splitlines():
+        if re.match(r"\s*(ERROR|FATAL|%Error|%Fatal)\b", line):
+            raise BenchError(f"{label} reported: {line.strip()}")
+
+
 def total_failures(results):
     """Sum over the simulators; one that gave no count adds one failure."""
     return sum(1 if count is None else count for count in results.values())
@@ -57,6 +64,7 @@ def run(command, log, cwd=None):
     text = Path(log).read_text()
     if status != 0:
         raise BenchError(f"{' '.join(command[:2])} exited with {status} (log {log})")
+    check_errors(text, Path(command[0]).name)
     return text
 
 

@@ -85,6 +85,20 @@ def test_non_zero_exit_fails(tmp_path):
         sequencer_bench.run(["false"], tmp_path / "run.log")
 
 
+def test_error_line_fails(tmp_path):
+    script = tmp_path / "sim.sh"
+    script.write_text("#!/bin/sh\necho 'ERROR: licora_model.sv:12: step out of range'\necho 'failures = 0'\n")
+    script.chmod(0o755)
+    with pytest.raises(sequencer_bench.BenchError, match="reported: ERROR"):
+        sequencer_bench.run([str(script)], tmp_path / "run.log")
+
+
+def test_verilator_error_line_fails():
+    with pytest.raises(sequencer_bench.BenchError, match="%Error"):
+        sequencer_bench.check_errors("- V e r i l a t i o n\n%Error: model.sv:3: Verilog $stop\n", "verilator")
+    sequencer_bench.check_errors("reset released with en low    timing as expected\nfailures = 0\n", "vvp")
+
+
 def test_missing_model_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(Path(__file__).resolve().parents[1])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
