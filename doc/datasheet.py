@@ -101,6 +101,16 @@ def read_report(path):
     return verdict, statuses
 
 
+def core_area(path):
+    try:
+        figures = json.loads(Path(path).read_text())["figures"]
+        figure = figures["core.area_um2"]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError):
+        return None
+    value = figure.get("value") if isinstance(figure, dict) else figure
+    return float(value) if isinstance(value, (int, float)) else None
+
+
 def read_commit(folder):
     path = Path(folder) / "commit"
     if not path.is_file():
@@ -210,7 +220,7 @@ def source_mark(values, extracted, bench):
     """Model, schematic or extracted, as the run simulated the row."""
     if bench in ("model", "sequencer"):
         return "model"
-    netlists = sorted({value.netlist for value in values})
+    netlists = sorted({"extracted" if value.netlist == "layout" else value.netlist for value in values})
     if netlists == ["schematic"] and extracted:
         return f"schematic, {', '.join(extracted)} extracted"
     return ", ".join(netlists) if netlists else "not run"
@@ -677,6 +687,9 @@ def write_datasheet(run, config, pending, plots, core_run, out):
         add("")
         add(markdown_table(CHARACTERISTIC_HEADER,
                            characteristic_lines([characteristic(spec, core_run, set()) for spec in core_specs])))
+        add("")
+        area = core_area(core_run.folder / "report.json")
+        add(f"The drawn core measures {number(area)} um2." if area is not None else "The core's area is not run.")
     add("")
 
     # open items

@@ -178,6 +178,16 @@ def test_sources():
     assert datasheet.source_mark(schematic, [], "wakeup") == "schematic"
     assert datasheet.source_mark(schematic, ["core"], "wakeup") == "schematic, core extracted"
     assert datasheet.source_mark(schematic, ["core"], "sequencer") == "model"
+    layout = [datasheet.Value("typ", "", 26.9, "mA", "layout")]
+    assert datasheet.source_mark(layout, [], "core_limit") == "extracted"
+
+
+def test_core_area(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text('{"figures": {"core.area_um2": 6050.004, "spec.core_current_limit": 27.4}}')
+    assert datasheet.core_area(path) == pytest.approx(6050.004)
+    path.write_text('{"figures": {"spec.core_current_limit": 27.4}}')
+    assert datasheet.core_area(path) is None
 
 
 # ------------------------------------------------------------------------------
