@@ -369,19 +369,20 @@ def events_start(t, drive, after=5e-6):
     return t[later[0]] - 1e-6 if later else t[0]
 
 
-def plot_transient(run, bench, cases, columns, path):
-    """Output and stimulus of a transient bench, one trace a case."""
+def plot_transient(run, bench, cases, stimuli, path):
+    """Output and stimuli of a transient bench, one trace a case. The first
+    stimulus sets the time window."""
     tables = {label: measure.read_table(bench_folder(run, bench, case) / f"{bench}.dat") for label, case in cases}
-    stimulus, scale, unit = columns
-    plt, figure, axes = figure_axes(2)
+    plt, figure, axes = figure_axes(1 + len(stimuli))
     for label, table in tables.items():
         t = measure.column(table, "time")
-        drive = measure.column(table, stimulus)
-        shown = t >= events_start(t, drive)
+        shown = t >= events_start(t, measure.column(table, stimuli[0][0]))
         axes[0].plot(t[shown] * 1e6, measure.column(table, "v(vout)")[shown], label=label)
-        axes[1].plot(t[shown] * 1e6, drive[shown] * scale, label=label)
-    axes[1].set_ylabel(unit)
+        for axis, (vector, scale, _) in zip(axes[1:], stimuli):
+            axis.plot(t[shown] * 1e6, measure.column(table, vector)[shown] * scale, label=label)
     axes[0].set_ylabel("VOUT (V)")
+    for axis, (_, _, unit) in zip(axes[1:], stimuli):
+        axis.set_ylabel(unit)
     for axis in axes:
         axis.legend(loc="right", fontsize=8)
         axis.grid(alpha=0.3)
@@ -444,12 +445,13 @@ PLOTS = [
     ("wakeup", "Wake-up into 5 mA: VOUT, vref_ss, pass gate and ready", "wakeup", plot_wakeup),
     ("fast_load", "Load steps in 1 us and their releases, 0.1 to 10 mA and 0.5 to 5 mA", "fast_load",
      lambda run, path: plot_transient(run, "fast_load", [("0.1 to 10 mA", "typ_span_10m"), ("0.5 to 5 mA", "typ_span_5m")],
-                                      ("i(vload)", 1e3, "load (mA)"), path)),
+                                      [("i(vload)", 1e3, "load (mA)")], path)),
     ("load_step", "Load step from 0.5 to 5 mA in 1 us with ready", "load_step",
-     lambda run, path: plot_transient(run, "load_step", [("0.5 to 5 mA", "typ")], ("v(ready)", 1.0, "ready (V)"), path)),
+     lambda run, path: plot_transient(run, "load_step", [("0.5 to 5 mA", "typ")],
+                                      [("i(vload)", 1e3, "load (mA)"), ("v(ready)", 1.0, "ready (V)")], path)),
     ("fast_line", "VIN steps between 1.6 and 3.3 V in 1 us at 0.1 and 10 mA", "fast_line",
      lambda run, path: plot_transient(run, "fast_line", [("0.1 mA", "typ_rload_12k"), ("10 mA", "typ_rload_120")],
-                                      ("v(line_src)", 1.0, "VIN (V)"), path)),
+                                      [("v(line_src)", 1.0, "VIN (V)")], path)),
     ("stability", "Loop gain and phase at 0.1, 1 and 10 mA", "stability", plot_stability),
     ("psrr", "Power-supply rejection against frequency at 0.1 and 10 mA", "psrr", plot_psrr),
     ("short", "Current limit into a short to 0.6 V through 1 Ohm", "short", plot_short),
