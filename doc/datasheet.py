@@ -501,6 +501,17 @@ PINS = [
     ("timeout", "licora_seq", "output", "VLOGIC", "no ready 64 clocks after en_bias"),
 ]
 
+RANGES = [
+    ("VIN", "1.6 to 3.3 V"),
+    ("Temperature", "-20 to 85 C"),
+    ("Load current", "0.1 to 10 mA"),
+    ("Output capacitor", "300 pF cap_cmim, on chip"),
+    ("VLOGIC", "1.08 to 1.32 V"),
+    ("VREF", "0.6 V"),
+    ("IBIAS", "1 uA"),
+    ("clk", "10 MHz"),
+]
+
 SEQUENCE = [
     ("en_bias rises", "synchronised en high", "1"),
     ("en_amp rises", "en_bias high", "1"),
@@ -574,7 +585,11 @@ def write_datasheet(run, config, pending, plots, core_run, out):
     # operating conditions
     add("## 3 Operating conditions")
     add("")
-    add("Every figure is judged at the following corners. VLOGIC follows the corner as shown.")
+    add("Licora is specified over the following ranges.")
+    add("")
+    add(markdown_table(["Quantity", "Range"], RANGES))
+    add("")
+    add("Every figure is judged at the following corners.")
     add("")
     corner_lines = [[corner["name"], corner["process"], f"{corner['vdd']} V", f"{corner['temp']} C",
                      f"{corner.get('params', {}).get('vlogic', '')} V",
