@@ -189,23 +189,21 @@ module licora_seq_tb;
   end
 
   // Events seen on the outputs in the current step
-  logic ready_rose, ready_fell, timeout_rose, any_rose;
+  logic bias_rose, ready_fell, timeout_rose;
   int   longest_pg_low;
 
   always @(negedge clk)
     if (pg_low_clocks > longest_pg_low)
       longest_pg_low = pg_low_clocks;
 
-  always @(posedge ready)   ready_rose   = 1'b1;
   always @(negedge ready)   ready_fell   = 1'b1;
   always @(posedge timeout) timeout_rose = 1'b1;
-  always @(posedge en_bias) any_rose     = 1'b1;
+  always @(posedge en_bias) bias_rose    = 1'b1;
 
   task automatic clear_events();
-    ready_rose     = 1'b0;
     ready_fell     = 1'b0;
     timeout_rose   = 1'b0;
-    any_rose       = 1'b0;
+    bias_rose      = 1'b0;
     longest_pg_low = 0;
   endtask
 
@@ -312,7 +310,7 @@ module licora_seq_tb;
         en = 1'b0;
         wait_clocks(12);
         check(outputs === 6'b0, $sformatf("every output low after a %0.1f ns pulse at %0.1f ns", widths[j], offsets[i]));
-        if (any_rose)
+        if (bias_rose)
           caught++;
         else
           ignored++;
