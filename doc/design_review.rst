@@ -89,7 +89,7 @@ The table below holds one line for each finding.
      - A 0.5 to 5 mA step dips the output below the window, and ready drops at the first clock with pg low.
      - medium
      - Ready drops only after 32 consecutive clocks of pg low.
-     - Bench load_step with the sequencer, row ready_through_load_step. Bench short, row ready_drop_on_short. The sequencer's own bench is not built yet.
+     - Bench load_step with the sequencer, row ready_through_load_step. Bench short, row ready_drop_on_short. The sequencer's testbench (row sequencer_bench) holds pg low for fewer than 32 clocks with a 1 us short and for longer with a held one.
      - Met. Ready held through the step. Ready falls 3.45 us after a short. The plan's 3.4 us left out the two synchroniser clocks and the window's delay, so the row holds it to 3.6 us.
    * - R10
      - The CPU budget left out the faults' reruns and the drawn core.
