@@ -322,8 +322,16 @@ class Plot:
     note: str
 
 
-def bench_folder(run, bench, case="typ"):
-    return run.folder / "spec" / bench / case
+class NotRun(Exception):
+    pass
+
+
+def waveform(run, bench, name, case="typ"):
+    """A bench's wrdata table; a file the run did not write is not run."""
+    path = run.folder / "spec" / bench / case / name
+    if not path.is_file():
+        raise NotRun(f"no {bench}/{case}/{name} in the run")
+    return measure.read_table(path)
 
 
 def figure_axes(count):
@@ -344,7 +352,7 @@ def save(plt, figure, path):
 
 
 def plot_wakeup(run, path):
-    table = measure.read_table(bench_folder(run, "wakeup") / "wakeup.dat")
+    table = waveform(run, "wakeup", "wakeup.dat")
     t = measure.column(table, "time") * 1e6
     plt, figure, axes = figure_axes(3)
     axes[0].plot(t, measure.column(table, "v(vout)"), label="VOUT")
@@ -372,7 +380,7 @@ def events_start(t, drive, after=5e-6):
 def plot_transient(run, bench, cases, stimuli, path):
     """Output and stimuli of a transient bench, one trace a case. The first
     stimulus sets the time window."""
-    tables = {label: measure.read_table(bench_folder(run, bench, case) / f"{bench}.dat") for label, case in cases}
+    tables = {label: waveform(run, bench, f"{bench}.dat", case) for label, case in cases}
     plt, figure, axes = figure_axes(1 + len(stimuli))
     for label, table in tables.items():
         t = measure.column(table, "time")
@@ -393,7 +401,7 @@ def plot_transient(run, bench, cases, stimuli, path):
 def plot_stability(run, path):
     plt, figure, axes = figure_axes(2)
     for load, label in (("100u", "0.1 mA"), ("1m", "1 mA"), ("10m", "10 mA")):
-        table = measure.read_table(bench_folder(run, "stability", f"typ_iload_{load}") / "stability.dat")
+        table = waveform(run, "stability", "stability.dat", f"typ_iload_{load}")
         frequency = np.real(measure.column(table, "frequency"))
         gain = -measure.column(table, "v(fb)") / measure.column(table, "v(amp_inp)")
         axes[0].semilogx(frequency, 20 * np.log10(np.abs(gain)), label=label)
@@ -410,7 +418,7 @@ def plot_stability(run, path):
 def plot_psrr(run, path):
     plt, figure, axes = figure_axes(1)
     for label, name in (("0.1 mA", "psrr_light.dat"), ("10 mA", "psrr_heavy.dat")):
-        table = measure.read_table(bench_folder(run, "psrr") / name)
+        table = waveform(run, "psrr", name)
         frequency = np.real(measure.column(table, "frequency"))
         ratio = np.abs(measure.column(table, "v(vout)")) / np.abs(measure.column(table, "v(vin_sum)"))
         axes[0].semilogx(frequency, -20 * np.log10(ratio), label=label)
@@ -424,7 +432,7 @@ def plot_psrr(run, path):
 def plot_short(run, path):
     plt, figure, axes = figure_axes(2)
     for label, case in (("short in regulation", "typ_short_at_wake_0"), ("short at wake-up", "typ_short_at_wake_1")):
-        table = measure.read_table(bench_folder(run, "short", case) / "short.dat")
+        table = waveform(run, "short", "short.dat", case)
         t = measure.column(table, "time") * 1e6
         current = measure.column(table, "i(vshort)") + measure.column(table, "i(vpreload)")
         axes[0].plot(t, current * 1e3, label=label)
@@ -459,7 +467,8 @@ PLOTS = [
 
 
 def make_plots(run, folder):
-    """Every plot that the run's waveforms allow; the others are not run."""
+    """Every plot that the run's waveforms allow. A missing file is not run,
+    and a garbled one or a missing vector fails."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.png"):
@@ -469,8 +478,10 @@ def make_plots(run, folder):
         try:
             draw(run, folder / f"{name}.png")
             plots.append(Plot(name, title, bench, True, ""))
+        except NotRun as reason:
+            plots.append(Plot(name, title, bench, False, str(reason)))
         except measure.MeasureError as error:
-            plots.append(Plot(name, title, bench, False, str(error).replace(str(run.folder) + "/", "")))
+            raise DatasheetError(f"plot {name}: {error}") from None
     return plots
 
 

@@ -218,6 +218,27 @@ def test_datasheet_without_waveforms(tmp_path, capsys):
     assert not list((out.parent / "datasheet").glob("*.png"))
 
 
+def test_garbled_waveform_fails(tmp_path, capsys):
+    run = make_run(tmp_path / "run")
+    folder = run / "spec" / "wakeup" / "typ"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "garbled.dat", folder / "wakeup.dat")
+    out = tmp_path / "datasheet.md"
+    assert datasheet.main(["--run", str(run), "--core-run", str(tmp_path / "none"), "--out", str(out)]) == 1
+    assert "plot wakeup" in capsys.readouterr().err
+
+
+def test_missing_vector_fails(tmp_path, capsys):
+    run = make_run(tmp_path / "run")
+    folder = run / "spec" / "psrr" / "typ"
+    folder.mkdir(parents=True)
+    for name in ("psrr_light.dat", "psrr_heavy.dat"):
+        (folder / name).write_text("frequency v(vout)\n10 1e-3\n100 1e-3\n1000 1e-3\n")
+    out = tmp_path / "datasheet.md"
+    assert datasheet.main(["--run", str(run), "--core-run", str(tmp_path / "none"), "--out", str(out)]) == 1
+    assert "no column v(vin_sum)" in capsys.readouterr().err
+
+
 def test_missing_run_fails(tmp_path, capsys):
     assert datasheet.main(["--run", str(tmp_path / "absent"), "--out", str(tmp_path / "datasheet.md")]) == 1
     assert "run make signoff first" in capsys.readouterr().err
