@@ -621,5 +621,6 @@ With the real-number model, load steps between 0.1 and 10 mA in 1 us never
 pulled power-good low, so the check that ready survives a load step passed
 without the 32-clock filter counting at all. The testbench now also shorts
 the output to 0.6 V for 1 us in regulation, which holds the synchronised pg
-low for 22 clocks, and checks that ready stays high. The check fails unless pg
-was low for 5 to 31 clocks, so a model change cannot make it pass unexercised.
+low for fewer than 32 clocks, and checks that ready stays high. The check
+fails unless pg was low for 5 to 31 clocks, so a change of the model cannot
+make it pass without the filter counting.

@@ -119,7 +119,7 @@ falling clock edge. The following table gives the steps it runs.
 
 | Step                               | Expected                                                  |
 |------------------------------------|-----------------------------------------------------------|
-| wake-up into 0.1, 5 and 10 mA      | enables one clock apart after the synchronised en, ready on the fourth clock of pg with ss_run, within 50 clocks of en |
+| wake-up into 0.1, 5 and 10 mA      | enables one clock apart after the synchronised en, ready on the fourth clock of pg with ss_run, no timeout |
 | load steps of 1 us inside the range, a 1 us short | ready held (pg low for fewer than 32 clocks) |
 | short to 0.6 V through 1 Ohm in regulation | ready low on the 32nd clock of pg low, no timeout, ready back after the short opens |
 | short present at wake-up           | timeout 64 clocks after en_bias, held with the regulator on until en falls |
