@@ -103,6 +103,7 @@ def main():
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
+    # LICORA_MODEL can name a model file outside the tree while one is reworked
     model = os.environ.get("LICORA_MODEL", MODEL)
     missing = [path for path in RTL + [BENCH, RESET_BENCH, model] if not Path(path).is_file()]
     if missing:
