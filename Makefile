@@ -22,7 +22,7 @@ CORE_NET := build/core/core_extracted.spice
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all build typ corners crossings test unit rules signoff core core-picture model model-phases seq datasheet clean
+.PHONY: all build typ corners crossings test unit rules signoff core core-picture model model-phases seq seq-sim datasheet clean
 
 all: build
 
@@ -110,11 +110,17 @@ rules:
 	@test -f $(CORE_GDS) || { echo "make rules: $(CORE_GDS) is missing (make core draws it)"; exit 1; }
 	$(PYTHON) layout/rules.py $(CORE_GDS) core
 
+# The commit is written beside each run for the datasheet, also after a
+# failed run, and "-dirty" marks a tree with uncommitted changes.
 signoff: build
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  status=0; \
+	  $(SIGNOFF) run $$config || status=$$?; \
+	  run=build/signoff/$$(basename $$config .toml); \
+	  if [ -d $$run ]; then git describe --always --dirty --abbrev=7 > $$run/commit || rm -f $$run/commit; fi; \
+	  [ $$status -eq 0 ] || exit 1; \
 	done
 
 # ------------------------------------------------------------------------------
@@ -162,12 +168,29 @@ model-phases:
 	$(PYTHON) benches/model_phases.py
 
 # ------------------------------------------------------------------------------
-# Parts not built yet
+# Sequencer
 # ------------------------------------------------------------------------------
 
-seq datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"
+# The testbench in Icarus and Verilator around the model, and the reset test
+seq-sim:
+	@mkdir -p build/seq
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) sequencer --corner typ --out build/seq/sim > build/seq/sim.log 2>&1 || status=$$?; \
+	sed -n 's/^sequencer typ: //p' build/seq/sim.log | tr ',' '\n' | sed 's/^ *//; s/=/ = /'; \
+	grep -v '^sequencer typ: ' build/seq/sim.log; \
+	exit $$status
+
+seq: seq-sim
+	@echo "make seq: the Yosys and OpenROAD flow is not built yet (listed in signoff/pending)"
 	@exit 1
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+
+# doc/datasheet.md and doc/datasheet/*.png from the last make signoff
+datasheet:
+	$(PYTHON) doc/datasheet.py
 
 clean:
 	rm -rf build

@@ -654,3 +654,22 @@ little once the error is below its threshold. The wake-up errors of 3.3, 1.3
 and 6.9 % at typ, slow_cold and fast_hot meet the 15 % limit, so the pole was
 left at its small-signal fit, and the difference is kept in
 ``doc/model.rst``.
+
+70 Verilator refused a comment in the sequencer's pin wrapper
+-------------------------------------------------------------
+
+Verilator stopped with BADVLTPRAGMA on the wrapper that gives the sequencer
+one input vector and one output vector. A comment that began with the word
+"Verilator" was read as a ``/*verilator ...*/`` directive. The comment now
+begins with another word, and the wrapper builds in both simulators.
+
+71 Load steps left the sequencer's pg-low filter untested
+---------------------------------------------------------
+
+With the real-number model, load steps between 0.1 and 10 mA in 1 us never
+pulled power-good low, so the check that ready survives a load step passed
+without the 32-clock filter counting at all. The testbench now also shorts
+the output to 0.6 V for 1 us in regulation, which holds the synchronised pg
+low for fewer than 32 clocks, and checks that ready stays high. The check
+fails unless pg was low for 5 to 31 clocks, so a change of the model cannot
+make it pass without the filter counting.

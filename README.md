@@ -118,6 +118,27 @@ and the crossings of the corners are recorded in `doc/crossings.rst`. The
 rows still missed, and the parts not built yet, are listed in
 `signoff/pending`.
 
+The sequencer's testbench `logic/tb/licora_seq_tb.sv` connects `licora_seq`
+to the real-number model as in the regulator, with a 10 MHz clock, and runs in
+Icarus and in Verilator. A reference inside the testbench synchronises en and
+pg with two flops of its own, and every output is compared with it on each
+falling clock edge. The following table gives the steps it runs.
+
+| Step                               | Expected                                                  |
+|------------------------------------|-----------------------------------------------------------|
+| wake-up into 0.1, 5 and 10 mA      | enables one clock apart after the synchronised en, ready on the fourth clock of pg with ss_run, no timeout |
+| load steps of 1 us inside the range, a 1 us short | ready held (pg low for fewer than 32 clocks) |
+| short to 0.6 V through 1 Ohm in regulation | ready low on the 32nd clock of pg low, no timeout, ready back after the short opens |
+| short present at wake-up           | timeout 64 clocks after en_bias, held with the regulator on until en falls |
+| en low                             | every output low at the next clock after the synchronised en |
+| en pulses and dips shorter than a clock at several phases | either nothing changes or the whole sequence runs and ends, never a part of the outputs |
+| rst_n low with clk high and low    | every output low within 1 ns                              |
+
+en changes only while clk is low, except in the short pulses. The reset test
+`logic/tb/licora_seq_reset_tb.sv` holds rst_n low with clk, en and pg at 0, 1
+and x in turn and counts every output that is not 0 or 1. The testbench sees
+only the outputs, so the flops inside the sequencer are checked through them.
+
 ## 3 Drawn core
 
 The cell `core` holds the 1000 pass units, the sense unit and the current
@@ -169,9 +190,13 @@ The other targets are listed in the following table.
 | `make core-picture`           | redraws `doc/core_layout.png` from the GDS |
 | `make model`                  | the model bench at each corner (`CORNER` as above), then the model's wake-up beside the transistors' |
 | `make model-phases`           | the model's wake-up over 25 phases of en against the clock at every corner, recorded in `doc/model_phases.rst`, outside CI |
+| `make seq-sim`                | the sequencer's testbench in Icarus and Verilator around the model, and its reset test in Icarus |
+| `make datasheet`              | writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the last `make signoff` |
 
-`make seq` and `make datasheet` are not built yet and exit with an error that
-says so. The real-number model and its bench are described in `doc/model.rst`.
+`make seq` runs `make seq-sim` and then stops, because the Yosys and OpenROAD
+part is not built yet. `make signoff` writes the commit of each run to
+`build/signoff/NAME/commit`, and the datasheet names it. The real-number model
+and its bench are described in `doc/model.rst`.
 
 ## 5 Tools
 
@@ -182,11 +207,13 @@ machines:
 |---------------------------|------------------------------------------------------|
 | signoff                   | sign-off of every configuration in `signoff/`        |
 | ngspice 45                | every bench, with d_cosim for the sequencer          |
-| Icarus Verilog            | the sequencer's RTL under d_cosim                    |
+| Icarus Verilog            | the sequencer's RTL under d_cosim, its testbench and reset test |
+| Verilator 5               | the sequencer's testbench (`--binary --timing`)      |
 | Magic                     | the core's drawing script and its extraction         |
 | KLayout, netgen           | DRC and LVS inside `signoff`                         |
 | IHP SG13G2 at `$PDK_ROOT` | device models, device generators and the sg13g2_buf_1 output buffers |
 | Python 3, NumPy, pytest, klayout | the bench measurements, the rule script and their tests |
+| matplotlib                | the datasheet's plots                                |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
@@ -216,6 +243,7 @@ on this machine, with the extracted core.
 | fast_wake  | transient, sequencer, wake-up             | 34 s      |
 | core_limit | transient, drawn core alone               | 3 s       |
 | model      | block decks, wake-up deck, model in Icarus | 52 s      |
+| sequencer  | Icarus, Verilator build and run, reset test | 18 s    |
 
 A whole `signoff run signoff/licora.toml` took about 7 minutes on 8 cores, and
 `signoff run signoff/core.toml` about 15 s.
@@ -225,10 +253,10 @@ A whole `signoff run signoff/licora.toml` took about 7 minutes on 8 cores, and
 | Path              | Content                                              |
 |-------------------|------------------------------------------------------|
 | `circuits/`       | block subcircuits and the top level                  |
-| `logic/`          | the wake-up sequencer                                |
+| `logic/`          | the wake-up sequencer, and in `logic/tb/` its testbench and reset test |
 | `model/`          | the real-number model and its wake-up testbench      |
 | `layout/`         | the core's drawing script, the rule script, the finger merge and the picture's script |
 | `benches/`        | ngspice decks, their fixtures, `measure.py`, the crossings' generator, and the model bench (`model.py`, block decks in `benches/model/`, `model_phases.py`) |
 | `signoff/`        | the configurations, the locked limits, the pending list |
 | `tests/`          | unit tests, their cases and the planted faults       |
-| `doc/`            | design review table, failure log, crossings record, the core's picture, the model's description and its phase record |
+| `doc/`            | design review table, failure log, crossings record, the core's picture, the model's description and its phase record, and the datasheet's generator |
