@@ -4,11 +4,7 @@
 
 `timescale 1ns / 1ps
 
-module licora_seq #(
-  parameter int READY_CLOCKS   = 4,
-  parameter int DROP_CLOCKS    = 32,
-  parameter int TIMEOUT_CLOCKS = 64
-) (
+module licora_seq (
   input  logic clk,
   input  logic rst_n,
   input  logic en,
@@ -21,24 +17,58 @@ module licora_seq #(
   output logic timeout
 );
 
+  localparam int READY_CLOCKS   = 4;
+  localparam int DROP_CLOCKS    = 32;
+  localparam int TIMEOUT_CLOCKS = 64;
+
+  // ---------------------------------------------------------------------------
+  // Clock gate
+  // ---------------------------------------------------------------------------
+
+  // The gate opens on the raw en so that the synchroniser sees it, and stays
+  // open while any flop is not cleared, so that the logic clears itself
+  // synchronously after en falls. Then the clock stops.
+  logic gclk;
+  logic busy;
+  logic gate_enable;
+
+  assign gate_enable = en | busy;
+
+`ifdef SYNTHESIS
+  (* keep *) sg13g2_lgcp_1 clock_gate (.CLK(clk), .GATE(gate_enable), .GCLK(gclk));
+`else
+  // The latch is transparent while clk is low, as in the kit cell. When en
+  // and clk rise in one time step, the order of evaluation decides whether
+  // this edge passes. Either way the synchroniser takes en at this edge or
+  // the next, the same clock of doubt that an ungated synchroniser has.
+  logic gate_latch;
+
+  always_latch
+    if (!clk) gate_latch = gate_enable;
+
+  assign gclk = clk & gate_latch;
+`endif
+
   // ---------------------------------------------------------------------------
   // Synchronisers
   // ---------------------------------------------------------------------------
 
+  // pg is sampled only while the synchronised en is high, so that a pg left
+  // high in power-down can't hold the clock open. Ready waits for ss_run,
+  // three clocks later, so pg_s is settled by then.
   logic [1:0] en_sync;
   logic [1:0] pg_sync;
   logic       en_s;
   logic       pg_s;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
       en_sync <= '0;
       pg_sync <= '0;
     end else begin
       en_sync <= {en_sync[0], en};
-      pg_sync <= {pg_sync[0], pg};
+      pg_sync <= en_s ? {pg_sync[0], pg} : 2'b00;
     end
-  end
 
   assign en_s = en_sync[1];
   assign pg_s = pg_sync[1];
@@ -47,7 +77,8 @@ module licora_seq #(
   // Enable chain
   // ---------------------------------------------------------------------------
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // Every enable comes straight from a flop, so none of them can glitch.
+  always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
       en_bias <= 1'b0;
       en_amp  <= 1'b0;
@@ -59,61 +90,62 @@ module licora_seq #(
       en_pass <= en_s & en_amp;
       ss_run  <= en_s & en_pass;
     end
-  end
 
   // ---------------------------------------------------------------------------
   // Ready and timeout
   // ---------------------------------------------------------------------------
 
-  // The counters saturate at their limits, so they never wrap while en stays
-  // high. Each one clears when en falls, so every wake-up starts alike.
-  localparam int HIGH_BITS = $clog2(READY_CLOCKS + 1);
-  localparam int LOW_BITS  = $clog2(DROP_CLOCKS + 1);
-  localparam int WAKE_BITS = $clog2(TIMEOUT_CLOCKS + 1);
+  // One counter times the wake-up while ready is low and counts pg low while
+  // ready is high. The wake-up count starts with en_amp, one clock after
+  // en_bias, so that it reaches its last value on the 64th clock after
+  // en_bias. Once ready drops, the counter is parked at that value, so a
+  // regulator that has been ready never times out.
+  localparam logic [5:0] WAKE_LAST = 6'(TIMEOUT_CLOCKS - 1);
+  localparam logic [5:0] DROP_LAST = 6'(DROP_CLOCKS - 1);
+  localparam logic [1:0] HIGH_LAST = 2'(READY_CLOCKS - 1);
 
-  localparam logic [HIGH_BITS-1:0] HIGH_FULL = HIGH_BITS'(READY_CLOCKS);
-  localparam logic [LOW_BITS-1:0]  LOW_FULL  = LOW_BITS'(DROP_CLOCKS);
-  localparam logic [WAKE_BITS-1:0] WAKE_FULL = WAKE_BITS'(TIMEOUT_CLOCKS);
+  logic [5:0] count;
+  logic [1:0] high_count;
 
-  logic [HIGH_BITS-1:0] high_count;
-  logic [LOW_BITS-1:0]  low_count;
-  logic [WAKE_BITS-1:0] wake_count;
-
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
+      count      <= '0;
       high_count <= '0;
-      low_count  <= '0;
-      wake_count <= '0;
       ready      <= 1'b0;
       timeout    <= 1'b0;
     end else if (!en_s) begin
+      count      <= '0;
       high_count <= '0;
-      low_count  <= '0;
-      wake_count <= '0;
       ready      <= 1'b0;
       timeout    <= 1'b0;
     end else begin
       if (!ss_run || !pg_s)
         high_count <= '0;
-      else if (high_count != HIGH_FULL)
+      else if (high_count != HIGH_LAST)
         high_count <= high_count + 1'b1;
 
-      if (pg_s)
-        low_count <= '0;
-      else if (low_count != LOW_FULL)
-        low_count <= low_count + 1'b1;
-
-      if (en_bias && wake_count != WAKE_FULL)
-        wake_count <= wake_count + 1'b1;
-
-      if (!ready && ss_run && pg_s && high_count == HIGH_FULL - 1'b1)
-        ready <= 1'b1;
-      else if (ready && !pg_s && low_count == LOW_FULL - 1'b1)
-        ready <= 1'b0;
-
-      if (!ready && !timeout && wake_count == WAKE_FULL - 1'b1)
+      if (!ready && !timeout && count == WAKE_LAST - 1'b1)
         timeout <= 1'b1;
+
+      if (!ready) begin
+        if (ss_run && pg_s && high_count == HIGH_LAST) begin
+          ready <= 1'b1;
+          count <= '0;
+        end else if (en_amp && count != WAKE_LAST)
+          count <= count + 1'b1;
+      end else if (pg_s)
+        count <= '0;
+      else if (count == DROP_LAST) begin
+        ready <= 1'b0;
+        count <= WAKE_LAST;
+      end else
+        count <= count + 1'b1;
     end
-  end
+
+  // ---------------------------------------------------------------------------
+  // Clock gate enable
+  // ---------------------------------------------------------------------------
+
+  assign busy = |{en_sync, pg_sync, en_bias, en_amp, en_pass, ss_run, count, high_count, ready, timeout};
 
 endmodule
