@@ -97,15 +97,20 @@ module licora_seq (
 
   // One counter times the wake-up while ready is low and counts pg low while
   // ready is high. The wake-up count starts with en_amp, one clock after
-  // en_bias, so that it reaches its last value on the 64th clock after
-  // en_bias. Once ready drops, the counter is parked at that value, so a
-  // regulator that has been ready never times out.
-  localparam logic [5:0] WAKE_LAST = 6'(TIMEOUT_CLOCKS - 1);
-  localparam logic [5:0] DROP_LAST = 6'(DROP_CLOCKS - 1);
-  localparam logic [1:0] HIGH_LAST = 2'(READY_CLOCKS - 1);
+  // en_bias, so that 62 is reached on the 64th clock after en_bias. The pg-low
+  // count starts from 32, so that ready drops when the count is full. A
+  // full count is never incremented, so it parks there after ready drops and
+  // a regulator that has been ready never times out. Each extra cell counts
+  // in the power-down current, so the comparisons are kept to these two.
+  localparam logic [5:0] WAKE_LAST  = 6'(TIMEOUT_CLOCKS - 2);
+  localparam logic [5:0] DROP_START = 6'(64 - DROP_CLOCKS);
+  localparam logic [1:0] HIGH_LAST  = 2'(READY_CLOCKS - 1);
 
   logic [5:0] count;
   logic [1:0] high_count;
+  logic       count_full;
+
+  assign count_full = &count;
 
   always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) begin
@@ -124,21 +129,17 @@ module licora_seq (
       else if (high_count != HIGH_LAST)
         high_count <= high_count + 1'b1;
 
-      if (!ready && !timeout && count == WAKE_LAST - 1'b1)
+      if (!ready && count == WAKE_LAST)
         timeout <= 1'b1;
 
-      if (!ready) begin
-        if (ss_run && pg_s && high_count == HIGH_LAST) begin
-          ready <= 1'b1;
-          count <= '0;
-        end else if (en_amp && count != WAKE_LAST)
-          count <= count + 1'b1;
-      end else if (pg_s)
-        count <= '0;
-      else if (count == DROP_LAST) begin
+      if (!ready && ss_run && pg_s && high_count == HIGH_LAST) begin
+        ready <= 1'b1;
+        count <= DROP_START;
+      end else if (ready && pg_s)
+        count <= DROP_START;
+      else if (ready && count_full)
         ready <= 1'b0;
-        count <= WAKE_LAST;
-      end else
+      else if ((ready || en_amp) && !count_full)
         count <= count + 1'b1;
     end
 
@@ -146,6 +147,10 @@ module licora_seq (
   // Clock gate enable
   // ---------------------------------------------------------------------------
 
-  assign busy = |{en_sync, pg_sync, en_bias, en_amp, en_pass, ss_run, count, high_count, ready, timeout};
+  // Every flop behind the synchroniser can only be set at a clock where en_s
+  // is high, which sets en_bias too, and all of them clear at the clock where
+  // en_bias clears. So en_bias stands for them, and the gate's enable needs
+  // no wide OR, whose cells would leak in power-down.
+  assign busy = |{en_sync, en_bias};
 
 endmodule
