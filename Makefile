@@ -17,12 +17,17 @@ empty    :=
 space    := $(empty) $(empty)
 
 SEQ_VVP  := build/seq/licora_seq.vvp
+SEQ_FLOW := build/seq/flow
+SEQ_NET  := build/seq/licora_seq_routed.spice
+FLOW_SRC := logic/licora_seq.sv $(wildcard logic/flow/*)
+CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+NUM_CORES ?= 3
 CORE_GDS := build/core/core.gds
 CORE_NET := build/core/core_extracted.spice
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all build typ corners crossings test unit rules signoff core core-picture model seq datasheet clean
+.PHONY: all build typ corners crossings test unit rules signoff core core-picture model seq flow datasheet clean
 
 all: build
 
@@ -30,11 +35,19 @@ all: build
 # Build
 # ------------------------------------------------------------------------------
 
-build: $(SEQ_VVP) $(CORE_GDS) $(CORE_NET)
+build: $(SEQ_VVP) $(SEQ_NET) $(CORE_GDS) $(CORE_NET)
 
 $(SEQ_VVP): logic/licora_seq.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
+
+# Stock OpenROAD flow on the sequencer, and its routed netlist as kit cells
+# for the power-down bench
+$(SEQ_FLOW)/licora_seq_routed.v: $(FLOW_SRC)
+	NUM_CORES=$(NUM_CORES) logic/flow/run.sh $(SEQ_FLOW)
+
+$(SEQ_NET): $(SEQ_FLOW)/licora_seq_routed.v logic/flow/netlist_spice.py
+	$(PYTHON) logic/flow/netlist_spice.py $< $(CELLS_SPICE) $@
 
 # Magic returns 0 after a script error, so the GDS and the log are checked.
 $(CORE_GDS): layout/core.tcl
@@ -138,10 +151,20 @@ core-picture: $(CORE_GDS)
 	$(PYTHON_EXE) layout/core_png.py
 
 # ------------------------------------------------------------------------------
+# Sequencer
+# ------------------------------------------------------------------------------
+
+seq: flow
+
+# The flow on NUM_CORES cores (default 3), then its figures
+flow: $(SEQ_NET)
+	@$(PYTHON) logic/flow/flow_report.py $(SEQ_FLOW)
+
+# ------------------------------------------------------------------------------
 # Parts not built yet
 # ------------------------------------------------------------------------------
 
-model seq datasheet:
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"
 	@exit 1
 

@@ -301,6 +301,12 @@ def powerdown(folder):
     parts = {name: -average(t, column(table, f"i(v{name})"), start, stop) for name in ("vin", "vlogic", "vref")}
     figures = {f"ipd_{name}_ua": value * 1e6 for name, value in parts.items()}
     figures["ipd_ua"] = sum(parts.values()) * 1e6
+
+    # The sequencer's ammeter carries its VLOGIC current into the cells, a
+    # part of ipd_vlogic_ua.
+    figures["seq_ua"] = average(t, column(table, "i(vseq)"), start, stop) * 1e6
+    inside = window(t, start, stop)
+    figures["gclk_max_v"] = float(np.max(column(table, "v(xseq.gclk)")[inside]))
     return figures
 
 

@@ -236,8 +236,32 @@ def test_quiescent_bench(tmp_path):
 def test_powerdown_bench(tmp_path):
     t = np.linspace(0, 20e-6, 201)
     write_table(tmp_path / "powerdown.dat", {"time": t, "i(vvin)": np.full_like(t, -0.3e-6),
+                                             "i(vvlogic)": np.full_like(t, -0.2e-6), "i(vvref)": np.full_like(t, -1e-9),
+                                             "i(vseq)": np.full_like(t, 0.15e-6), "v(xseq.gclk)": np.zeros_like(t)})
+    figures = measure.powerdown(tmp_path)
+    assert figures["ipd_ua"] == pytest.approx(0.501)
+    assert figures["seq_ua"] == pytest.approx(0.15)
+
+
+def test_powerdown_bench_averages_the_sequencer_pulses_over_the_last_5_us(tmp_path):
+    # 1 uA pulses of 10 ns each 100 ns give 0.1 uA, but only after 15 us
+    t = np.linspace(0, 20e-6, 20001)
+    pulses = np.where((t >= 15e-6) & ((t % 100e-9) < 10e-9), 1e-6, 0.0)
+    write_table(tmp_path / "powerdown.dat", {"time": t, "i(vvin)": np.zeros_like(t), "i(vvlogic)": -pulses,
+                                             "i(vvref)": np.zeros_like(t), "i(vseq)": pulses,
+                                             "v(xseq.gclk)": np.where(t > 17e-6, 0.05, 0.0)})
+    figures = measure.powerdown(tmp_path)
+    assert figures["seq_ua"] == pytest.approx(0.1, rel=0.02)
+    assert figures["ipd_ua"] == pytest.approx(figures["seq_ua"], rel=1e-6)
+    assert figures["gclk_max_v"] == pytest.approx(0.05)
+
+
+def test_powerdown_bench_needs_the_sequencer_current(tmp_path):
+    t = np.linspace(0, 20e-6, 201)
+    write_table(tmp_path / "powerdown.dat", {"time": t, "i(vvin)": np.full_like(t, -0.3e-6),
                                              "i(vvlogic)": np.full_like(t, -0.2e-6), "i(vvref)": np.full_like(t, -1e-9)})
-    assert measure.powerdown(tmp_path)["ipd_ua"] == pytest.approx(0.501)
+    with pytest.raises(measure.MeasureError):
+        measure.powerdown(tmp_path)
 
 
 @pytest.mark.parametrize("order", [(0.05, 0.2), (0.2, 0.05)])
