@@ -37,6 +37,8 @@ cw_timeout timeout 0 10f
 set wr_singlescale
 set wr_vecnames
 save i(vvin) i(vvlogic) i(vvref) i(vseq) v(xseq.gclk)
-tran 10n 20u 0 50n
+* A step of up to 50 ns stopped the run at typ at a clock edge, with the
+* timestep too small, so the step is held to 5 ns.
+tran 5n 20u 0 5n
 wrdata powerdown.dat i(vvin) i(vvlogic) i(vvref) i(vseq) v(xseq.gclk)
 .endc
