@@ -605,3 +605,57 @@ build remade that netlist too. ``signoff extract`` refuses a layout that does
 not match its schematic, so the planted slip stopped the build and was not
 counted as caught. The fault's build now remakes only the GDS, and LVS in
 ``signoff run signoff/core.toml`` catches the slip as before.
+
+49 Clocked clock gate above the sequencer's power-down share
+------------------------------------------------------------
+
+The cell leakage deck at fast_hot gave 318 nA for sg13g2_lgcp_1 with its CLK
+running at 10 MHz and GATE low, against 17 nA with CLK held low. Its two
+internal clock inverters and the latch's transfer gates still switch about
+24 fF on every cycle. With 18 flops at 21 to 22 nA each, the routed sequencer
+can't stay within its 0.4 uA share at fast_hot. The cells around the flops
+were cut instead (entry 52), so the 1 uA limit holds with less margin than
+planned.
+
+50 Hold repair stopped at the clock gate's enable
+-------------------------------------------------
+
+The first flow run stopped in clock tree synthesis with RSZ-3009. A 0.5 ns
+clock uncertainty in the SDC applied to hold as well, so every flop and the
+clock gate's GATE pin missed hold by up to 0.36 ns, and the resizer can't
+insert a buffer on a net into a dont_touch instance. The uncertainty now
+applies to setup only, and hold closes at 0.12 ns with the 0.1 ns margin.
+
+51 Clock gate without supply pins in the routed netlist
+-------------------------------------------------------
+
+The netlist converter found the clock gate's VDD and VSS unconnected.
+global_connect skips a dont_touch instance (ODB-0383), and the instance was
+marked before the power grid was built. A hook after the power grid lifts
+the flag for the connection and sets it again, and the flow's check fails if
+the gate is not on VDD and VSS.
+
+52 Routed sequencer above the power-down limit
+----------------------------------------------
+
+The first routed netlist drew 1.12 uA from VLOGIC at fast_hot, and power-down
+read 1.18 uA against 1 uA. Beside the clock gate and the flops (0.69 uA), five
+sg13g2_buf_4 in the clock tree drew 105 nA, nine port buffers 53 nA, and the
+18-input OR of the gate's enable and the counter's comparators about 240 nA
+of gates. Area mapping in ABC gave more NAND cells and more leakage (325 nA
+of gates against 243 nA). The clock tree now takes sg13g2_buf_1 only, the
+ports are left unbuffered, busy is taken from en_sync and en_bias alone, and
+the pg-low count runs up to a full count from 32, so only two comparisons
+remain. ``signoff sim signoff/licora.toml powerdown --corner fast_hot`` at
+commit e37d14d gives 0.885 uA for the sequencer and 0.941 uA in all, within
+the limit.
+
+53 Power-down bench stopped at a clock edge at typ
+--------------------------------------------------
+
+With the routed sequencer at transistor level, the power-down bench at typ
+stopped at 2.35 us, a rising clock edge, with the timestep too small at the
+input's wiring node. Tighter tolerances, trapezoidal integration, first-order
+Gear and more iterations per step all stopped at the same edge. With the
+step held to 5 ns instead of 50 ns the run goes through, at about 9 to 11
+minutes of CPU a corner.

@@ -64,9 +64,16 @@ The following table gives the figures of the specification's rows.
 | Limit settling, short in regulation      | 0.27 us | 0.33 us | 0.29 us | 2 us |
 | Limit settling, short at wake-up         | 1.03 us | 1.23 us | 0.79 us | 2 us |
 | Quiescent current, 3.3 V, worst load     | 36.6 uA |           |           | 50 uA          |
-| Power-down current, 3.3 V, 85 C          |           |           | 0.056 uA | 1 uA          |
+| Power-down current, 3.3 V, 85 C          |           |           | 0.941 uA | 1 uA          |
 | Load step 0.5 to 5 mA, undershoot (stretch) | 110 mV | 100 mV | 122 mV | 200 mV |
 | PSRR at 1 kHz, worst of 0.1 and 10 mA (stretch) | 50.8 dB | 50.6 dB | 50.3 dB | 45 dB |
+
+The power-down current comes from `signoff sim signoff/licora.toml powerdown
+--corner fast_hot` at commit e37d14d, with the sequencer's routed netlist
+simulated as kit cells with the clock running. The sequencer draws 0.885 uA
+of it, most of it in its flops and in the clock gate, which still follows the
+clock (`doc/sequencer.rst`). Every other bench runs the sequencer's RTL under
+d_cosim.
 
 The wake-up at typical runs as planned. ss_run follows en by 0.52 us (two
 synchroniser clocks and three enable steps), and nbias settles before it. The
@@ -160,9 +167,10 @@ The other targets are listed in the following table.
 | `make rules`                  | LU.b and wide-metal spacing on `build/core/core.gds` |
 | `make crossings`              | each block's shortest bench at eight crossings of the corners, recorded in `doc/crossings.rst`, outside CI |
 | `make core-picture`           | redraws `doc/core_layout.png` from the GDS |
+| `make seq`                    | the sequencer's flow figures; `make build` runs the flow on `NUM_CORES` cores (default 3) |
 
-`make model`, `make seq` and `make datasheet` are not built yet and exit with
-an error that says so.
+`make model` and `make datasheet` are not built yet and exit with an error
+that says so.
 
 ## 5 Tools
 
@@ -174,6 +182,7 @@ machines:
 | signoff                   | sign-off of every configuration in `signoff/`        |
 | ngspice 45                | every bench, with d_cosim for the sequencer          |
 | Icarus Verilog            | the sequencer's RTL under d_cosim                    |
+| Yosys, OpenROAD flow at `$FLOW_HOME` | the sequencer's synthesis, placement and routing |
 | Magic                     | the core's drawing script and its extraction         |
 | KLayout, netgen           | DRC and LVS inside `signoff`                         |
 | IHP SG13G2 at `$PDK_ROOT` | device models, device generators and the sg13g2_buf_1 output buffers |
@@ -195,7 +204,7 @@ on this machine, with the extracted core.
 | short      | transient, sequencer, short and release   | 52 s      |
 | quiescent  | transient, sequencer, four load plateaus  | 75 s      |
 | load_step  | transient, sequencer                      | 58 s      |
-| powerdown  | transient, enable low                     | 36 s      |
+| powerdown  | transient, enable low, routed sequencer as kit cells | 530 s |
 | powerup    | transient, VLOGIC absent                  | 7 s       |
 | softstart  | transient, divider and shifters           | 4 s       |
 | regulation | DC sweep of the load                      | 4 s       |
@@ -206,18 +215,21 @@ on this machine, with the extracted core.
 | fast_line  | transient, sequencer, VIN rise and fall   | 48 s      |
 | fast_wake  | transient, sequencer, wake-up             | 34 s      |
 | core_limit | transient, drawn core alone               | 3 s       |
+| cell_leakage | transient, five kit cells               | 12 s      |
+| flow       | Yosys and the stock OpenROAD flow          | 97 s wall on 1 core |
 
-A whole `signoff run signoff/licora.toml` took about 7 minutes on 8 cores, and
-`signoff run signoff/core.toml` about 15 s.
+A whole `signoff run signoff/licora.toml` took about 7 minutes on 8 cores
+before the power-down bench took the routed sequencer, which adds about 11
+minutes of CPU at fast_hot, and `signoff run signoff/core.toml` about 15 s.
 
 ## 7 Repository
 
 | Path              | Content                                              |
 |-------------------|------------------------------------------------------|
 | `circuits/`       | block subcircuits and the top level                  |
-| `logic/`          | the wake-up sequencer                                |
+| `logic/`          | the wake-up sequencer and its flow script (`logic/flow/`) |
 | `layout/`         | the core's drawing script, the rule script, the finger merge and the picture's script |
 | `benches/`        | ngspice decks, their fixtures, `measure.py` and the crossings' generator |
 | `signoff/`        | the configurations, the locked limits, the pending list |
 | `tests/`          | unit tests, their cases and the planted faults       |
-| `doc/`            | design review table, failure log, crossings record and the core's picture |
+| `doc/`            | sequencer datasheet, design review table, failure log, crossings record and the core's picture |
