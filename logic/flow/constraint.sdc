@@ -22,5 +22,7 @@ set_load 0.02 [all_outputs]
 # path would only bring false hold misses at the gate.
 set_false_path -from [get_ports en]
 
-# rst_n is an asynchronous clear, released while the clock is gated off.
+# rst_n is an asynchronous clear. It is released while en is low, when the
+# clock gate holds every flop's clock low, so recovery and removal need no
+# timing.
 set_false_path -from [get_ports rst_n]

@@ -33,6 +33,12 @@ if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/logic/flow/config.mk" LICORA_ROOT
 fi
 echo "flow_wall_s = $(( $(date +%s) - start ))" > "$out/time.rpt"
 
+# An error in any step's log fails the run, whatever make returned
+if grep -l '^\[ERROR' "$out"/logs/ihp-sg13g2/licora_seq/base/*.log > "$out/errors.txt"; then
+  echo "$0: the flow logged errors in $(tr '\n' ' ' < "$out/errors.txt")" >&2
+  exit 1
+fi
+
 # Routed design: clock load, cells and slack at each corner
 RESULTS="$results" OUT="$out" openroad -exit -no_init -threads "$NUM_CORES" "$root/logic/flow/check.tcl" \
   > "$out/check.rpt" 2> "$out/check.err" || { cat "$out/check.err" "$out/check.rpt" >&2; exit 1; }
