@@ -113,9 +113,12 @@ sequencer draws the leakage of its cells and the switching current of the
 clock gate, whose input stage still follows the clock. The figures per cell
 come from ``benches/cell_leakage.sp``, one kit cell of each kind on its own
 VLOGIC ammeter with the cells in their cleared state and the clock gate's
-GATE low, averaged over 5 us of a transient. They were taken by
+GATE low, averaged over 5 us of a transient. The budget below was set from
 ``signoff sim signoff/licora.toml cell_leakage --corner fast_hot`` (and
-``--corner typ``) at commit ffd400f, on the kit's cell schematics.
+``--corner typ``) at commit ffd400f, before the RTL was changed. The flop
+that synthesis picked and an idle clock gate were added at commit 0f2ff0d,
+whose run gave the same figures for the other cells within 0.3%. Every
+figure comes from the kit's cell schematics.
 
 The following table gives the VLOGIC current of each cell.
 
@@ -123,15 +126,17 @@ The following table gives the VLOGIC current of each cell.
 Cell                      State                    typ        fast_hot
 ========================  =======================  =========  =========
 sg13g2_dfrbp_1            cleared, clock low       0.36 nA    22.3 nA
+sg13g2_dfrbpq_1           cleared, clock low       0.33 nA    20.9 nA
 sg13g2_nand2_1            both inputs low          0.04 nA    0.50 nA
 sg13g2_inv_1              input low                0.03 nA    1.43 nA
 sg13g2_buf_1              input low                0.09 nA    5.90 nA
 sg13g2_lgcp_1             CLK at 10 MHz, GATE low  140 nA     318 nA
+sg13g2_lgcp_1             CLK and GATE low         0.30 nA    16.9 nA
 ========================  =======================  =========  =========
 
 The clock gate's current is nearly all switching. Its two internal clock
 inverters and the latch's transfer gates still toggle with CLK, about 24 fF
-at 10 MHz, and only 17 nA of it is leakage (CLK held low, fast_hot).
+at 10 MHz, and only 17 nA of it is leakage at fast_hot.
 
 The design keeps every flop cleared in power-down. The RTL needs 18 flops:
 two synchronisers of two flops, four enables taken straight from flops, one
@@ -211,7 +216,7 @@ router seed              OR_SEED 7
 =======================  ============================================================
 
 The flow's figures are given in the following table, from
-``signoff sim signoff/licora.toml flow --corner typ`` at commit 36ce9de.
+``signoff sim signoff/licora.toml flow --corner typ`` at commit 51608f4.
 Slack is the worst with the derate, after routing with extracted parasitics.
 
 ================================  ============
@@ -227,4 +232,5 @@ routing violations                0
 clk loads                         1 (clock_gate/CLK)
 ================================  ============
 
-The flow took 68 s of wall time on 3 cores in ``make build``.
+That run took 69 s of wall time on 3 cores, and ``make build`` gave the same
+netlist.
