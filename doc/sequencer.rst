@@ -81,8 +81,9 @@ The wake-up at typical was the same before and after the clock gate and the
 shared counter: ``signoff sim signoff/licora.toml wakeup --corner typ`` gave
 ss_run 0.521 us and ready 4.221 us after en and a wake-up time of 3.127 us,
 both on the RTL of commit a7fabcc and on that of commit 17ff25e (schematic
-regulator, RTL under d_cosim). The short and load_step benches gave the same
-figures as before at typical, ready dropping 3.447 us after a short.
+regulator, RTL under d_cosim). On commit 17ff25e the short and load_step
+benches at typical gave the figures of the regulator's results in the README,
+with ready dropping 3.447 us after a short.
 
 3 Clock gating
 --------------
@@ -91,9 +92,9 @@ The clock gate's enable is en or busy. The raw en opens the gate, so the
 synchroniser sees a rising en at the next clock edge, as it would without the
 gate. Busy is high while en_sync or en_bias is set. Every other flop can only
 be set at a clock at which en_s is high, which sets en_bias as well, and
-every one of them clears at the clock at which en_bias clears. So busy is
-high exactly while any flop is not cleared, without a wide OR whose cells
-would leak in power-down. When en falls the clock runs for three more
+every one of them clears at the clock at which en_bias clears. So, in every
+state the logic can reach, busy is high exactly while any flop is not
+cleared, without a wide OR whose cells would leak in power-down. When en falls the clock runs for three more
 clocks, the logic clears itself synchronously, and the gate closes with
 GCLK low. rst_n is the only asynchronous clear, because a short low pulse on
 an asynchronous en would clear some flops and not others.
