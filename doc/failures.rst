@@ -606,7 +606,61 @@ not match its schematic, so the planted slip stopped the build and was not
 counted as caught. The fault's build now remakes only the GDS, and LVS in
 ``signoff run signoff/core.toml`` catches the slip as before.
 
-60 Boost threshold found on the enables' kick
+49 Clocked clock gate above the sequencer's power-down share
+------------------------------------------------------------
+
+The cell leakage deck at fast_hot gave 318 nA for sg13g2_lgcp_1 with its CLK
+running at 10 MHz and GATE low, against 17 nA with CLK held low. Its two
+internal clock inverters and the latch's transfer gates still switch about
+24 fF on every cycle. With 18 flops at 21 to 22 nA each, the routed sequencer
+can't stay within its 0.4 uA share at fast_hot. The cells around the flops
+were cut instead (entry 52), so the 1 uA limit holds with less margin than
+planned.
+
+50 Hold repair stopped at the clock gate's enable
+-------------------------------------------------
+
+The first flow run stopped in clock tree synthesis with RSZ-3009. A 0.5 ns
+clock uncertainty in the SDC applied to hold as well, so every flop and the
+clock gate's GATE pin missed hold by up to 0.36 ns, and the resizer can't
+insert a buffer on a net into a dont_touch instance. The uncertainty now
+applies to setup only, and hold closes at 0.12 ns with the 0.1 ns margin.
+
+51 Clock gate without supply pins in the routed netlist
+-------------------------------------------------------
+
+The netlist converter found the clock gate's VDD and VSS unconnected.
+global_connect skips a dont_touch instance (ODB-0383), and the instance was
+marked before the power grid was built. A hook after the power grid lifts
+the flag for the connection and sets it again, and the flow's check fails if
+the gate is not on VDD and VSS.
+
+52 Routed sequencer above the power-down limit
+----------------------------------------------
+
+The first routed netlist drew 1.12 uA from VLOGIC at fast_hot, and power-down
+read 1.18 uA against 1 uA. Beside the clock gate and the flops (0.69 uA), five
+sg13g2_buf_4 in the clock tree drew 105 nA, nine port buffers 53 nA, and the
+18-input OR of the gate's enable and the counter's comparators about 240 nA
+of gates. Area mapping in ABC gave more NAND cells and more leakage (325 nA
+of gates against 243 nA). The clock tree now takes sg13g2_buf_1 only, the
+ports are left unbuffered, busy is taken from en_sync and en_bias alone, and
+the pg-low count runs up to a full count from 32, so only two comparisons
+remain. ``signoff sim signoff/licora.toml powerdown --corner fast_hot`` at
+commit e37d14d gives 0.885 uA for the sequencer and 0.941 uA in all, within
+the limit.
+
+53 Power-down bench stopped at a clock edge at typ
+--------------------------------------------------
+
+With the routed sequencer at transistor level, the power-down bench at typ
+stopped at 2.35 us, a rising clock edge, with the timestep too small at the
+input's wiring node. Tighter tolerances, trapezoidal integration, first-order
+Gear and more iterations per step all stopped at the same edge. With the
+step held to 5 ns instead of 50 ns the run goes through, at about 9 to 11
+minutes of CPU a corner.
+
+54 Boost threshold found on the enables' kick
 ---------------------------------------------
 
 The model's amplifier deck first took the start of the reference ramp as the
@@ -616,7 +670,7 @@ came at 0.2 us, long before the ramp, and the boost threshold was read as
 0.3 mV. The ramp is now found back from its top, where the input is last
 below 5 mV.
 
-61 Model gate arrived early on a ramp-fitted boost
+55 Model gate arrived early on a ramp-fitted boost
 --------------------------------------------------
 
 The model's amplifier deck first found the boost on a linear ramp of the
@@ -634,7 +688,7 @@ rises, and its reference input rises through the soft-start's own 100 kOhm
 and 5 pF. The model's output now leaves ground at 0.375 us, and ``make
 model`` gives 3.23 us against 3.13 us (3.3 %) at typical.
 
-62 Boost held off in the amplifier deck at fast_hot
+56 Boost held off in the amplifier deck at fast_hot
 ---------------------------------------------------
 
 With VIN applied at full from the start of the amplifier deck, boost_cut
@@ -644,7 +698,7 @@ dead time read 0.90 us at fast_hot against the transistors' 0.28 us. The
 deck's supplies and reference now ramp up in 1 us as in the fixture, and the
 enables follow 1.2 us later, which gives 0.24 us.
 
-63 Model output slow after the gate arrives
+57 Model output slow after the gate arrives
 -------------------------------------------
 
 Between 20 and 80 % of its final value the model's output rises at 0.77 to
@@ -655,7 +709,7 @@ and 6.9 % at typ, slow_cold and fast_hot meet the 15 % limit, so the pole was
 left at its small-signal fit, and the difference is kept in
 ``doc/model.rst``.
 
-70 Verilator refused a comment in the sequencer's pin wrapper
+58 Verilator refused a comment in the sequencer's pin wrapper
 -------------------------------------------------------------
 
 Verilator stopped with BADVLTPRAGMA on the wrapper that gives the sequencer
@@ -663,7 +717,7 @@ one input vector and one output vector. A comment that began with the word
 "Verilator" was read as a ``/*verilator ...*/`` directive. The comment now
 begins with another word, and the wrapper builds in both simulators.
 
-71 Load steps left the sequencer's pg-low filter untested
+59 Load steps left the sequencer's pg-low filter untested
 ---------------------------------------------------------
 
 With the real-number model, load steps between 0.1 and 10 mA in 1 us never
