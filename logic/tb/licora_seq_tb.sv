@@ -214,6 +214,34 @@ module licora_seq_tb;
     end
   endtask
 
+  // Inside the sequencer, every flop behind the synchroniser must be cleared
+  // from the second clock with the synchronised en low, and busy must be high
+  // exactly while any flop is set, or the clock gate would stop a logic that
+  // has not cleared. Names follow logic/licora_seq.sv.
+  logic inner_set, inner_missed = 1'b0, busy_missed = 1'b0;
+  int   en_low_clocks = 0;
+
+  assign inner_set = |{dut.seq.pg_sync, dut.seq.en_bias, dut.seq.en_amp, dut.seq.en_pass,
+                       dut.seq.ss_run, dut.seq.count, dut.seq.high_count, dut.seq.ready,
+                       dut.seq.timeout};
+
+  always @(negedge clk) begin
+    en_low_clocks = dut.seq.en_s ? 0 : en_low_clocks + 1;
+    if (checking && rst_n) begin
+      if (en_low_clocks >= 2 && inner_set !== 1'b0) begin
+        if (!inner_missed)
+          $display("  %0.1f ns: a flop behind the synchroniser is set with the synchronised en low", $realtime);
+        inner_missed = 1'b1;
+      end
+      if (dut.seq.busy !== (inner_set | (|dut.seq.en_sync))) begin
+        if (!busy_missed)
+          $display("  %0.1f ns: busy is %b while the flops are %s", $realtime, dut.seq.busy,
+                   inner_set | (|dut.seq.en_sync) ? "not cleared" : "cleared");
+        busy_missed = 1'b1;
+      end
+    end
+  end
+
   // Each output that differed from its expected value counts once a step
   task automatic finish_step(input string name);
     int count;
@@ -221,8 +249,11 @@ module licora_seq_tb;
     for (int i = 0; i < 6; i++)
       if (missed[i])
         count++;
+    count += int'(inner_missed) + int'(busy_missed);
     failures += count;
-    missed = '0;
+    missed       = '0;
+    inner_missed = 1'b0;
+    busy_missed  = 1'b0;
     if (count == 0)
       $display("%-52s timing as expected", name);
     else
