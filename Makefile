@@ -75,7 +75,7 @@ typ: build
 	  /wake_us/ {printf "wake-up time        %s us\n", $$2} /vout_v/ {printf "output voltage      %s V\n", $$2}'
 	@sed -n 's/^quiescent typ vdd=3.3: //p' build/typ_quiescent.log | tr ',' '\n' | awk -F= '\
 	  $$1 ~ /^ *iq_ua$$/ {printf "quiescent current   %s uA (3.3 V, worst load)\n", $$2}'
-	@echo "typical corner, schematic; every figure is in build/typ_wakeup.log and build/typ_quiescent.log"
+	@echo "typical corner, schematic with the core extracted; every figure is in build/typ_wakeup.log and build/typ_quiescent.log"
 
 # Every bench runs at every corner in one signoff sim, which spreads its runs
 # over JOBS cores. It gets a folder of its own, because a second run of a bench

@@ -218,12 +218,33 @@ def conditions_text(spec):
 
 def source_mark(values, extracted, bench):
     """Model, schematic or extracted, as the run simulated the row."""
-    if bench in ("model", "sequencer"):
+    if bench == "model":
         return "model"
+    if bench == "sequencer":
+        return "RTL with the model"
+    if bench == "flow":
+        return "routed netlist"
     netlists = sorted({"extracted" if value.netlist == "layout" else value.netlist for value in values})
     if netlists == ["schematic"] and extracted:
-        return f"schematic, {', '.join(extracted)} extracted"
+        mark = f"schematic, {', '.join(extracted)} extracted"
+        return mark + ", routed sequencer" if bench == "powerdown" else mark
     return ", ".join(netlists) if netlists else "not run"
+
+
+def bench_figures(run, bench, corner, log):
+    """Figures printed as 'name = number' in one run's log, empty if it did not run."""
+    path = run.folder / "spec" / bench / corner / log
+    figures = {}
+    if path.is_file():
+        for line in path.read_text().splitlines():
+            name, separator, value = line.partition(" = ")
+            if not separator:
+                continue
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError:
+                continue
+    return figures
 
 
 def status_text(spec, status, pending_keys):
@@ -630,6 +651,15 @@ def write_datasheet(run, config, pending, plots, core_run, out):
         add(markdown_table(CHARACTERISTIC_HEADER,
                            characteristic_lines([characteristic(spec, run, pending_keys) for spec in members])))
         add("")
+        if title == "Supply current":
+            power_down = bench_figures(run, "powerdown", "fast_hot", "post.log")
+            if "seq_ua" in power_down and "ipd_ua" in power_down:
+                add(f"Of the {number(power_down['ipd_ua'])} uA of power-down current at fast_hot, the routed "
+                    f"sequencer draws {number(power_down['seq_ua'])} uA from VLOGIC, nearly all of it the clock "
+                    "gate's switching and the leakage of its 18 flops.")
+            else:
+                add("The sequencer's share of the power-down current is not run.")
+            add("")
 
     # typical performance curves
     add("## 5 Typical performance curves")
@@ -662,6 +692,20 @@ def write_datasheet(run, config, pending, plots, core_run, out):
                            characteristic_lines([characteristic(spec, run, pending_keys) for spec in model_specs])))
         add("")
 
+    fits = [(corner["name"], bench_figures(run, "model", corner["name"], "command.log")) for corner in config["corners"]]
+    fit_lines = [[name, number(fit["wake_model_us"]), number(fit["wake_spice_us"]), number(fit["wake_error_pct"]),
+                  number(fit.get("fc_mhz")), number(fit.get("tau_ss_us")), number(fit.get("ilim_ma"))]
+                 for name, fit in fits if {"wake_model_us", "wake_spice_us", "wake_error_pct"} <= fit.keys()]
+    if fit_lines:
+        add("The following table gives the model's and the transistors' wake-up at each corner, with three of "
+            "the fitted parameters.")
+        add("")
+        add(markdown_table(["Corner", "Model (us)", "Transistors (us)", "Error (%)", "fc (MHz)", "tau_ss (us)",
+                            "ilim (mA)"], fit_lines))
+    else:
+        add("The model's wake-up at each corner is not run.")
+    add("")
+
     # sequencer
     add("## 7 Sequencer")
     add("")
@@ -689,6 +733,18 @@ def write_datasheet(run, config, pending, plots, core_run, out):
             f"{counts.get('unknown_outputs', 'not run')} unknown outputs.")
     else:
         add("The per-simulator counts of the sequencer testbench are not run.")
+    add("")
+    flow = bench_figures(run, "flow", "typ", "command.log")
+    needed = ("cells", "flops", "cell_area_um2", "setup_slack_slow_ns", "setup_slack_fast_ns",
+              "hold_slack_slow_ns", "hold_slack_fast_ns")
+    if all(name in flow for name in needed):
+        add(f"After the stock OpenROAD flow the sequencer holds {number(flow['cells'])} cells, "
+            f"{number(flow['flops'])} of them flops, in {number(flow['cell_area_um2'])} um2 of cell area. "
+            f"Setup slack is {number(flow['setup_slack_slow_ns'])} ns at the slow corner and "
+            f"{number(flow['setup_slack_fast_ns'])} ns at the fast one, and hold slack "
+            f"{number(flow['hold_slack_slow_ns'])} and {number(flow['hold_slack_fast_ns'])} ns, with the 5% derate.")
+    else:
+        add("The flow's cell count and per-corner slack are not run.")
     add("")
 
     # drawn core

@@ -13,7 +13,8 @@ worked concrete cases through it at the worst corners and recomputed its
 budgets. A second review of the plan added cases S1 to S3. After the first
 cut met every locked row, review runs of fast events and of crossings of the
 corners, and a review of the fast paths and the drawn core, added cases R11 to
-R18. Each finding is listed below with its severity, the fix and the test or
+R18. A third review of the sequencer's power-down scheme and of the model
+added cases R19 to R22. Each finding is listed below with its severity, the fix and the test or
 run that covers it.
 
 The status column gives the result of ``signoff run signoff/licora.toml`` with
@@ -101,8 +102,8 @@ The table below holds one line for each finding.
      - The power-down bench counts no sequencer current, because the RTL runs under d_cosim. About 80 cells and a running clock would draw several uA against the 1 uA limit.
      - high
      - The sequencer's counters clear whenever en is low, so every wake-up starts alike. Gating its supply and clock with raw en needs the routed sequencer.
-     - Bench powerdown once the routed sequencer's leakage and clock current can be added.
-     - Open (sequencer_powerdown_current in the pending list).
+     - Bench powerdown on the routed sequencer at fast_hot, row powerdown_current.
+     - Met, see R19 and R20.
    * - S2
      - A short at 0.6 V opens at 0.1 mA. 27 mA charges 300 pF at 90 V/us, and the gate cannot rise in time, so VOUT overshoots toward 1.8 V.
      - high
@@ -163,3 +164,27 @@ The table below holds one line for each finding.
      - The detector drives an NMOS shunt on VOUT, which needs far less charge, held near conduction while the limit acts.
      - Bench short with its release at every corner, row short_release_peak.
      - Open at fast_hot. The shunt, held near conduction while the limit acts, gives 1.239 and 1.228 V at typ and slow_cold and 1.287 V at fast_hot.
+   * - R19
+     - Clock tree synthesis may put a buffer between the clk pin and a gate that stops the clock. It switches 20 to 30 fF at 10 MHz in power-down (0.35 to 1 uA), which a bench on the netlist before the flow does not see.
+     - high
+     - The kit's clock gate sg13g2_lgcp_1 is the only load of clk and is kept by the flow (dont_touch). The flow script fails unless clk has exactly one load. The power-down bench runs the routed netlist with every buffer as kit cells at transistor level, with the clock running.
+     - Bench flow (rows flow_violations, flow_setup_slack, flow_hold_slack), bench powerdown at fast_hot printing the sequencer's VLOGIC current apart (row powerdown_current).
+     - Met. The flow script finds clock_gate/CLK as clk's only load. Power-down is 0.941 uA at fast_hot on the routed netlist, 0.885 uA of it the sequencer's VLOGIC current, and the gated clock stays below 0.1 mV. No routing violation, setup slack 78.46 ns and hold slack 0.122 ns at worst.
+   * - R20
+     - About 23 flops and 50 gates leak 0.2 to 0.65 uA at fast_hot, so the power-down sum passes 1 uA.
+     - high
+     - A deck of one flop, gate, inverter, buffer and the clocked clock gate at fast_hot sets the budget before the RTL. One counter serves the timeout and pg-low counts, busy is taken from the synchroniser and en_bias alone, and the clock tree uses sg13g2_buf_1 only. The four enables stay flops rather than decoding from a two-bit state, because four enables and the off state need five states, and decoding three of them from a Gray count saves one flop (about 15 nA) while ss_run could glitch when en falls in its third state.
+     - Bench cell_leakage at fast_hot, then bench powerdown at fast_hot on the routed netlist.
+     - Met for the limit, missed for the plan's share. The deck gives 318 nA for the clocked clock gate and 20.9 nA for each cleared flop at fast_hot. The routed sequencer (18 flops, 75 cells) draws 0.885 uA against the 0.4 uA share, so power-down holds with 59 nA of margin instead of 0.5 uA. The clock gate and the flops alone pass 0.4 uA while the clock runs at the pin.
+   * - R21
+     - The stock constraints time the clock gate against en and give about -30 ns of hold slack. In RTL, en and the gated clock change in one time step, so the first capture may differ between Icarus and Verilator.
+     - medium
+     - en and rst_n are false paths in the flow's SDC, with the reason there. The testbench changes en only while clk is low, except in its pulse steps, and checks that every flop behind the synchroniser is cleared from the second clock with the synchronised en low and that busy follows the flops.
+     - Bench sequencer in Icarus and Verilator (row sequencer_bench), bench flow (slack rows).
+     - Met. No failed check in Icarus or Verilator, the cleared-flop and busy checks included. Worst setup slack 78.46 ns and hold slack 0.122 ns with the derate.
+   * - R22
+     - A 0.2 ns dip on an asynchronous en clears en_bias and en_amp but not en_pass, ss_run and ready, so the pass stays on with no amplifier and ready stays high for 3.2 us.
+     - medium
+     - en is sampled only by the synchroniser. The clock gate's enable is en or busy, so the logic clears itself synchronously after en falls, and rst_n alone clears asynchronously.
+     - Bench sequencer, en pulses shorter than a clock at six phases while off and dips in regulation, each checked to change nothing or to run or end the whole sequence.
+     - Met. 30 pulses while off (six phases, five widths) and 12 dips in regulation, in both simulators, each left the outputs unchanged or ran or ended the whole sequence.

@@ -177,7 +177,10 @@ def test_sources():
     schematic = [datasheet.Value("typ", "", 1.0, "V", "schematic")]
     assert datasheet.source_mark(schematic, [], "wakeup") == "schematic"
     assert datasheet.source_mark(schematic, ["core"], "wakeup") == "schematic, core extracted"
-    assert datasheet.source_mark(schematic, ["core"], "sequencer") == "model"
+    assert datasheet.source_mark(schematic, ["core"], "sequencer") == "RTL with the model"
+    assert datasheet.source_mark(schematic, ["core"], "model") == "model"
+    assert datasheet.source_mark(schematic, [], "flow") == "routed netlist"
+    assert datasheet.source_mark(schematic, ["core"], "powerdown") == "schematic, core extracted, routed sequencer"
     layout = [datasheet.Value("typ", "", 26.9, "mA", "layout")]
     assert datasheet.source_mark(layout, [], "core_limit") == "extracted"
 
@@ -248,3 +251,13 @@ def test_run_without_commit_fails(tmp_path, capsys):
     run = make_run(tmp_path / "run", commit=None)
     assert datasheet.main(["--run", str(run), "--out", str(tmp_path / "datasheet.md")]) == 1
     assert "commit" in capsys.readouterr().err
+
+
+def test_bench_figures(tmp_path):
+    folder = tmp_path / "spec" / "powerdown" / "fast_hot"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("ipd_ua = 0.941014\nseq_ua = 0.885222\nnote = not a number\nplain line\n")
+    run = datasheet.Run(tmp_path, "abc1234", "OPEN", [], {}, [])
+    figures = datasheet.bench_figures(run, "powerdown", "fast_hot", "post.log")
+    assert figures == {"ipd_ua": pytest.approx(0.941014), "seq_ua": pytest.approx(0.885222)}
+    assert datasheet.bench_figures(run, "powerdown", "typ", "post.log") == {}

@@ -42,88 +42,111 @@ wiring outside the core. The sequencer is `logic/licora_seq.sv`.
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/licora.toml` at commit
-459c17a, with the drawn core extracted (Magic, capacitance only, parallel
-fingers merged) and every other block simulated from its schematic with
-estimated wire loads. The typical corner is tt, VIN 2.5 V, 25 C and VLOGIC
-1.2 V, slow_cold is ss, 1.6 V, -20 C and 1.08 V, and fast_hot is ff, 3.3 V,
-85 C and 1.32 V.
+The figures below come from `make signoff` at commit @RUN@, which ran
+`signoff run signoff/core.toml` and `signoff run signoff/licora.toml`. The
+drawn core is simulated from its extraction (Magic, capacitance only, parallel
+fingers merged), and every other block from its schematic with estimated wire
+loads. The sequencer runs as RTL under d_cosim, except in the power-down bench,
+which simulates the netlist that the stock OpenROAD flow routed as kit cells at
+transistor level. The typical corner is tt, VIN 2.5 V, 25 C and VLOGIC 1.2 V,
+slow_cold is ss, 1.6 V, -20 C and 1.08 V, and fast_hot is ff, 3.3 V, 85 C and
+1.32 V.
 
-The following table gives the figures of the specification's rows.
+The following table gives every row of the two configurations, the
+specification's and the project's own. Each corner's entry is the worst figure
+over the row's conditions and samples there (the range where the row has both
+bounds), and an empty entry is a corner at which the row is not judged. The
+sequencer and flow rows run once, at no analog corner, and are listed under
+typ. A pending row stands in `signoff/pending` with its reason.
 
-| Figure                                   | typ       | slow_cold | fast_hot  | Limit          |
-|------------------------------------------|-----------|-----------|-----------|----------------|
-| Output at 5 mA after wake-up             | 1.1999 V  | 1.1999 V  | 1.1999 V  | 1.164 to 1.236 V |
-| Output over load, supply, 20 samples     | 1.1946 to 1.2046 V (all corners) | | | 1.164 to 1.236 V |
-| Line, 1.6 V against 3.3 V at 10 mA       |           | 0.0002 % |          | 1 %            |
-| Phase margin, 0.1 / 1 / 10 mA (deg)      | 75.0 / 91.0 / 94.0 | 77.9 / 94.0 / 96.5 | 72.2 / 88.3 / 91.1 | 45 deg      |
-| Wake-up, enable to 2% of final, 5 mA     | 3.13 us | 3.52 us | 2.83 us | 5 us |
-| Wake-up overshoot                        | below 0.01 mV at every corner | | | 60 mV |
-| Current limit into 0.6 V                 | 26.7 mA | 27.2 mA | 26.7 mA | 15 to 35 mA |
-| Current limit, 10 samples at typ         | 24.9 to 28.1 mA |        |           | 15 to 35 mA    |
-| Limit settling, short in regulation      | 0.27 us | 0.33 us | 0.29 us | 2 us |
-| Limit settling, short at wake-up         | 1.03 us | 1.23 us | 0.79 us | 2 us |
-| Quiescent current, 3.3 V, worst load     | 36.6 uA |           |           | 50 uA          |
-| Power-down current, 3.3 V, 85 C          |           |           | 0.941 uA | 1 uA          |
-| Load step 0.5 to 5 mA, undershoot (stretch) | 110 mV | 100 mV | 122 mV | 200 mV |
-| PSRR at 1 kHz, worst of 0.1 and 10 mA (stretch) | 50.8 dB | 50.6 dB | 50.3 dB | 45 dB |
+| Row | typ | slow_cold | fast_hot | Limit | Source | Status |
+|---|---|---|---|---|---|---|
+| function_typ | 1.2 |  |  | 1.164 to 1.236 V | schematic, core extracted | met |
+| function | 1.2 | 1.2 | 1.2 | 1.164 to 1.236 V | schematic, core extracted | met |
+| output_low | 1.195 | 1.196 | 1.195 | at least 1.164 V | schematic, core extracted | met |
+| output_high | 1.204 | 1.204 | 1.205 | at most 1.236 V | schematic, core extracted | met |
+| line_regulation |  | 0.000165 |  | at most 1 % | schematic, core extracted | met |
+| phase_margin | 75.01 | 77.87 | 72.18 | at least 45 deg | schematic, core extracted | met |
+| wake_time | 3.127 | 3.516 | 2.828 | at most 5 us | schematic, core extracted | met |
+| wake_overshoot | 3.539e-05 | 0.0008202 | 2.576e-05 | at most 60 mV | schematic, core extracted | met |
+| current_limit | 26.66 | 27.21 | 26.68 | 15 to 35 mA | schematic, core extracted | met |
+| current_limit_mismatch | 24.89 to 28.08 |  |  | 15 to 35 mA | schematic, core extracted | met |
+| limit_settling | 1.032 | 1.232 | 0.7929 | at most 2 us | schematic, core extracted | met |
+| quiescent_current | 36.61 |  |  | at most 50 uA | schematic, core extracted | met |
+| powerdown_current |  |  | 0.941 | at most 1 uA | schematic, core extracted, routed sequencer | met |
+| load_step_undershoot | 109.6 | 100.3 | 121.9 | at most 200 mV | schematic, core extracted | met (stretch) |
+| psrr | 50.83 | 50.58 | 50.25 | at least 45 dB | schematic, core extracted | met (stretch) |
+| model_wake_time | 3.318 | 1.276 | 6.927 | at most 15 % | model | met |
+| sequencer_bench | 0 |  |  | at most 0 | RTL with the model | met |
+| sequencer_reset | 0 |  |  | at most 0 | RTL with the model | met |
+| flow_violations | 0 |  |  | at most 0 | routed netlist | met |
+| flow_setup_slack | 78.46 |  |  | at least 0 ns | routed netlist | met |
+| flow_hold_slack | 0.1221 |  |  | at least 0 ns | routed netlist | met |
+| wake_no_timeout | 0 | 0 | 0 | at most 0 | schematic, core extracted | met |
+| powerup_output |  | 0.02847 | 0.04421 | at most 0.1 V | schematic, core extracted | met |
+| powerup_enables |  | 0.0491 | 0.04043 | at most 0.1 V | schematic, core extracted | met |
+| softstart_tau | 0.4911 | 0.6032 | 0.403 | at most 0.65 us | schematic, core extracted | met |
+| ready_drop_on_short | 3.447 | 3.447 | 3.447 | at most 3.6 us | schematic, core extracted | met |
+| ready_through_load_step | 1 | 1 | 1 | at least 1 | schematic, core extracted | met |
+| short_release_peak | 1.239 | 1.228 | 1.287 | at most 1.26 V | schematic, core extracted | missed, pending |
+| power_good | 1.2 | 1.08 | 1.32 | at least 0.97 V | schematic, core extracted | met |
+| fast_load_step_trough | 0.9899 | 1.004 | 0.9679 | at least 1.0 V | schematic, core extracted | missed, pending |
+| fast_load_step_peak | 1.2 | 1.2 | 1.2 | at most 1.26 V | schematic, core extracted | met |
+| fast_load_release_peak | 1.275 | 1.284 | 1.279 | at most 1.26 V | schematic, core extracted | missed, pending |
+| fast_load_release_trough | 1.14 | 1.162 | 1.099 | at least 1.0 V | schematic, core extracted | met |
+| fast_load_step_excursions | 1 | 1 | 1 | at most 1 | schematic, core extracted | met |
+| fast_load_release_excursions | 2 | 2 | 2 | at most 1 | schematic, core extracted | missed, pending |
+| fast_line_rise_peak | 1.353 | 1.345 | 1.361 | at most 1.26 V | schematic, core extracted | missed, pending |
+| fast_line_fall_peak | 1.224 | 1.205 | 1.201 | at most 1.26 V | schematic, core extracted | met |
+| fast_line_fall_trough | 0.9954 | 0.9424 | 1.116 | at least 1.0 V | schematic, core extracted | missed, pending |
+| fast_line_rise_excursions | 2 | 2 | 2 | at most 1 | schematic, core extracted | missed, pending |
+| fast_line_fall_excursions | 2 | 1 | 1 | at most 1 | schematic, core extracted | missed, pending |
+| fast_wake_peak | 1.2 | 1.2 | 1.2 | at most 1.26 V | schematic, core extracted | met |
+| fast_wake_overshoot | 0.0003755 | 0.003027 | 0.007463 | at most 60 mV | schematic, core extracted | met |
+| fast_wake_excursions | 1 | 1 | 1 | at most 1 | schematic, core extracted | met |
+| short_release_excursions | 2 | 2 | 3 | at most 1 | schematic, core extracted | missed, pending |
+| crossing_phase_margin |  |  | 73.2 | at least 45 deg | schematic, core extracted | met |
+| crossing_powerup_output |  | 0.000542 | 0.000456 | at most 0.1 V | schematic, core extracted | met |
+| crossing_powerup_enables |  | 0.02897 | 0.02511 | at most 0.1 V | schematic, core extracted | met |
+| core_current_limit | 26.88 | 27.38 | 26.91 | 15 to 35 mA | extracted | met |
 
-The power-down current comes from `signoff sim signoff/licora.toml powerdown
---corner fast_hot` at commit e37d14d, with the sequencer's routed netlist
-simulated as kit cells with the clock running. The sequencer draws 0.885 uA
-of it, most of it in its flops and in the clock gate, which still follows the
-clock (`doc/sequencer.rst`). Every other bench runs the sequencer's RTL under
-d_cosim.
+Every binding row of the specification is met. The model agrees with the
+transistors' wake-up within 6.9%, the sequencer passes its testbench in Icarus
+and Verilator and its reset test, and the routed sequencer has no routing
+violation and 0.12 ns of hold slack at worst. Power-down draws 0.941 uA at
+fast_hot, of which the routed sequencer takes 0.885 uA from VLOGIC (its clock
+gate's switching and the leakage of its 18 flops), so the limit holds with
+59 nA of margin rather than the planned 0.5 uA. `doc/sequencer.rst` gives the
+budget.
 
-The wake-up at typical runs as planned. ss_run follows en by 0.52 us (two
-synchroniser clocks and three enable steps), and nbias settles before it. The
-slew boost takes the pass gate down from VIN, and VOUT follows vref_ss with no
-overshoot. Ready rises about 1.1 us after the output settles, and timeout
-stays low.
+Nine rows of the project's own for fast events are still missed at one corner
+or more: the short's release at fast_hot, the 0.1 to 10 mA load step, the load
+release from 10 mA (and from 5 mA at typ and fast_hot, by 0.1 and 1.7 mV), the
+input rise, the input fall at typ and slow_cold, and the excursions after a
+released short, a load release, an input rise and, at typ, an input fall. They
+stand in `signoff/pending` with their figures, and `doc/failures.rst` records
+the attempts made on each (entries 33 to 47). The 0.1 to 10 mA step and the
+input fall (the review's 0.93 to 0.98 V and 0.84 to 0.86 V before the fast
+paths) now end within 60 mV of 1.0 V, and the released short within 30 mV of
+1.26 V. The sink boost is still released as soon as the limit lets go, since a
+hold of its cut lost operating points in mismatch samples.
 
-The real-number model (`model/licora_model.sv`), fitted from block decks at
-each corner, wakes in 3.231, 3.561 and 3.023 us at typ, slow_cold and
-fast_hot, within 3.3, 1.3 and 6.9 % of the transistors' 3.127, 3.516 and
-2.828 us against the specification's 15 %. These figures come from the model
-bench's runs of `make model-phases` at commit f1b510b, and `doc/model.rst`
-describes the model.
+Four planted faults, each a patch that `signoff run` applies to a copy, show
+that the rows catch slips a designer could make. The following table lists
+them, and each was caught in the run above.
 
-The amplifier's fast paths hold the output through fast events. The
-following table gives the rows of the project's own for them, from the same
-run: the highest and lowest output and the number of excursions beyond 2%
-after each event, at 0.1 and 10 mA where both apply.
-
-| Event                                    | typ       | slow_cold | fast_hot  | Limit   |
-|------------------------------------------|-----------|-----------|-----------|---------|
-| Short to 0.6 V opens at 0.1 mA, peak     | 1.239 V | 1.228 V | 1.287 V | 1.26 V |
-| Short opens, excursions                  | 2 | 2 | 3 | 1 |
-| Load 0.1 to 10 mA in 1 us, trough        | 0.990 V | 1.004 V | 0.968 V | 1.0 V |
-| Load 0.5 to 5 mA in 1 us, trough         | 1.090 V | 1.099 V | 1.078 V | 1.0 V |
-| Load 10 to 0.1 mA in 1 us, peak          | 1.275 V | 1.284 V | 1.279 V | 1.26 V |
-| Load 5 to 0.5 mA in 1 us, peak           | 1.2601 V | 1.2598 V | 1.2617 V | 1.26 V |
-| Load release 10 to 0.1 mA, excursions    | 2 | 2 | 2 | 1 |
-| VIN 1.6 to 3.3 V in 1 us, peak           | 1.353 V | 1.345 V | 1.361 V | 1.26 V |
-| VIN rise at 0.1 mA, excursions           | 2 | 2 | 2 | 1 |
-| VIN 3.3 to 1.6 V in 1 us, trough         | 0.995 V | 0.942 V | 1.116 V | 1.0 V |
-| VIN fall at 0.1 mA, excursions           | 2 | 1 | 1 | 1 |
-| Wake-up into 0.1 and 10 mA, peak         | 1.2002 V at most | | | 1.26 V |
-| Wake-up into 0.1 and 10 mA, overshoot    | below 0.01 mV at every corner | | | 60 mV |
-
-Nine of these rows are still missed at one corner or more: the short's
-release at fast_hot, the 0.1 to 10 mA load step, the load release from 10 mA
-(and from 5 mA at typ and fast_hot, by 0.1 and 1.7 mV), the input rise, the input fall at
-typ and slow_cold, and the excursions after a released short, a load
-release, an input rise and, at typ, an input fall. They stand in `signoff/pending` with their figures,
-and `doc/failures.rst` records the attempts made on each. The 0.1 to 10 mA
-step and the input fall (the review's 0.93 to 0.98 V and 0.84 to 0.86 V
-before the fast paths) now end within 60 mV of 1.0 V, and the released short
-within 30 mV of 1.26 V. The sink boost is still released as soon as the limit
-lets go, since a hold of its cut lost operating points in mismatch samples.
+| Patch                                      | Slip                                                       | Caught by |
+|--------------------------------------------|------------------------------------------------------------|-----------|
+| `tests/faults/ladder_unit_short.patch`     | one ladder unit's length typed a decade short (circuit)    | row function_typ |
+| `tests/faults/softstart_cap_copied.patch`  | the soft-start capacitor drawn at the Miller capacitor's size, which doubles the model's tau_ss (circuit) | row softstart_tau |
+| `tests/faults/core_sense_strip.patch`      | the sense net given to the strip beside the sense unit's drain in the drawing script (layout) | LVS of `signoff/core.toml` |
+| `tests/faults/timeout_count_last.patch`    | the wake-up count's last value typed one clock long in the sequencer RTL (logic) | row sequencer_bench |
 
 Every corner's figure is in `build/signoff/licora/spec/table.md` after a run,
-and the crossings of the corners are recorded in `doc/crossings.rst`. The
-rows still missed, and the parts not built yet, are listed in
-`signoff/pending`.
+`doc/datasheet.md` gives them as a datasheet with the main curves, and the
+crossings of the corners are recorded in `doc/crossings.rst`.
+
+## 3 Sequencer and model
 
 The sequencer's testbench `logic/tb/licora_seq_tb.sv` connects `licora_seq`
 to the real-number model as in the regulator, with a 10 MHz clock, and runs in
@@ -143,10 +166,26 @@ falling clock edge. The following table gives the steps it runs.
 
 en changes only while clk is low, except in the short pulses. The reset test
 `logic/tb/licora_seq_reset_tb.sv` holds rst_n low with clk, en and pg at 0, 1
-and x in turn and counts every output that is not 0 or 1. The testbench sees
-only the outputs, so the flops inside the sequencer are checked through them.
+and x in turn and counts every output that is not 0 or 1. The testbench also
+reads the flops inside the sequencer by name, and checks that every flop behind
+the synchroniser is cleared from the second clock with the synchronised en low
+and that busy, the clock gate's enable besides en, is high exactly while a flop
+is set.
 
-## 3 Drawn core
+The real-number model `model/licora_model.sv` holds one module a block. The
+model bench fits its parameters from block decks at the corner it is given,
+runs the transistor wake-up deck and the model with the sequencer RTL in
+Icarus, and prints both wake-up times. `doc/model.rst` gives its equations and
+fits, and `doc/model_phases.rst` the wake-up over 25 phases of en against the
+clock (`make model-phases`, outside CI). The following table gives the three
+corners of the run above.
+
+@MODEL@
+
+The sequencer, its clock gating, its power-down budget and its flow are
+described in `doc/sequencer.rst`.
+
+## 4 Drawn core
 
 The cell `core` holds the 1000 pass units, the sense unit and the current
 limit. `layout/core.tcl` draws it in Magic from the kit's device generators.
@@ -176,7 +215,7 @@ TopMetal2 lines. It finds no violation on the core. Magic keeps every finger
 as its own device, so `layout/merge_fingers.py` merges parallel fingers before
 the netlist is simulated, and the core holds 18 devices instead of 1081.
 
-## 4 Getting started
+## 5 Getting started
 
 Two commands cover daily work:
 
@@ -201,11 +240,12 @@ The other targets are listed in the following table.
 | `make datasheet`              | writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the last `make signoff` |
 | `make seq`                    | the sequencer's testbench and reset test (`make seq-sim`), then the flow's figures; `make build` runs the flow on `NUM_CORES` cores (default 3) |
 
-`make signoff` writes the commit of each run to `build/signoff/NAME/commit`,
-and the datasheet names it. The real-number model and its bench are described
+`make signoff` runs `signoff run` on every configuration and writes the commit
+of each run to `build/signoff/NAME/commit`, which the datasheet names. `make
+test` is the project's test command, and CI (`.ci/run`) calls it. The real-number model and its bench are described
 in `doc/model.rst`, the sequencer in `doc/sequencer.rst`.
 
-## 5 Tools
+## 6 Tools
 
 The project needs the following tools, all installed on the development
 machines:
@@ -227,7 +267,7 @@ machines:
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`.
 
-## 6 Bench CPU time
+## 7 Bench CPU time
 
 The table below lists the CPU time of one run of each bench at typical, as
 measured by `signoff sim signoff/licora.toml BENCH --corner typ --samples 0`
@@ -255,11 +295,12 @@ on this machine, with the extracted core.
 | cell_leakage | transient, five kit cells               | 12 s      |
 | flow       | Yosys and the stock OpenROAD flow          | 97 s wall on 1 core |
 
-A whole `signoff run signoff/licora.toml` took about 7 minutes on 8 cores
-before the power-down bench took the routed sequencer, which adds about 11
-minutes of CPU at fast_hot, and `signoff run signoff/core.toml` about 15 s.
+The power-down bench runs only at fast_hot, where it took 646 s. `make
+signoff` at commit @RUN@ took @WALL@ of wall time and @CPU@ of CPU on 8 cores
+for both configurations, with the three planted faults of the regulator and
+the one of the core.
 
-## 7 Repository
+## 8 Repository
 
 | Path              | Content                                              |
 |-------------------|------------------------------------------------------|
