@@ -17,10 +17,10 @@ R18. A third review of the sequencer's power-down scheme and of the model
 added cases R19 to R22. Each finding is listed below with its severity, the fix and the test or
 run that covers it.
 
-The status column gives the result of ``signoff run signoff/licora.toml`` with
-the drawn core extracted (Magic, capacitance only, parallel fingers merged) and
-every other block as its schematic (kit device models, estimated wire loads).
-A status of "open" means that the row is printed as missed or not built and
+The status column gives the result of ``signoff run signoff/licora.toml`` at
+commit 7805861 (``make signoff``) with the drawn core extracted (Magic, capacitance only, parallel fingers merged) and
+every other block as its schematic (kit device models, estimated wire loads),
+and with the routed sequencer in the power-down bench. A status of "open" means that the row is printed as missed or not built and
 stands in ``signoff/pending``.
 
 2 Findings
@@ -97,7 +97,7 @@ The table below holds one line for each finding.
      - low
      - The budget counts about 71 min of CPU, about 10 min on 8 cores.
      - CI's log gives each configuration's time.
-     - Met for what is built. The regulator's configuration takes about 7 minutes on 8 cores with the fast-event benches, and the core's about 15 s.
+     - Met. ``make signoff`` at commit 7805861 took 13 min 13 s on 8 cores for both configurations with their faults (53 min of CPU). The power-down bench on the routed sequencer alone takes 646 s at fast_hot.
    * - S1
      - The power-down bench counts no sequencer current, because the RTL runs under d_cosim. About 80 cells and a running clock would draw several uA against the 1 uA limit.
      - high
@@ -173,7 +173,7 @@ The table below holds one line for each finding.
    * - R20
      - About 23 flops and 50 gates leak 0.2 to 0.65 uA at fast_hot, so the power-down sum passes 1 uA.
      - high
-     - A deck of one flop, gate, inverter, buffer and the clocked clock gate at fast_hot sets the budget before the RTL. One counter serves the timeout and pg-low counts, busy is taken from the synchroniser and en_bias alone, and the clock tree uses sg13g2_buf_1 only. The four enables stay flops rather than decoding from a two-bit state, because four enables and the off state need five states, and decoding three of them from a Gray count saves one flop (about 15 nA) while ss_run could glitch when en falls in its third state.
+     - A deck of one flop, gate, inverter, buffer and the clocked clock gate at fast_hot sets the budget before the RTL. One counter serves the timeout and pg-low counts, busy is taken from the synchroniser and en_bias alone, and the clock tree uses sg13g2_buf_1 only. The four enables stay flops rather than decoding from a two-bit state, because four enables and the off state need five states, and decoding three of them from a Gray count saves one flop (20.9 nA at fast_hot, less the decode gates' leakage) while ss_run could glitch when en falls in its third state.
      - Bench cell_leakage at fast_hot, then bench powerdown at fast_hot on the routed netlist.
      - Met for the limit, missed for the plan's share. The deck gives 318 nA for the clocked clock gate and 20.9 nA for each cleared flop at fast_hot. The routed sequencer (18 flops, 75 cells) draws 0.885 uA against the 0.4 uA share, so power-down holds with 59 nA of margin instead of 0.5 uA. The clock gate and the flops alone pass 0.4 uA while the clock runs at the pin.
    * - R21

@@ -37,7 +37,11 @@ timeout      out     no ready within 64 clocks of en_bias, held until en falls
 
 en and pg each pass two flops, and en_s and pg_s below are their
 synchronised values. Every output is taken straight from a flop, so none of
-them can glitch. The following table gives the sequence after en rises,
+them can glitch. The enables are four flops rather than a decode of a two-bit
+state, because four enables and the off state need five states. A Gray count
+decoding three of them would save one flop (20.9 nA at fast_hot, less the
+decode gates' leakage), and ss_run could glitch when en falls in its third
+state. The following table gives the sequence after en rises,
 counted in clocks from the first clock at which en_s is high.
 
 =====  ===============================================================

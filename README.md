@@ -42,7 +42,7 @@ wiring outside the core. The sequencer is `logic/licora_seq.sv`.
 
 ## 2 Results
 
-The figures below come from `make signoff` at commit @RUN@, which ran
+The figures below come from `make signoff` at commit 7805861, which ran
 `signoff run signoff/core.toml` and `signoff run signoff/licora.toml`. The
 drawn core is simulated from its extraction (Magic, capacitance only, parallel
 fingers merged), and every other block from its schematic with estimated wire
@@ -180,7 +180,11 @@ fits, and `doc/model_phases.rst` the wake-up over 25 phases of en against the
 clock (`make model-phases`, outside CI). The following table gives the three
 corners of the run above.
 
-@MODEL@
+| Corner    | Model     | Transistors | Error  |
+|-----------|-----------|-------------|--------|
+| typ       | 3.231 us  | 3.127 us    | 3.3 %  |
+| slow_cold | 3.561 us  | 3.516 us    | 1.3 %  |
+| fast_hot  | 3.023 us  | 2.828 us    | 6.9 %  |
 
 The sequencer, its clock gating, its power-down budget and its flow are
 described in `doc/sequencer.rst`.
@@ -199,7 +203,7 @@ diode. The core measures 88.7 x 68.2 um.
 
 ![Drawn core](doc/core_layout.png)
 
-`signoff run signoff/core.toml` at commit 459c17a gave zero DRC errors, an
+`signoff run signoff/core.toml` at commit 7805861 gave zero DRC errors, an
 LVS match and the current limit of the core alone, the following figures from
 the extracted netlist.
 
@@ -296,7 +300,7 @@ on this machine, with the extracted core.
 | flow       | Yosys and the stock OpenROAD flow          | 97 s wall on 1 core |
 
 The power-down bench runs only at fast_hot, where it took 646 s. `make
-signoff` at commit @RUN@ took @WALL@ of wall time and @CPU@ of CPU on 8 cores
+signoff` at commit 7805861 took 13 min 13 s of wall time and 53 min of CPU on 8 cores
 for both configurations, with the three planted faults of the regulator and
 the one of the core.
 
