@@ -231,19 +231,26 @@ def source_mark(values, extracted, bench):
     return ", ".join(netlists) if netlists else "not run"
 
 
-def bench_figures(run, bench, corner, log):
-    """Figures printed as 'name = number' in one run's log, empty if it did not run."""
+def bench_figures(run, bench, corner, log, names):
+    """The named figures printed as 'name = number' in one run's log.
+
+    A log that is missing gives no figures, so the datasheet says not run. A
+    named figure printed without a number fails, because that run went wrong.
+    Other lines with ' = ' (ngspice prints some) are passed over.
+    """
     path = run.folder / "spec" / bench / corner / log
     figures = {}
-    if path.is_file():
-        for line in path.read_text().splitlines():
-            name, separator, value = line.partition(" = ")
-            if not separator:
-                continue
-            try:
-                figures[name.strip()] = float(value)
-            except ValueError:
-                continue
+    if not path.is_file():
+        return figures
+    for line in path.read_text().splitlines():
+        name, separator, value = line.partition(" = ")
+        name = name.strip()
+        if not separator or name not in names:
+            continue
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise DatasheetError(f"{path}: {name} is not a number: {value.strip()!r}") from None
     return figures
 
 
@@ -652,7 +659,7 @@ def write_datasheet(run, config, pending, plots, core_run, out):
                            characteristic_lines([characteristic(spec, run, pending_keys) for spec in members])))
         add("")
         if title == "Supply current":
-            power_down = bench_figures(run, "powerdown", "fast_hot", "post.log")
+            power_down = bench_figures(run, "powerdown", "fast_hot", "post.log", ("ipd_ua", "seq_ua"))
             if "seq_ua" in power_down and "ipd_ua" in power_down:
                 add(f"Of the {number(power_down['ipd_ua'])} uA of power-down current at fast_hot, the routed "
                     f"sequencer draws {number(power_down['seq_ua'])} uA from VLOGIC, nearly all of it the clock "
@@ -692,7 +699,9 @@ def write_datasheet(run, config, pending, plots, core_run, out):
                            characteristic_lines([characteristic(spec, run, pending_keys) for spec in model_specs])))
         add("")
 
-    fits = [(corner["name"], bench_figures(run, "model", corner["name"], "command.log")) for corner in config["corners"]]
+    model_names = ("wake_model_us", "wake_spice_us", "wake_error_pct", "fc_mhz", "tau_ss_us", "ilim_ma")
+    fits = [(corner["name"], bench_figures(run, "model", corner["name"], "command.log", model_names))
+            for corner in config["corners"]]
     fit_lines = [[name, number(fit["wake_model_us"]), number(fit["wake_spice_us"]), number(fit["wake_error_pct"]),
                   number(fit.get("fc_mhz")), number(fit.get("tau_ss_us")), number(fit.get("ilim_ma"))]
                  for name, fit in fits if {"wake_model_us", "wake_spice_us", "wake_error_pct"} <= fit.keys()]
@@ -734,9 +743,9 @@ def write_datasheet(run, config, pending, plots, core_run, out):
     else:
         add("The per-simulator counts of the sequencer testbench are not run.")
     add("")
-    flow = bench_figures(run, "flow", "typ", "command.log")
     needed = ("cells", "flops", "cell_area_um2", "setup_slack_slow_ns", "setup_slack_fast_ns",
               "hold_slack_slow_ns", "hold_slack_fast_ns")
+    flow = bench_figures(run, "flow", "typ", "command.log", needed)
     if all(name in flow for name in needed):
         add(f"After the stock OpenROAD flow the sequencer holds {number(flow['cells'])} cells, "
             f"{number(flow['flops'])} of them flops, in {number(flow['cell_area_um2'])} um2 of cell area. "

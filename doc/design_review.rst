@@ -175,7 +175,7 @@ The table below holds one line for each finding.
      - high
      - A deck of one flop, gate, inverter, buffer and the clocked clock gate at fast_hot sets the budget before the RTL. One counter serves the timeout and pg-low counts, busy is taken from the synchroniser and en_bias alone, and the clock tree uses sg13g2_buf_1 only. The four enables stay flops rather than decoding from a two-bit state, because four enables and the off state need five states, and decoding three of them from a Gray count saves one flop (20.9 nA at fast_hot, less the decode gates' leakage) while ss_run could glitch when en falls in its third state.
      - Bench cell_leakage at fast_hot, then bench powerdown at fast_hot on the routed netlist.
-     - Met for the limit, missed for the plan's share. The deck gives 318 nA for the clocked clock gate and 20.9 nA for each cleared flop at fast_hot. The routed sequencer (18 flops, 75 cells) draws 0.885 uA against the 0.4 uA share, so power-down holds with 59 nA of margin instead of 0.5 uA. The clock gate and the flops alone pass 0.4 uA while the clock runs at the pin.
+     - Met for the limit, missed for the plan's share. The deck gives 318 nA for the clocked clock gate and 20.9 nA for each cleared flop at fast_hot. The routed sequencer (18 flops, 75 cells) draws 0.885 uA against the 0.4 uA share, so power-down holds with 59 nA of margin instead of 0.5 uA. The clock gate and the flops alone pass 0.4 uA while the clock runs at the pin. The miss stands in ``signoff/pending`` as sequencer_powerdown_share.
    * - R21
      - The stock constraints time the clock gate against en and give about -30 ns of hold slack. In RTL, en and the gated clock change in one time step, so the first capture may differ between Icarus and Verilator.
      - medium

@@ -101,7 +101,9 @@ state the logic can reach, busy is high exactly while any flop is not
 cleared, without a wide OR whose cells would leak in power-down. When en falls the clock runs for three more
 clocks, the logic clears itself synchronously, and the gate closes with
 GCLK low. rst_n is the only asynchronous clear, because a short low pulse on
-an asynchronous en would clear some flops and not others.
+an asynchronous en would clear some flops and not others. rst_n must be
+released while en is low, when the closed gate holds every flop's clock low,
+because the flow does not time its release (a false path in the SDC).
 
 Synthesis sees the kit cell, with ``SYNTHESIS`` defined by the flow. Icarus
 and Verilator compile a behavioural latch, transparent while clk is low, and

@@ -256,8 +256,14 @@ def test_run_without_commit_fails(tmp_path, capsys):
 def test_bench_figures(tmp_path):
     folder = tmp_path / "spec" / "powerdown" / "fast_hot"
     folder.mkdir(parents=True)
-    (folder / "post.log").write_text("ipd_ua = 0.941014\nseq_ua = 0.885222\nnote = not a number\nplain line\n")
+    log = folder / "post.log"
+    log.write_text("ipd_ua = 0.941014\nseq_ua = 0.885222\nTEMP = 25.0 and TNOM = 27.0\nplain line\n")
     run = datasheet.Run(tmp_path, "abc1234", "OPEN", [], {}, [])
-    figures = datasheet.bench_figures(run, "powerdown", "fast_hot", "post.log")
+    names = ("ipd_ua", "seq_ua")
+    figures = datasheet.bench_figures(run, "powerdown", "fast_hot", "post.log", names)
     assert figures == {"ipd_ua": pytest.approx(0.941014), "seq_ua": pytest.approx(0.885222)}
-    assert datasheet.bench_figures(run, "powerdown", "typ", "post.log") == {}
+    assert datasheet.bench_figures(run, "powerdown", "typ", "post.log", names) == {}
+
+    log.write_text("ipd_ua = 0.941014\nseq_ua = nan uA\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.bench_figures(run, "powerdown", "fast_hot", "post.log", names)

@@ -117,7 +117,7 @@ violation and 0.12 ns of hold slack at worst. Power-down draws 0.941 uA at
 fast_hot, of which the routed sequencer takes 0.885 uA from VLOGIC (its clock
 gate's switching and the leakage of its 18 flops), so the limit holds with
 59 nA of margin rather than the planned 0.5 uA. `doc/sequencer.rst` gives the
-budget.
+budget, and the missed share stands in `signoff/pending`.
 
 Nine rows of the project's own for fast events are still missed at one corner
 or more: the short's release at fast_hot, the 0.1 to 10 mA load step, the load
@@ -275,7 +275,11 @@ listed in `signoff/pending`.
 
 The table below lists the CPU time of one run of each bench at typical, as
 measured by `signoff sim signoff/licora.toml BENCH --corner typ --samples 0`
-on this machine, with the extracted core.
+on this machine, with the extracted core. The benches from wakeup to
+core_limit were timed at commit 459c17a, powerdown on the routed sequencer at
+e37d14d, and cell_leakage and sequencer in single runs while they were
+written. The model's time is the bench's own CPU count at 7805861 (49 to 68 s
+over the three corners), and the flow's is its wall time there on 3 cores.
 
 | Bench      | Analysis                                  | CPU a run |
 |------------|-------------------------------------------|-----------|
@@ -294,10 +298,10 @@ on this machine, with the extracted core.
 | fast_line  | transient, sequencer, VIN rise and fall   | 48 s      |
 | fast_wake  | transient, sequencer, wake-up             | 34 s      |
 | core_limit | transient, drawn core alone               | 3 s       |
-| model      | block decks, wake-up deck, model in Icarus | 52 s      |
+| model      | block decks, wake-up deck, model in Icarus | 51 s      |
 | sequencer  | Icarus, Verilator build and run, reset test | 18 s    |
 | cell_leakage | transient, five kit cells               | 12 s      |
-| flow       | Yosys and the stock OpenROAD flow          | 97 s wall on 1 core |
+| flow       | Yosys and the stock OpenROAD flow          | 90 s wall on 3 cores |
 
 The power-down bench runs only at fast_hot, where it took 646 s. `make
 signoff` at commit 7805861 took 13 min 13 s of wall time and 53 min of CPU on 8 cores

@@ -234,14 +234,15 @@ The drawn core measures 6050 um2.
 
 The following items of `signoff/pending` were open at generation.
 
-| Item                                     | Reason                                                                                                                                                                                                                                                                                         |
-|------------------------------------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| licora:spec:short_release_peak           | missed: 1.287 V at fast_hot (both short_at_wake), against 1.26 V; typ (1.239 V) and slow_cold (1.228 V) are met; the gate pull-up from the output shunt gains little more with its ratio at fast_hot, and the held cut lost operating points (doc/failures.rst, entries 37 to 41 and 44 to 47) |
-| licora:spec:short_release_excursions     | missed: 2 / 2 / 3 at typ / slow_cold / fast_hot (entries 37, 39, 44, 45 and 47)                                                                                                                                                                                                                |
-| licora:spec:fast_load_step_trough        | missed: 0.990 / 1.004 / 0.968 V at typ / slow_cold / fast_hot for 0.1 to 10 mA, so typ and fast_hot miss; 0.5 to 5 mA is met (entries 37, 42 and 44)                                                                                                                                           |
-| licora:spec:fast_load_release_peak       | missed: 1.275 / 1.284 / 1.279 V at typ / slow_cold / fast_hot for 10 to 0.1 mA, and 1.2601 / 1.2598 / 1.2617 V for 5 to 0.5 mA, so typ and fast_hot miss there too (entries 37, 42, 43 and 44)                                                                                                 |
-| licora:spec:fast_load_release_excursions | missed: 2 / 2 / 2 at typ / slow_cold / fast_hot for 10 to 0.1 mA; 5 to 0.5 mA is met (entries 37, 43 and 44)                                                                                                                                                                                   |
-| licora:spec:fast_line_rise_peak          | missed: 1.353 / 1.345 / 1.361 V at 0.1 mA and 1.348 / 1.341 / 1.353 V at 10 mA, typ / slow_cold / fast_hot (entries 36, 37, 42, 43 and 44)                                                                                                                                                     |
-| licora:spec:fast_line_fall_trough        | missed: 0.942 V at 0.1 mA and 0.960 V at 10 mA at slow_cold, and 0.995 V at 10 mA at typ (1.021 V at 0.1 mA); fast_hot is met (entries 37, 42 and 44)                                                                                                                                          |
-| licora:spec:fast_line_rise_excursions    | missed: 2 / 2 / 2 at 0.1 mA, typ / slow_cold / fast_hot; 10 mA is met (entries 37, 43 and 44)                                                                                                                                                                                                  |
-| licora:spec:fast_line_fall_excursions    | missed: 2 at typ and 0.1 mA, where the rebound after the fall peaks at 1.22445 V, 0.45 mV over the 2% band (1.22383 V before the 50 fF estimate of the gate route was added); 1 elsewhere (entries 37 and 44)                                                                                  |
+| Item                                     | Reason                                                                                                                                                                                                                                                                                                                                               |
+|------------------------------------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| licora:spec:short_release_peak           | missed: 1.287 V at fast_hot (both short_at_wake), against 1.26 V; typ (1.239 V) and slow_cold (1.228 V) are met; the gate pull-up from the output shunt gains little more with its ratio at fast_hot, and the held cut lost operating points (doc/failures.rst, entries 37 to 41 and 44 to 47)                                                       |
+| licora:spec:short_release_excursions     | missed: 2 / 2 / 3 at typ / slow_cold / fast_hot (entries 37, 39, 44, 45 and 47)                                                                                                                                                                                                                                                                      |
+| licora:spec:fast_load_step_trough        | missed: 0.990 / 1.004 / 0.968 V at typ / slow_cold / fast_hot for 0.1 to 10 mA, so typ and fast_hot miss; 0.5 to 5 mA is met (entries 37, 42 and 44)                                                                                                                                                                                                 |
+| licora:spec:fast_load_release_peak       | missed: 1.275 / 1.284 / 1.279 V at typ / slow_cold / fast_hot for 10 to 0.1 mA, and 1.2601 / 1.2598 / 1.2617 V for 5 to 0.5 mA, so typ and fast_hot miss there too (entries 37, 42, 43 and 44)                                                                                                                                                       |
+| licora:spec:fast_load_release_excursions | missed: 2 / 2 / 2 at typ / slow_cold / fast_hot for 10 to 0.1 mA; 5 to 0.5 mA is met (entries 37, 43 and 44)                                                                                                                                                                                                                                         |
+| licora:spec:fast_line_rise_peak          | missed: 1.353 / 1.345 / 1.361 V at 0.1 mA and 1.348 / 1.341 / 1.353 V at 10 mA, typ / slow_cold / fast_hot (entries 36, 37, 42, 43 and 44)                                                                                                                                                                                                           |
+| licora:spec:fast_line_fall_trough        | missed: 0.942 V at 0.1 mA and 0.960 V at 10 mA at slow_cold, and 0.995 V at 10 mA at typ (1.021 V at 0.1 mA); fast_hot is met (entries 37, 42 and 44)                                                                                                                                                                                                |
+| licora:spec:fast_line_rise_excursions    | missed: 2 / 2 / 2 at 0.1 mA, typ / slow_cold / fast_hot; 10 mA is met (entries 37, 43 and 44)                                                                                                                                                                                                                                                        |
+| licora:spec:fast_line_fall_excursions    | missed: 2 at typ and 0.1 mA, where the rebound after the fall peaks at 1.22445 V, 0.45 mV over the 2% band (1.22383 V before the 50 fF estimate of the gate route was added); 1 elsewhere (entries 37 and 44)                                                                                                                                        |
+| sequencer_powerdown_share                | missed: the routed sequencer draws 0.885 uA from VLOGIC at fast_hot (run at 7805861) against the 0.4 uA that the power-down budget gives it, so powerdown_current (0.941 uA) holds with 59 nA of margin instead of 0.5 uA; the clocked clock gate (318 nA) and 18 cleared flops (21 nA each) pass 0.4 uA alone (doc/failures.rst, entries 49 and 52) |
