@@ -27,7 +27,7 @@ KIT_CELLS = "sg13g2_stdcell.spice"
 I_ON = 0.5e-3
 
 NGSPICE_ERRORS = re.compile(r"^\s*error|simulation\(s\) aborted|timestep too small|no such vector|"
-                            r"cannot open|could not find", re.IGNORECASE | re.MULTILINE)
+                            r"cannot open|could not find|unable to open|mismatched XSPICE", re.IGNORECASE | re.MULTILINE)
 
 
 # ------------------------------------------------------------------------------
@@ -338,9 +338,13 @@ def bench():
     if result.returncode != 0:
         raise MeasureError(f"iverilog failed on the sequencer: {result.stderr.strip()}")
 
+    # ngspice lowercases the path in sim_args, so a folder with capitals was
+    # not found and the wake-up deck ran without its sequencer until the
+    # bench timed out. Each deck runs one folder below, so the path is given
+    # from there.
     runs = block_runs()
     for name, deck, _ in runs:
-        write_deck(deck, folder / name, env, cells, vvp=sequencer)
+        write_deck(deck, folder / name, env, cells, vvp=Path("..") / sequencer.name)
 
     def simulate(entry):
         name, _, fit = entry

@@ -727,3 +727,17 @@ the output to 0.6 V for 1 us in regulation, which holds the synchronised pg
 low for fewer than 32 clocks, and checks that ready stays high. The check
 fails unless pg was low for 5 to 31 clocks, so a change of the model cannot
 make it pass without the filter counting.
+
+60 Model bench hung in a clone with capitals in its path
+-------------------------------------------------------
+
+``.ci/run`` in a clone under ``mktemp -d`` (``/tmp/tmp.jFXG9StuRV``) timed
+out on the model bench at every corner. The bench wrote the absolute path of
+its own sequencer build into the wake-up deck's ``sim_args``, and ngspice
+lowercases that string, so d_cosim found no file, the deck ran without its
+sequencer and had not ended when ``signoff`` stopped it after 30 minutes.
+Earlier CI runs had used clones with lowercase paths. The deck now names the
+sequencer build from its own folder (``../licora_seq.vvp``), and the bench's
+log check fails on ngspice's "Unable to open input file" and on a d_cosim
+port count mismatch. ``signoff sim signoff/licora.toml model --corner typ
+--out /tmp/ModelUP`` then gave the same figures as before (3.32%).

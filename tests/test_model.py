@@ -243,7 +243,9 @@ def test_printed_missing_or_garbled_fails(log):
 
 
 @pytest.mark.parametrize("line", ["Error: unknown subckt: xdut", "run simulation(s) aborted",
-                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-6"])
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-6",
+                                  "/tmp/run/licora_seq.vvp: Unable to open input file.",
+                                  "Instance: aseq   Message: Warning: mismatched XSPICE/co-simulator input counts: 4/0."])
 def test_log_with_an_error_fails(line):
     with pytest.raises(MeasureError, match="ngspice reported"):
         model.check_log(f"Circuit: deck\n{line}\nDone\n", "deck")
