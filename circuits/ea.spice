@@ -73,7 +73,8 @@ xload_inn     load_inn    mirror      vin         vin         sg13_hv_pmos w=60u
 xload_off     mirror      amp_on      vin         vin         sg13_hv_pmos w=1u    l=0.5u  ng=1  $ switch; L 0.5 um for a VIN gate
 
 * miller compensation
-xcc           vout        zero                                cap_cmim     w=81.6u l=81.6u       $ 10 pF, crossover 0.30 to 0.36 MHz
+xcc1          vout        zero                                cap_cmim     w=57.7u l=57.7u       $ 5 pF, half of Cc, crossover 0.30 to 0.36 MHz; two plates under the 75 um MIM limit
+xcc2          vout        zero                                cap_cmim     w=57.7u l=57.7u       $ 5 pF
 xrz           zero        out         gnd                     rppd         w=1u    l=19u   b=0   $ 4.95 kOhm, zero near 3 MHz
 
 * ------------------------------------------------------------------------------
@@ -115,27 +116,44 @@ xup_off       up_sense    amp_off     gnd         gnd         sg13_hv_nmos w=1u 
 xup_bleed     up_pgate    bias_p      vin         vin         sg13_hv_pmos w=2u    l=2u    ng=1  $ quarter PMOS unit, 0.25 uA, 16 nA of detector excess
 
 * ------------------------------------------------------------------------------
-* Input feedforward
+* Ripple cancellation
 * ------------------------------------------------------------------------------
 
-* A rising VIN pushes current into ff_in. Beyond the 0.5 uA sink it lifts
-* ff_in into xff_rdiode and pulls the gate up. A falling VIN adds to the
-* current in xff_cg, and what exceeds the 1.45 times replica sinks from the gate.
+* rc_in sits one Vsg below VIN, held by the diode and the common-gate device,
+* both at 3 uA, so Cs to ground carries Cs dVIN/dt. A rising VIN draws that
+* current through the diode and takes it from the common gate, a falling VIN
+* the reverse, so the input has no dead zone. The diode is copied once as the
+* push and the common gate's current once as the pull, so the gate takes
+* Cs dVIN/dt, the charge that Cc and the pass device's drain need to hold Vsg
+* as VIN moves. Unity copies let the mirror devices be large for matching
+* without loading rc_in beyond Cs.
 
-xff_cap       vin         ff_in                               cap_cmim     w=29.4u l=29.4u       $ 1.3 pF
-xff_sink      ff_in       bias_sink   gnd         gnd         sg13_hv_nmos w=3u    l=4u    ng=1  $ 0.5 uA
-xff_cg        ff_drain    bias_ncas   ff_in       gnd         sg13_hv_nmos w=3u    l=0.6u  ng=1  $ density of the fold cascodes, ff_in near 0.2 V
-xff_pdiode    ff_drain    ff_drain    vin         vin         sg13_hv_pmos w=4u    l=1u    ng=1  $ carries 0.5 uA plus the falling current
-xff_pcopy     ff_fall     ff_drain    vin         vin         sg13_hv_pmos w=4u    l=1u    ng=1  $ unity
-xff_replica   ff_fall     bias_sink   gnd         gnd         sg13_hv_nmos w=4.35u l=4u    ng=1  $ 1.45 times the 0.5 uA
-xff_fdiode    ff_fall     ff_fall     gnd         gnd         sg13_hv_nmos w=1u    l=1u    ng=1  $ takes what exceeds the replica
-xff_sinkout   out         ff_fall     gnd         gnd         sg13_hv_nmos w=10u   l=1u    ng=1  $ ratio 10
-xff_rdiode    ff_in       ff_in       gnd         gnd         sg13_hv_nmos w=1u    l=1u    ng=1  $ takes the rising current beyond the sink
-xff_rcopy     ff_up       ff_in       gnd         gnd         sg13_hv_nmos w=10u   l=1u    ng=1  $ ratio 10
-xff_updiode   ff_up       ff_up       vin         vin         sg13_hv_pmos w=2u    l=0.5u  ng=1  $ same as xff_pushout
-xff_pushout   out         ff_up       vin         vin         sg13_hv_pmos w=2u    l=0.5u  ng=1  $ unity; ratio 3 overcorrected to 0.98 V after the rise
-xff_bleed     ff_up       bias_p      vin         vin         sg13_hv_pmos w=2u    l=2u    ng=1  $ quarter PMOS unit, 0.25 uA takes the copy's leakage at rest, as xup_bleed
-xff_off       ff_in       amp_off     gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ switch; off, ff_in floated up on xff_cg's leakage and the copy drew ten times that; L 0.6 um for a VIN gate
+* input bias
+xrc_ref       rc_bias     nbias       gnd         gnd         sg13_hv_nmos w=0.8u  l=4u    ng=1  $ 0.4 of the nbias unit, 0.4 uA
+xrc_btop      rc_bmid     rc_bmid     vin         vin         sg13_hv_pmos w=12u   l=1u    ng=1  $ an eighth of xrc_pdiode, so the input stack carries eight times the reference
+xrc_bbot      rc_bias     rc_bias     rc_bmid     rc_bmid     sg13_hv_pmos w=12u   l=1u    ng=1  $ an eighth of xrc_cg
+xrc_bias_byp  vin         rc_bias                             cap_cmim     w=25.8u l=25.8u       $ 1 pF, rc_bias follows VIN above the stack's 5 MHz pole
+xrc_off       rc_bias     bias_on     vin         vin         sg13_hv_pmos w=1u    l=0.5u  ng=1  $ switch, holds the common gate off; L 0.5 um for a VIN gate
+
+* class-AB input
+xrc_cs1       rc_in       gnd                                 cap_cmim     w=57.7u l=57.7u       $ 5 pF, as a Cc plate
+xrc_cs2       rc_in       gnd                                 cap_cmim     w=57.7u l=57.7u       $ 5 pF
+xrc_cs3       rc_in       gnd                                 cap_cmim     w=18.3u l=18.3u       $ 0.5 pF for the pass device's drain and the gate's wiring, so Cs is 10.5 pF
+xrc_pdiode    rc_pdc      rc_in       vin         vin         sg13_hv_pmos w=96u   l=1u    ng=12  $ weak inversion at the fold loads' density, so bias_pcas fits; area for 1.8% match
+xrc_pd_cas    rc_in       bias_pcas   rc_pdc      vin         sg13_hv_pmos w=33u   l=0.5u  ng=3  $ same as xrc_push_cas, so the diode sees the push device's drain
+xrc_cg        rc_cgd      rc_bias     rc_in       rc_in       sg13_hv_pmos w=96u   l=1u    ng=12  $ same as the diode, well on its source
+xrc_up_off    rc_in       bias_on     vin         vin         sg13_hv_pmos w=1u    l=0.5u  ng=1  $ switch; L 0.5 um for a VIN gate
+
+* push
+xrc_push      rc_push     rc_in       vin         vin         sg13_hv_pmos w=96u   l=1u    ng=12  $ unity copy of the diode
+xrc_push_cas  out         bias_pcas   rc_push     vin         sg13_hv_pmos w=33u   l=0.5u  ng=3  $ weak inversion cascode, holds the push current flat as the gate moves
+
+* pull
+xrc_dn_cas    rc_cgd      bias_ncas   rc_dnc      gnd         sg13_hv_nmos w=10u   l=0.6u  ng=1  $ same as xrc_pull_cas, so the diode sees the pull device's drain
+xrc_dndiode   rc_dnc      rc_cgd      gnd         gnd         sg13_hv_nmos w=48u   l=1.5u  ng=6  $ weak inversion at the fold sinks' density; area for 2.3% match
+xrc_pull      rc_pull     rc_cgd      gnd         gnd         sg13_hv_nmos w=48u   l=1.5u  ng=6  $ unity copy of the diode
+xrc_pull_cas  out         bias_ncas   rc_pull     gnd         sg13_hv_nmos w=10u   l=0.6u  ng=1  $ weak inversion cascode, density of the fold cascodes
+xrc_dn_off    rc_cgd      amp_off     gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
 
 * ------------------------------------------------------------------------------
 * Output shunt

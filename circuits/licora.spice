@@ -36,27 +36,47 @@ xdrawn   vin gnd gate vout nbias boost_cut amp_on pass_on core
 xdivider vin vout gnd vref vref_ss fb tap_lo tap_hi pass_off ss_on ss_off divider
 xwindow  vin vlogic gnd vref tap_lo tap_hi nbias amp_on amp_off pg window
 
-* output capacitor, 20 x 15 pF
-xcout1  vout gnd cap_cmim w=100u l=100u $ 20 plates of 100 um square give 300 pF at 1.5 fF/um2
-xcout2  vout gnd cap_cmim w=100u l=100u
-xcout3  vout gnd cap_cmim w=100u l=100u
-xcout4  vout gnd cap_cmim w=100u l=100u
-xcout5  vout gnd cap_cmim w=100u l=100u
-xcout6  vout gnd cap_cmim w=100u l=100u
-xcout7  vout gnd cap_cmim w=100u l=100u
-xcout8  vout gnd cap_cmim w=100u l=100u
-xcout9  vout gnd cap_cmim w=100u l=100u
-xcout10 vout gnd cap_cmim w=100u l=100u
-xcout11 vout gnd cap_cmim w=100u l=100u
-xcout12 vout gnd cap_cmim w=100u l=100u
-xcout13 vout gnd cap_cmim w=100u l=100u
-xcout14 vout gnd cap_cmim w=100u l=100u
-xcout15 vout gnd cap_cmim w=100u l=100u
-xcout16 vout gnd cap_cmim w=100u l=100u
-xcout17 vout gnd cap_cmim w=100u l=100u
-xcout18 vout gnd cap_cmim w=100u l=100u
-xcout19 vout gnd cap_cmim w=100u l=100u
-xcout20 vout gnd cap_cmim w=100u l=100u
+* output capacitor, 40 x 7.5 pF
+xcout1   vout gnd cap_cmim w=70.7u l=70.7u  $ 40 plates of 70.7 um square give 300 pF at 1.5 fF/um2, each under the 75 um MIM limit
+xcout2   vout gnd cap_cmim w=70.7u l=70.7u
+xcout3   vout gnd cap_cmim w=70.7u l=70.7u
+xcout4   vout gnd cap_cmim w=70.7u l=70.7u
+xcout5   vout gnd cap_cmim w=70.7u l=70.7u
+xcout6   vout gnd cap_cmim w=70.7u l=70.7u
+xcout7   vout gnd cap_cmim w=70.7u l=70.7u
+xcout8   vout gnd cap_cmim w=70.7u l=70.7u
+xcout9   vout gnd cap_cmim w=70.7u l=70.7u
+xcout10  vout gnd cap_cmim w=70.7u l=70.7u
+xcout11  vout gnd cap_cmim w=70.7u l=70.7u
+xcout12  vout gnd cap_cmim w=70.7u l=70.7u
+xcout13  vout gnd cap_cmim w=70.7u l=70.7u
+xcout14  vout gnd cap_cmim w=70.7u l=70.7u
+xcout15  vout gnd cap_cmim w=70.7u l=70.7u
+xcout16  vout gnd cap_cmim w=70.7u l=70.7u
+xcout17  vout gnd cap_cmim w=70.7u l=70.7u
+xcout18  vout gnd cap_cmim w=70.7u l=70.7u
+xcout19  vout gnd cap_cmim w=70.7u l=70.7u
+xcout20  vout gnd cap_cmim w=70.7u l=70.7u
+xcout21  vout gnd cap_cmim w=70.7u l=70.7u
+xcout22  vout gnd cap_cmim w=70.7u l=70.7u
+xcout23  vout gnd cap_cmim w=70.7u l=70.7u
+xcout24  vout gnd cap_cmim w=70.7u l=70.7u
+xcout25  vout gnd cap_cmim w=70.7u l=70.7u
+xcout26  vout gnd cap_cmim w=70.7u l=70.7u
+xcout27  vout gnd cap_cmim w=70.7u l=70.7u
+xcout28  vout gnd cap_cmim w=70.7u l=70.7u
+xcout29  vout gnd cap_cmim w=70.7u l=70.7u
+xcout30  vout gnd cap_cmim w=70.7u l=70.7u
+xcout31  vout gnd cap_cmim w=70.7u l=70.7u
+xcout32  vout gnd cap_cmim w=70.7u l=70.7u
+xcout33  vout gnd cap_cmim w=70.7u l=70.7u
+xcout34  vout gnd cap_cmim w=70.7u l=70.7u
+xcout35  vout gnd cap_cmim w=70.7u l=70.7u
+xcout36  vout gnd cap_cmim w=70.7u l=70.7u
+xcout37  vout gnd cap_cmim w=70.7u l=70.7u
+xcout38  vout gnd cap_cmim w=70.7u l=70.7u
+xcout39  vout gnd cap_cmim w=70.7u l=70.7u
+xcout40  vout gnd cap_cmim w=70.7u l=70.7u
 
 * estimated wire loads
 * The pass gate's spread over the array and the sense wiring lie inside the
