@@ -13,7 +13,12 @@ viset iset 0 dc 0.1m
 xload vout iset island_load
 
 .control
+save v(vout) v(xdut.xcore.gate) v(pg) @n.xdut.xcore.xea.xrc_push.nsg13_hv_pmos[ids] @n.xdut.xcore.xea.xrc_pull.nsg13_hv_nmos[ids]
 dc viset 0.1m 10m 0.1m
+* net current of the ripple-cancellation stage into the gate
+let stage_net = 1e6 * (@n.xdut.xcore.xea.xrc_push.nsg13_hv_pmos[ids] - @n.xdut.xcore.xea.xrc_pull.nsg13_hv_nmos[ids])
+meas dc stage_net_max_ua max stage_net
+meas dc stage_net_min_ua min stage_net
 meas dc vout_min_v min v(vout)
 meas dc vout_max_v max v(vout)
 meas dc gate_min_v min v(xdut.xcore.gate)

@@ -132,8 +132,17 @@ xup_bleed     up_pgate    bias_p      vin         vin         sg13_hv_pmos w=2u 
 xrc_ref       rc_bias     nbias       gnd         gnd         sg13_hv_nmos w=0.8u  l=4u    ng=1  $ 0.4 of the nbias unit, 0.4 uA
 xrc_btop      rc_bmid     rc_bmid     vin         vin         sg13_hv_pmos w=12u   l=1u    ng=1  $ an eighth of xrc_pdiode, so the input stack carries eight times the reference
 xrc_bbot      rc_bias     rc_bias     rc_bmid     rc_bmid     sg13_hv_pmos w=12u   l=1u    ng=1  $ an eighth of xrc_cg
-xrc_bias_byp  vin         rc_bias                             cap_cmim     w=25.8u l=25.8u       $ 1 pF, rc_bias follows VIN above the stack's 5 MHz pole
+xrc_bias_byp  vin         rc_bias                             cap_cmim     w=18.3u l=18.3u       $ 0.5 pF, rc_bias follows VIN above the stack's 5 MHz pole
 xrc_off       rc_bias     bias_on     vin         vin         sg13_hv_pmos w=1u    l=0.5u  ng=1  $ switch, holds the common gate off; L 0.5 um for a VIN gate
+
+* start
+* rc_in and rc_bias must reach their levels before amp_on enables the
+* outputs, since a settling rc_in is taken as a falling VIN and pulls the gate.
+* For the one clock between bias_on and amp_on a sink on the kicked sink line
+* drags rc_bias down, and the common gate then drains Cs into xrc_dn_off.
+xrc_start_on  rc_bias     bias_on     rc_start1   gnd         sg13_hv_nmos w=2u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
+xrc_start_off rc_start1   amp_off     rc_start2   gnd         sg13_hv_nmos w=2u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
+xrc_start     rc_start2   bias_sink   gnd         gnd         sg13_hv_nmos w=24u   l=4u    ng=4  $ twice the sink diode, 4 uA
 
 * class-AB input
 xrc_cs1       rc_in       gnd                                 cap_cmim     w=57.7u l=57.7u       $ 5 pF, as a Cc plate
