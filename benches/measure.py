@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -336,9 +337,12 @@ def rejection_at_1khz(table):
 
 
 def psrr(folder):
-    light = rejection_at_1khz(read_table(folder / "psrr_light.dat"))
-    heavy = rejection_at_1khz(read_table(folder / "psrr_heavy.dat"))
-    return {"psrr_1khz_db": min(light, heavy), "psrr_light_db": light, "psrr_heavy_db": heavy}
+    check_operating_points(run_log(folder))
+    tables = {load: read_table(folder / f"psrr_{load}.dat") for load in ("light", "heavy")}
+    light = rejection_at_1khz(tables["light"])
+    heavy = rejection_at_1khz(tables["heavy"])
+    figures = {"psrr_1khz_db": min(light, heavy), "psrr_light_db": light, "psrr_heavy_db": heavy}
+    return figures | rejection_over_frequency(tables)
 
 
 def load_step(folder):
@@ -407,8 +411,176 @@ def powerup(folder):
             "enable_max_v": float(max(np.max(enable) for enable in enables))}
 
 
+# ------------------------------------------------------------------------------
+# Supply rejection over frequency, input ramps and noise
+# ------------------------------------------------------------------------------
+
+REJECTION_POINTS = {"10khz": 1e4, "100khz": 1e5, "1mhz": 1e6}
+REJECTION_SPAN = (10.0, 10e6)
+NOISE_BAND = (10.0, 100e3)
+BOLTZMANN = 1.380649e-23
+
+
+def sweep(table, name):
+    """Frequency, checked to rise, and one vector of an AC or noise table."""
+    frequency = np.real(column(table, "frequency"))
+    values = column(table, name)
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("the frequencies do not rise")
+    return frequency, values
+
+
+def check_span(frequency, low, high):
+    if not (frequency[0] <= low * (1 + 1e-6) and frequency[-1] >= high * (1 - 1e-6)):
+        raise MeasureError(f"the sweep covers {frequency[0]:g} to {frequency[-1]:g} Hz, not {low:g} to {high:g} Hz")
+
+
+def rejection_db(table):
+    frequency, vout = sweep(table, "v(vout)")
+    ratio = np.abs(vout) / np.abs(column(table, "v(vin_sum)"))
+    check_span(frequency, *REJECTION_SPAN)
+    if not np.all(ratio > 0):
+        raise MeasureError("the output does not move with the supply at some frequency")
+    return frequency, -20 * np.log10(ratio)
+
+
+def rejection_over_frequency(tables):
+    """Rejection at each point of REJECTION_POINTS and its lowest value over REJECTION_SPAN.
+
+    Each figure is given for every load, and without a load's name as the
+    worst of them.
+    """
+    each = {}
+    for load, table in tables.items():
+        frequency, rejection = rejection_db(table)
+        for name, point in REJECTION_POINTS.items():
+            each[f"psrr_{name}_{load}_db"] = float(np.interp(math.log(point), np.log(frequency), rejection))
+        low, high = REJECTION_SPAN
+        inside = (frequency >= low * (1 - 1e-6)) & (frequency <= high * (1 + 1e-6))
+        lowest = int(np.argmin(np.where(inside, rejection, np.inf)))
+        each[f"psrr_lowest_{load}_db"] = float(rejection[lowest])
+        each[f"psrr_lowest_{load}_khz"] = float(frequency[lowest]) / 1e3
+    worst = {f"psrr_{name}_db": min(each[f"psrr_{name}_{load}_db"] for load in tables)
+             for name in [*REJECTION_POINTS, "lowest"]}
+    return worst | each
+
+
+def line_ramp(folder):
+    table = read_table(folder / "line_ramp.dat")
+    t, vout, supply = column(table, "time"), column(table, "v(vout)"), column(table, "v(line_src)")
+    found = plateaus(t, supply, 1e-6)
+    levels = [float(np.interp((start + stop) / 2, t, supply)) for start, stop in found]
+    if not levels or min(levels) > 1.6 * 1.001 or max(levels) < 3.3 * 0.999:
+        raise MeasureError("the input does not ramp between 1.6 and 3.3 V")
+    figures = named_events(t, vout, supply, ("rise", "fall"), (True, False))
+    figures["vout_max_v"] = max(figures["rise_peak_v"], figures["fall_peak_v"])
+    figures["vout_min_v"] = min(figures["rise_trough_v"], figures["fall_trough_v"])
+    figures["excursions"] = figures["rise_excursions"] + figures["fall_excursions"]
+    for name, (before, after) in zip(("rise", "fall"), zip(found, found[1:])):
+        figures[f"{name}_edge_us"] = (after[0] - before[1]) * 1e6
+    return figures
+
+
+def density_at(frequency, density, point):
+    """Noise density at point, interpolated on log scales."""
+    return float(np.exp(np.interp(math.log(point), np.log(frequency), np.log(density))))
+
+
+def integrated_noise(frequency, density, low, high):
+    """RMS noise from low to high of a density per root hertz.
+
+    The power density is taken as a power of frequency between points, which
+    is exact for white and 1/f noise on any grid.
+    """
+    check_span(frequency, low, high)
+    if not np.all(density > 0):
+        raise MeasureError("the noise density is zero or negative at some frequency")
+    inside = (frequency > low) & (frequency < high)
+    points = np.concatenate(([low], frequency[inside], [high]))
+    power = np.array([density_at(frequency, density, point) ** 2 for point in points])
+    total = 0.0
+    for f1, f2, p1, p2 in zip(points[:-1], points[1:], power[:-1], power[1:]):
+        exponent = math.log(p2 / p1) / math.log(f2 / f1)
+        if abs(exponent + 1) < 1e-9:
+            total += p1 * f1 * math.log(f2 / f1)
+        else:
+            total += p1 * f1 / (exponent + 1) * ((f2 / f1) ** (exponent + 1) - 1)
+    return math.sqrt(total)
+
+
+def thermal_ratio(noise_table, ac_table):
+    """Noise power of a lone resistor over 4kTR, farthest from 1 over its sweep."""
+    frequency, density = sweep(noise_table, "onoise_spectrum")
+    kelvin = column(noise_table, "celsius") + 273.15
+    ac_frequency, impedance = sweep(ac_table, "v(rnode)")
+    if len(ac_frequency) != len(frequency) or not np.allclose(ac_frequency, frequency, rtol=1e-6):
+        raise MeasureError("the resistor's noise and impedance sweeps differ")
+    resistance = np.real(impedance)
+    if not np.all(resistance > 0):
+        raise MeasureError("the resistor's impedance is not a positive resistance")
+    ratio = density ** 2 / (4 * BOLTZMANN * kelvin * resistance)
+    return float(ratio[np.argmax(np.abs(ratio - 1))])
+
+
+def run_log(folder):
+    path = Path(folder) / "run.log"
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing, so the analyses cannot be checked")
+    return path.read_text()
+
+
+def check_operating_points(log, loads=("light", "heavy")):
+    """Each load's operating point, printed by the deck, must regulate within 10% of 1.2 V.
+
+    A failed operating point can come back from ngspice's transient fallback
+    with every supply at 0 V, and the AC and noise figures of that dead
+    circuit look plausible.
+    """
+    for load in loads:
+        found = re.findall(rf"^vout_{load}_v = (\S+)", log, re.MULTILINE)
+        if not found:
+            raise MeasureError(f"the log gives no operating point at the {load} load")
+        try:
+            vout = float(found[-1])
+        except ValueError:
+            raise MeasureError(f"the {load} load's output is not a number: {found[-1]!r}") from None
+        if not 1.08 <= vout <= 1.32:
+            raise MeasureError(f"the output does not regulate at the {load} load ({vout:g} V)")
+
+
+def check_sparse_solver(log):
+    solvers = re.findall(r"Using (.+?) as Direct Linear Solver", log)
+    if not solvers:
+        raise MeasureError("the log names no solver")
+    if any(not solver.startswith("SPARSE") for solver in solvers):
+        raise MeasureError(f"an analysis used {', '.join(sorted(set(solvers)))}, which has no .noise")
+
+
+def noise(folder):
+    log = run_log(folder)
+    check_sparse_solver(log)
+    check_operating_points(log)
+    ratio = thermal_ratio(read_table(folder / "rppd_noise.dat"), read_table(folder / "rppd_ac.dat"))
+    # A resistor model that is silent or off by a factor in .noise would
+    # make every figure below wrong without any error from ngspice.
+    if not 0.9 <= ratio <= 1.1:
+        raise MeasureError(f"a lone rppd unit's noise is {ratio:.3g} times 4kTR")
+    units = {"noise": "uvrms", "density_1khz": "nv", "density_100khz": "nv"}
+    each = {}
+    for load in ("light", "heavy"):
+        frequency, density = sweep(read_table(folder / f"noise_{load}.dat"), "onoise_spectrum")
+        each[load] = {"noise": integrated_noise(frequency, density, *NOISE_BAND) * 1e6,
+                      "density_1khz": density_at(frequency, density, 1e3) * 1e9,
+                      "density_100khz": density_at(frequency, density, 100e3) * 1e9}
+    figures = {f"{name}_{unit}": max(values[name] for values in each.values()) for name, unit in units.items()}
+    figures["rppd_noise_ratio"] = ratio
+    for load, values in each.items():
+        figures |= {f"{name}_{load}_{unit}": values[name] for name, unit in units.items()}
+    return figures
+
+
 BENCHES = {function.__name__: function for function in (wakeup, short, quiescent, powerdown, powerup, stability, line, psrr, load_step,
-                                                       fast_load, fast_line, fast_wake)}
+                                                       fast_load, fast_line, fast_wake, line_ramp, noise)}
 
 
 def main(arguments):

@@ -320,7 +320,8 @@ GROUPS = [
     ("Wake-up and power-up", ["wakeup", "softstart", "powerup", "fast_wake"]),
     ("Current limit", ["short"]),
     ("Supply current", ["quiescent", "powerdown"]),
-    ("Load and line transients", ["load_step", "fast_load", "fast_line", "psrr"]),
+    ("Load and line transients", ["load_step", "fast_load", "fast_line"]),
+    ("Input tracking and noise", ["psrr", "line_ramp", "noise"]),
 ]
 OWN_SECTIONS = ("model", "sequencer", "flow")
 
@@ -446,11 +447,22 @@ def plot_stability(run, path):
 def plot_psrr(run, path):
     plt, figure, axes = figure_axes(1)
     for label, name in (("0.1 mA", "psrr_light.dat"), ("10 mA", "psrr_heavy.dat")):
-        table = waveform(run, "psrr", name)
-        frequency = np.real(measure.column(table, "frequency"))
-        ratio = np.abs(measure.column(table, "v(vout)")) / np.abs(measure.column(table, "v(vin_sum)"))
-        axes[0].semilogx(frequency, -20 * np.log10(ratio), label=label)
+        frequency, rejection = measure.rejection_db(waveform(run, "psrr", name))
+        axes[0].semilogx(frequency, rejection, label=label)
     axes[0].set_ylabel("PSRR (dB)")
+    axes[0].set_xlabel("frequency (Hz)")
+    axes[0].legend(fontsize=8)
+    axes[0].grid(alpha=0.3, which="both")
+    save(plt, figure, path)
+
+
+def plot_noise(run, path):
+    plt, figure, axes = figure_axes(1)
+    for label, name in (("0.1 mA", "noise_light.dat"), ("10 mA", "noise_heavy.dat")):
+        frequency, density = measure.sweep(waveform(run, "noise", name), "onoise_spectrum")
+        measure.check_span(frequency, *measure.NOISE_BAND)
+        axes[0].loglog(frequency, density * 1e9, label=label)
+    axes[0].set_ylabel("output noise (nV/sqrt(Hz))")
     axes[0].set_xlabel("frequency (Hz)")
     axes[0].legend(fontsize=8)
     axes[0].grid(alpha=0.3, which="both")
@@ -490,6 +502,10 @@ PLOTS = [
                                       [("v(line_src)", 1.0, "VIN (V)")], path)),
     ("stability", "Loop gain and phase at 0.1, 1 and 10 mA", "stability", plot_stability),
     ("psrr", "Power-supply rejection against frequency at 0.1 and 10 mA", "psrr", plot_psrr),
+    ("noise", "Output noise density against frequency at 0.1 and 10 mA", "noise", plot_noise),
+    ("line_ramp", "VIN ramps between 1.6 and 3.3 V in 10 us at 0.1 and 10 mA", "line_ramp",
+     lambda run, path: plot_transient(run, "line_ramp", [("0.1 mA", "typ_rload_12k"), ("10 mA", "typ_rload_120")],
+                                      [("v(line_src)", 1.0, "VIN (V)")], path)),
     ("short", "Current limit into a short to 0.6 V through 1 Ohm", "short", plot_short),
 ]
 
@@ -584,6 +600,16 @@ def sequencer_counts(run):
     return counts
 
 
+def noise_sentence(run):
+    names = ("density_1khz_nv", "density_100khz_nv", "noise_uvrms")
+    noise = bench_figures(run, "noise", "typ", "post.log", names)
+    if not all(name in noise for name in names):
+        return "The output noise density at the typical corner is not run."
+    return (f"At the typical corner the output noise density is {number(noise['density_1khz_nv'])} nV/sqrt(Hz) "
+            f"at 1 kHz and {number(noise['density_100khz_nv'])} nV/sqrt(Hz) at 100 kHz, the higher of 0.1 and "
+            f"10 mA, and {number(noise['noise_uvrms'])} uVrms from 10 Hz to 100 kHz.")
+
+
 def write_datasheet(run, config, pending, plots, core_run, out):
     pending_keys = {key for key, _ in pending}
     specs = config["specs"]
@@ -666,6 +692,9 @@ def write_datasheet(run, config, pending, plots, core_run, out):
                     "gate's switching and the leakage of its 18 flops.")
             else:
                 add("The sequencer's share of the power-down current is not run.")
+            add("")
+        if title == "Input tracking and noise":
+            add(noise_sentence(run))
             add("")
 
     # typical performance curves

@@ -267,3 +267,81 @@ def test_bench_figures(tmp_path):
     log.write_text("ipd_ua = 0.941014\nseq_ua = nan uA\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.bench_figures(run, "powerdown", "fast_hot", "post.log", names)
+
+
+# ------------------------------------------------------------------------------
+# Input tracking and noise
+# ------------------------------------------------------------------------------
+
+def write_table(path, columns):
+    """Columns as ngspice's wrdata writes them; a complex column takes two."""
+    names, data = [], []
+    for name, values in columns.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values)
+    rows = np.column_stack(data)
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
+
+
+def write_frequency_benches(run, top=7.0):
+    frequency = np.logspace(1, top, 121)
+    psrr = run / "spec" / "psrr" / "typ"
+    noise = run / "spec" / "noise" / "typ"
+    psrr.mkdir(parents=True)
+    noise.mkdir(parents=True)
+    for load, gain in (("light", 1e-3), ("heavy", 2e-3)):
+        write_table(psrr / f"psrr_{load}.dat", {"frequency": frequency + 0j, "v(vout)": gain * (1 + 1j * frequency / 1e4),
+                                                "v(vin_sum)": np.ones_like(frequency) + 0j})
+        write_table(noise / f"noise_{load}.dat", {"frequency": frequency,
+                                                  "onoise_spectrum": gain * 1e-4 * np.sqrt(1 + 1e3 / frequency)})
+    (noise / "post.log").write_text("noise_uvrms = 49.884\ndensity_1khz_nv = 282.87\ndensity_100khz_nv = 137.85\n")
+    return psrr, noise
+
+
+def test_input_tracking_rows_are_grouped():
+    for figure in ("psrr.psrr_1khz_db", "psrr.psrr_lowest_db", "line_ramp.vout_min_v", "noise.noise_uvrms"):
+        assert datasheet.group_of({"figure": figure}) == "Input tracking and noise"
+    assert datasheet.group_of({"figure": "fast_line.rise_peak_v"}) == "Load and line transients"
+
+
+def test_rejection_and_noise_curves(tmp_path, capsys):
+    run = make_run(tmp_path / "run")
+    write_frequency_benches(run)
+    out = tmp_path / "doc" / "datasheet.md"
+    out.parent.mkdir()
+    assert datasheet.main(["--run", str(run), "--core-run", str(tmp_path / "none"), "--out", str(out)]) == 0
+    made = {path.name for path in (out.parent / "datasheet").glob("*.png")}
+    assert made == {"psrr.png", "noise.png"}
+    text = out.read_text()
+    assert "Output noise density against frequency at 0.1 and 10 mA. Bench noise" in text
+    assert "VIN ramps between 1.6 and 3.3 V in 10 us at 0.1 and 10 mA: not run" in text
+    assert "282.9 nV/sqrt(Hz) at 1 kHz and 137.8 nV/sqrt(Hz) at 100 kHz" in text
+    assert "49.88 uVrms from 10 Hz to 100 kHz" in text
+
+
+def test_noise_sentence_without_the_bench():
+    run = datasheet.Run(Path("/nonexistent"), "abc1234", "OPEN", {}, {}, [])
+    assert datasheet.noise_sentence(run).endswith("is not run.")
+
+
+def test_rejection_curve_short_of_10_mhz_fails(tmp_path, capsys):
+    run = make_run(tmp_path / "run")
+    write_frequency_benches(run, top=6.5)
+    out = tmp_path / "datasheet.md"
+    assert datasheet.main(["--run", str(run), "--core-run", str(tmp_path / "none"), "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    assert "plot psrr" in error and "sweep covers" in error
+
+
+def test_garbled_noise_curve_fails(tmp_path, capsys):
+    run = make_run(tmp_path / "run")
+    _, noise = write_frequency_benches(run)
+    shutil.copy(CASES / "garbled.dat", noise / "noise_heavy.dat")
+    out = tmp_path / "datasheet.md"
+    assert datasheet.main(["--run", str(run), "--core-run", str(tmp_path / "none"), "--out", str(out)]) == 1
+    assert "plot noise" in capsys.readouterr().err

@@ -293,6 +293,7 @@ def test_psrr_bench_takes_the_worse_load(tmp_path, gains):
     for name, gain in zip(("psrr_light.dat", "psrr_heavy.dat"), gains):
         write_table(tmp_path / name, {"frequency": frequency + 0j, "v(vout)": gain * (1 + 1j * frequency / 1e5),
                                       "v(vin_sum)": np.ones_like(frequency) + 0j})
+    write_run_log(tmp_path)
     figures = measure.psrr(tmp_path)
     assert figures["psrr_1khz_db"] == pytest.approx(40.0, abs=0.01)
 
@@ -470,3 +471,262 @@ def test_fast_wake_bench_without_enable_fails(tmp_path):
                                              "v(vlogic)": np.full_like(t, 1.2)})
     with pytest.raises(measure.MeasureError, match="en never rose"):
         measure.fast_wake(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Supply rejection over frequency, input ramps and noise
+# ------------------------------------------------------------------------------
+
+SPARSE_LOG = ("Using SPARSE 1.3 as Direct Linear Solver\nvout_light_v = 1.2017122022e+00\n"
+              "No. of Data Rows : 121\nvout_heavy_v = 1.2015909109e+00\n")
+DEAD_LOG = SPARSE_LOG.replace("vout_heavy_v = 1.2015909109e+00", "vout_heavy_v = 8.4266767149e-03")
+
+
+def write_run_log(folder, text=SPARSE_LOG):
+    (folder / "run.log").write_text(text)
+
+
+def db(gain):
+    return -20 * np.log10(np.abs(gain))
+
+
+# The rising load's gain grows above 10 kHz, the other is flat with a sharp
+# resonance at 10^6.5 Hz, so each point's worst comes from a different load.
+def rising(frequency):
+    return 1e-3 * (1 + 1j * frequency / 1e4)
+
+
+def resonant(frequency):
+    share = frequency / 10**6.5
+    return 3e-3 / (1 - share**2 + 1j * share / 2000)
+
+
+def write_psrr(folder, light, heavy, frequency=None):
+    frequency = np.logspace(1, 7, 121) if frequency is None else frequency
+    for name, gain in (("psrr_light.dat", light), ("psrr_heavy.dat", heavy)):
+        write_table(folder / name, {"frequency": frequency + 0j, "v(vout)": gain(frequency) + 0j,
+                                    "v(vin_sum)": np.ones_like(frequency) + 0j})
+    write_run_log(folder)
+
+
+@pytest.mark.parametrize("order", ["rising light", "rising heavy"])
+def test_psrr_over_frequency_takes_the_worse_load(tmp_path, order):
+    light, heavy = (rising, resonant) if order == "rising light" else (resonant, rising)
+    write_psrr(tmp_path, light, heavy)
+    figures = measure.psrr(tmp_path)
+    points = {"10khz": 1e4, "100khz": 1e5, "1mhz": 1e6}
+    for name, frequency in points.items():
+        worst = min(db(rising(frequency)), db(resonant(frequency)))
+        assert figures[f"psrr_{name}_db"] == pytest.approx(worst, abs=1e-6)
+        assert figures[f"psrr_{name}_light_db"] == pytest.approx(db(light(frequency)), abs=1e-6)
+        assert figures[f"psrr_{name}_heavy_db"] == pytest.approx(db(heavy(frequency)), abs=1e-6)
+    # 56.99 dB at 10 kHz is the rising load's, the flat one's 50.5 dB is worse
+    assert figures["psrr_10khz_db"] == pytest.approx(db(3e-3), abs=0.01)
+    assert figures["psrr_100khz_db"] == pytest.approx(60 - 10 * math.log10(101), abs=1e-6)
+    assert figures["psrr_1mhz_db"] == pytest.approx(60 - 10 * math.log10(10001), abs=1e-6)
+    # the resonance lifts the gain to 6 (-15.6 dB), below the rising load's 0 dB
+    assert figures["psrr_lowest_db"] == pytest.approx(db(6.0), abs=1e-6)
+    resonant_load = "heavy" if order == "rising light" else "light"
+    assert figures[f"psrr_lowest_{resonant_load}_khz"] == pytest.approx(10**3.5, rel=1e-6)
+    assert figures["psrr_1khz_db"] == pytest.approx(min(db(rising(1e3)), db(resonant(1e3))), abs=1e-6)
+
+
+def test_psrr_lowest_reads_the_whole_sweep(tmp_path):
+    write_psrr(tmp_path, rising, rising)
+    figures = measure.psrr(tmp_path)
+    assert figures["psrr_lowest_db"] == pytest.approx(db(rising(1e7)), abs=1e-6)
+    assert figures["psrr_lowest_light_khz"] == pytest.approx(1e4, rel=1e-6)
+
+
+@pytest.mark.parametrize("frequency", [np.logspace(1, 6.9, 119), np.logspace(2, 7, 101)])
+def test_psrr_sweep_short_of_the_span_fails(tmp_path, frequency):
+    write_psrr(tmp_path, rising, resonant, frequency)
+    with pytest.raises(measure.MeasureError, match="sweep covers"):
+        measure.psrr(tmp_path)
+
+
+def test_psrr_garbled_file_fails(tmp_path):
+    write_psrr(tmp_path, rising, resonant)
+    (tmp_path / "psrr_heavy.dat").write_text((CASES / "garbled.dat").read_text())
+    with pytest.raises(measure.MeasureError):
+        measure.psrr(tmp_path)
+
+
+@pytest.mark.parametrize("log, message", [
+    (DEAD_LOG, "does not regulate at the heavy load"),
+    (SPARSE_LOG.replace("vout_light_v", "vout_idle_v"), "no operating point at the light load"),
+    (SPARSE_LOG.replace("1.2015909109e+00", "nan"), "does not regulate"),
+])
+def test_psrr_without_a_regulating_operating_point_fails(tmp_path, log, message):
+    write_psrr(tmp_path, rising, resonant)
+    write_run_log(tmp_path, log)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.psrr(tmp_path)
+
+
+def test_psrr_without_log_fails(tmp_path):
+    write_psrr(tmp_path, rising, resonant)
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.psrr(tmp_path)
+
+
+def ramp_case(tmp_path, rise_change, fall_change, levels=(1.6, 3.3, 1.6)):
+    """Input ramps with 10 us edges; each change is a Gaussian (height, time) added to 1.2 V."""
+    t = np.linspace(0, 36e-6, 36001)
+    line = np.interp(t, [0, 1e-6, 8e-6, 18e-6, 22e-6, 32e-6], [0, levels[0], levels[0], levels[1], levels[1], levels[2]])
+    vout = np.full_like(t, 1.2)
+    for height, centre in (*rise_change, *fall_change):
+        vout += height * np.exp(-((t - centre) / 0.5e-6) ** 2)
+    write_table(tmp_path / "line_ramp.dat", {"time": t, "v(vout)": vout, "v(line_src)": line})
+    return measure.line_ramp(tmp_path)
+
+
+@pytest.mark.parametrize("rise_up", [True, False])
+def test_line_ramp_bench(tmp_path, rise_up):
+    if rise_up:
+        figures = ramp_case(tmp_path, [(0.05, 10e-6)], [(-0.07, 25e-6), (-0.04, 28e-6)])
+    else:
+        figures = ramp_case(tmp_path, [(-0.07, 10e-6)], [(0.05, 26e-6)])
+    assert figures["vout_max_v"] == pytest.approx(1.25, abs=1e-4)
+    assert figures["vout_min_v"] == pytest.approx(1.13, abs=1e-4)
+    if rise_up:
+        assert figures["rise_peak_v"] == pytest.approx(1.25, abs=1e-4)
+        assert figures["fall_trough_v"] == pytest.approx(1.13, abs=1e-4)
+        assert (figures["rise_excursions"], figures["fall_excursions"]) == (1, 2)
+        assert figures["excursions"] == 3
+    else:
+        assert figures["rise_trough_v"] == pytest.approx(1.13, abs=1e-4)
+        assert figures["fall_peak_v"] == pytest.approx(1.25, abs=1e-4)
+    assert figures["rise_edge_us"] == pytest.approx(10.0, abs=0.01)
+    assert figures["fall_edge_us"] == pytest.approx(10.0, abs=0.01)
+    assert figures["rise_final_v"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_line_ramp_short_of_3v3_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="does not ramp"):
+        ramp_case(tmp_path, [], [], levels=(1.6, 2.5, 1.6))
+
+
+def test_line_ramp_falling_first_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="wrong way"):
+        ramp_case(tmp_path, [], [], levels=(3.3, 1.6, 3.3))
+
+
+def test_line_ramp_garbled_file_fails(tmp_path):
+    (tmp_path / "line_ramp.dat").write_text((CASES / "garbled.dat").read_text())
+    with pytest.raises(measure.MeasureError):
+        measure.line_ramp(tmp_path)
+
+
+NOISE_GRID = np.logspace(1, 7, 121)
+FOUR_KT = 4 * 1.380649e-23 * 298.15
+
+
+def test_flat_noise_integrates_to_density_times_root_bandwidth():
+    density = np.full_like(NOISE_GRID, 100e-9)
+    total = measure.integrated_noise(NOISE_GRID, density, 10.0, 100e3)
+    assert total == pytest.approx(100e-9 * math.sqrt(100e3 - 10), rel=1e-9)
+
+
+def test_one_over_f_noise_integrates_to_its_log():
+    amplitude = 1e-6
+    density = amplitude / np.sqrt(NOISE_GRID)
+    total = measure.integrated_noise(NOISE_GRID, density, 10.0, 100e3)
+    assert total == pytest.approx(amplitude * math.sqrt(math.log(1e4)), rel=1e-9)
+
+
+def test_noise_band_between_grid_points():
+    grid = np.logspace(0.5, 5.5, 11)
+    density = np.full_like(grid, 1e-6)
+    assert measure.integrated_noise(grid, density, 10.0, 100e3) == pytest.approx(1e-6 * math.sqrt(100e3 - 10), rel=1e-9)
+
+
+@pytest.mark.parametrize("grid", [np.logspace(2, 7, 101), np.logspace(1, 4.9, 79)])
+def test_noise_sweep_short_of_the_band_fails(grid):
+    with pytest.raises(measure.MeasureError, match="sweep covers"):
+        measure.integrated_noise(grid, np.full_like(grid, 1e-7), 10.0, 100e3)
+
+
+def test_zero_noise_density_fails():
+    density = np.full_like(NOISE_GRID, 1e-7)
+    density[30] = 0.0
+    with pytest.raises(measure.MeasureError, match="zero"):
+        measure.integrated_noise(NOISE_GRID, density, 10.0, 100e3)
+
+
+def flicker_and_white(white, corner):
+    """Density of white noise with a 1/f corner."""
+    return white * np.sqrt(1 + corner / NOISE_GRID)
+
+
+def write_noise_case(folder, light, heavy, ratio=1.0, log=SPARSE_LOG):
+    resistance = 33.3e3
+    frequency = np.logspace(3, 5, 21)
+    write_table(folder / "rppd_ac.dat", {"frequency": frequency + 0j,
+                                         "v(rnode)": resistance / (1 + 1j * frequency * resistance * 0.1e-15)})
+    write_table(folder / "rppd_noise.dat", {"frequency": frequency,
+                                            "onoise_spectrum": np.full_like(frequency, math.sqrt(ratio * FOUR_KT * resistance)),
+                                            "celsius": np.full_like(frequency, 25.0)})
+    for name, density in (("noise_light.dat", light), ("noise_heavy.dat", heavy)):
+        write_table(folder / name, {"frequency": NOISE_GRID, "onoise_spectrum": density})
+    write_run_log(folder, log)
+
+
+@pytest.mark.parametrize("heavy_worse", [True, False])
+def test_noise_bench_takes_the_worse_load(tmp_path, heavy_worse):
+    low, high = flicker_and_white(100e-9, 1e3), flicker_and_white(200e-9, 10.0)
+    write_noise_case(tmp_path, *((low, high) if heavy_worse else (high, low)))
+    figures = measure.noise(tmp_path)
+    # 200 nV white with a 10 Hz corner, over 10 Hz to 100 kHz
+    expected = 200e-9 * math.sqrt(100e3 - 10 + 10 * math.log(1e4))
+    assert figures["noise_uvrms"] == pytest.approx(expected * 1e6, rel=1e-3)
+    assert figures["density_1khz_nv"] == pytest.approx(200 * math.sqrt(1.01), rel=1e-9)
+    assert figures["density_100khz_nv"] == pytest.approx(200 * math.sqrt(1.0001), rel=1e-9)
+    quiet, loud = ("light", "heavy") if heavy_worse else ("heavy", "light")
+    assert figures[f"density_1khz_{quiet}_nv"] == pytest.approx(100 * math.sqrt(2), rel=1e-9)
+    assert figures[f"noise_{loud}_uvrms"] == pytest.approx(figures["noise_uvrms"])
+    assert figures[f"noise_{quiet}_uvrms"] == pytest.approx(
+        100e-3 * math.sqrt(100e3 - 10 + 1e3 * math.log(1e4)), rel=1e-3)
+    assert figures["rppd_noise_ratio"] == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("ratio", [0.0, 0.5, 2.0])
+def test_noise_bench_with_a_wrong_resistor_fails(tmp_path, ratio):
+    flat = np.full_like(NOISE_GRID, 100e-9)
+    write_noise_case(tmp_path, flat, flat, ratio=ratio)
+    with pytest.raises(measure.MeasureError, match="4kTR"):
+        measure.noise(tmp_path)
+
+
+@pytest.mark.parametrize("log, message", [
+    ("Using KLU as Direct Linear Solver\n", "KLU"),
+    ("No. of Data Rows : 121\n", "no solver"),
+    (DEAD_LOG, "does not regulate"),
+])
+def test_noise_bench_checks_the_run(tmp_path, log, message):
+    flat = np.full_like(NOISE_GRID, 100e-9)
+    write_noise_case(tmp_path, flat, flat, log=log)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.noise(tmp_path)
+
+
+def test_noise_bench_garbled_or_missing_file_fails(tmp_path):
+    flat = np.full_like(NOISE_GRID, 100e-9)
+    write_noise_case(tmp_path, flat, flat)
+    (tmp_path / "noise_heavy.dat").write_text((CASES / "garbled.dat").read_text())
+    with pytest.raises(measure.MeasureError):
+        measure.noise(tmp_path)
+    (tmp_path / "noise_heavy.dat").unlink()
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.noise(tmp_path)
+
+
+def test_noise_bench_with_a_stale_resistor_table_fails(tmp_path):
+    # A failed noise analysis leaves ngspice's last plot current, so wrdata
+    # writes the resistor's 1 to 100 kHz sweep again.
+    flat = np.full_like(NOISE_GRID, 100e-9)
+    write_noise_case(tmp_path, flat, flat)
+    (tmp_path / "noise_light.dat").write_text((tmp_path / "rppd_noise.dat").read_text())
+    with pytest.raises(measure.MeasureError, match="sweep covers"):
+        measure.noise(tmp_path)
