@@ -66,7 +66,9 @@ $(CORE_NET): $(CORE_GDS) layout/merge_fingers.py signoff/core.toml
 # Benches
 # ------------------------------------------------------------------------------
 
-typ: build
+# The wake-up deck needs the RTL for d_cosim and both need the extracted core.
+# The routed sequencer is left out, since neither bench simulates it.
+typ: $(SEQ_VVP) $(CORE_GDS) $(CORE_NET)
 	@$(SIGNOFF) sim $(CONFIG) wakeup --corner typ > build/typ_wakeup.log 2>&1 || { cat build/typ_wakeup.log; exit 1; }
 	@$(SIGNOFF) sim $(CONFIG) quiescent --corner typ --at vdd=3.3 > build/typ_quiescent.log 2>&1 || { cat build/typ_quiescent.log; exit 1; }
 	@grep -q '^wakeup typ: .*wake_us=[0-9]' build/typ_wakeup.log || { echo "make typ: no wake-up figures"; exit 1; }

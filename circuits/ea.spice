@@ -129,10 +129,10 @@ xup_bleed     up_pgate    bias_p      vin         vin         sg13_hv_pmos w=2u 
 * without loading rc_in beyond Cs.
 
 * input bias
-xrc_ref       rc_bias     nbias       gnd         gnd         sg13_hv_nmos w=0.8u  l=4u    ng=1  $ 0.4 of the nbias unit, 0.4 uA
-xrc_btop      rc_bmid     rc_bmid     vin         vin         sg13_hv_pmos w=12u   l=1u    ng=1  $ an eighth of xrc_pdiode, so the input stack carries eight times the reference
-xrc_bbot      rc_bias     rc_bias     rc_bmid     rc_bmid     sg13_hv_pmos w=12u   l=1u    ng=1  $ an eighth of xrc_cg
-xrc_bias_byp  vin         rc_bias                             cap_cmim     w=18.3u l=18.3u       $ 0.5 pF, rc_bias follows VIN above the stack's 5 MHz pole
+xrc_ref       rc_bias     nbias       gnd         gnd         sg13_hv_nmos w=1.6u  l=4u    ng=1  $ 0.8 of the nbias unit, 0.8 uA
+xrc_btop      rc_bmid     rc_bmid     vin         vin         sg13_hv_pmos w=24u   l=1u    ng=3  $ a quarter of xrc_pdiode, so the input stack carries four times the reference
+xrc_bbot      rc_bias     rc_bias     rc_bmid     rc_bmid     sg13_hv_pmos w=24u   l=1u    ng=3  $ a quarter of xrc_cg
+xrc_bias_byp  vin         rc_bias                             cap_cmim     w=25.8u l=25.8u       $ 1 pF, rc_bias follows VIN above the stack's pole and through a 1 us fall
 xrc_off       rc_bias     bias_on     vin         vin         sg13_hv_pmos w=1u    l=0.5u  ng=1  $ switch, holds the common gate off; L 0.5 um for a VIN gate
 
 * start
@@ -142,12 +142,11 @@ xrc_off       rc_bias     bias_on     vin         vin         sg13_hv_pmos w=1u 
 * drags rc_bias down, and the common gate then drains Cs into xrc_dn_off.
 xrc_start_on  rc_bias     bias_on     rc_start1   gnd         sg13_hv_nmos w=2u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
 xrc_start_off rc_start1   amp_off     rc_start2   gnd         sg13_hv_nmos w=2u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
-xrc_start     rc_start2   bias_sink   gnd         gnd         sg13_hv_nmos w=24u   l=4u    ng=4  $ twice the sink diode, 4 uA
+xrc_start     rc_start2   bias_sink   gnd         gnd         sg13_hv_nmos w=96u   l=4u    ng=8  $ eight times the sink diode, 16 uA moves rc_bias within the clock
 
 * class-AB input
-xrc_cs1       rc_in       gnd                                 cap_cmim     w=57.7u l=57.7u       $ 5 pF, as a Cc plate
+xrc_cs1       rc_in       gnd                                 cap_cmim     w=57.7u l=57.7u       $ 5 pF, as a Cc plate; the two match Cc, and more overcorrected a 1 us fall of VIN
 xrc_cs2       rc_in       gnd                                 cap_cmim     w=57.7u l=57.7u       $ 5 pF
-xrc_cs3       rc_in       gnd                                 cap_cmim     w=18.3u l=18.3u       $ 0.5 pF for the pass device's drain and the gate's wiring, so Cs is 10.5 pF
 xrc_pdiode    rc_pdc      rc_in       vin         vin         sg13_hv_pmos w=96u   l=1u    ng=12  $ weak inversion at the fold loads' density, so bias_pcas fits; area for 1.8% match
 xrc_pd_cas    rc_in       bias_pcas   rc_pdc      vin         sg13_hv_pmos w=33u   l=0.5u  ng=3  $ same as xrc_push_cas, so the diode sees the push device's drain
 xrc_cg        rc_cgd      rc_bias     rc_in       rc_in       sg13_hv_pmos w=96u   l=1u    ng=12  $ same as the diode, well on its source
