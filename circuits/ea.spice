@@ -158,8 +158,10 @@ xrc_push_cas  out         bias_pcas   rc_push     vin         sg13_hv_pmos w=33u
 
 * pull
 xrc_dn_cas    rc_cgd      bias_ncas   rc_dnc      gnd         sg13_hv_nmos w=10u   l=0.6u  ng=1  $ same as xrc_pull_cas, so the diode sees the pull device's drain
-xrc_dndiode   rc_dnc      rc_cgd      gnd         gnd         sg13_hv_nmos w=48u   l=1.5u  ng=6  $ weak inversion at the fold sinks' density; area for 2.3% match
-xrc_pull      rc_pull     rc_cgd      gnd         gnd         sg13_hv_nmos w=48u   l=1.5u  ng=6  $ unity copy of the diode
+xrc_dndiode   rc_dnc      rc_cgd      rc_dns      gnd         sg13_hv_nmos w=48u   l=1.5u  ng=6  $ weak inversion at the fold sinks' density; area for 2.3% match
+xrc_dn_deg    rc_dns      gnd         gnd                     rppd         w=1u    l=76u   b=0   $ 20 kOhm, 64 mV at 3.2 uA, cuts the mirror's offset fourfold
+xrc_pull      rc_pull     rc_cgd      rc_pls      gnd         sg13_hv_nmos w=48u   l=1.5u  ng=6  $ unity copy of the diode
+xrc_pl_deg    rc_pls      gnd         gnd                     rppd         w=1u    l=76u   b=0   $ same as xrc_dn_deg
 xrc_pull_cas  out         bias_ncas   rc_pull     gnd         sg13_hv_nmos w=10u   l=0.6u  ng=1  $ weak inversion cascode, density of the fold cascodes
 xrc_dn_off    rc_cgd      amp_off     gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
 
