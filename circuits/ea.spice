@@ -136,13 +136,16 @@ xrc_bias_byp  vin         rc_bias                             cap_cmim     w=25.
 xrc_off       rc_bias     bias_on     vin         vin         sg13_hv_pmos w=1u    l=0.5u  ng=1  $ switch, holds the common gate off; L 0.5 um for a VIN gate
 
 * start
-* rc_in and rc_bias must reach their levels before amp_on enables the
-* outputs, since a settling rc_in is taken as a falling VIN and pulls the gate.
-* For the one clock between bias_on and amp_on a sink on the kicked sink line
-* drags rc_bias down, and the common gate then drains Cs into xrc_dn_off.
-xrc_start_on  rc_bias     bias_on     rc_start1   gnd         sg13_hv_nmos w=2u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
-xrc_start_off rc_start1   amp_off     rc_start2   gnd         sg13_hv_nmos w=2u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
-xrc_start     rc_start2   bias_sink   gnd         gnd         sg13_hv_nmos w=96u   l=4u    ng=8  $ eight times the sink diode, 16 uA moves rc_bias within the clock
+* rc_in must reach its level before amp_on enables the outputs, since a
+* settling rc_in is taken as a change of VIN and drives the gate. For the one
+* clock between bias_on and amp_on two switch pairs drag rc_bias and rc_in
+* toward ground, with the diode's cascode still off, so nothing conducts from
+* VIN. At amp_on the diode lifts rc_in back from below within nanoseconds,
+* while the pass gate is still held at VIN.
+xrc_start_on  rc_bias     bias_on     rc_start    gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
+xrc_start_off rc_start    amp_off     gnd         gnd         sg13_hv_nmos w=1u    l=2u    ng=1  $ switch, L 2 um holds the pull on the diodes to tens of uA at 3.3 V
+xrc_drain_on  rc_in       bias_on     rc_drain    gnd         sg13_hv_nmos w=4u    l=0.6u  ng=1  $ switch, empties Cs within the clock at slow_cold; L 0.6 um for a VIN gate
+xrc_drain_off rc_drain    amp_off     gnd         gnd         sg13_hv_nmos w=4u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
 
 * class-AB input
 xrc_cs1       rc_in       gnd                                 cap_cmim     w=57.7u l=57.7u       $ 5 pF, as a Cc plate; the two match Cc, and more overcorrected a 1 us fall of VIN
@@ -158,10 +161,8 @@ xrc_push_cas  out         bias_pcas   rc_push     vin         sg13_hv_pmos w=33u
 
 * pull
 xrc_dn_cas    rc_cgd      bias_ncas   rc_dnc      gnd         sg13_hv_nmos w=10u   l=0.6u  ng=1  $ same as xrc_pull_cas, so the diode sees the pull device's drain
-xrc_dndiode   rc_dnc      rc_cgd      rc_dns      gnd         sg13_hv_nmos w=48u   l=1.5u  ng=6  $ weak inversion at the fold sinks' density; area for 2.3% match
-xrc_dn_deg    rc_dns      gnd         gnd                     rppd         w=1u    l=76u   b=0   $ 20 kOhm, 64 mV at 3.2 uA, cuts the mirror's offset fourfold
-xrc_pull      rc_pull     rc_cgd      rc_pls      gnd         sg13_hv_nmos w=48u   l=1.5u  ng=6  $ unity copy of the diode
-xrc_pl_deg    rc_pls      gnd         gnd                     rppd         w=1u    l=76u   b=0   $ same as xrc_dn_deg
+xrc_dndiode   rc_dnc      rc_cgd      gnd         gnd         sg13_hv_nmos w=192u  l=1.5u  ng=24  $ weak inversion at the fold sinks' density; area for 2.3% match
+xrc_pull      rc_pull     rc_cgd      gnd         gnd         sg13_hv_nmos w=192u  l=1.5u  ng=24  $ unity copy of the diode
 xrc_pull_cas  out         bias_ncas   rc_pull     gnd         sg13_hv_nmos w=10u   l=0.6u  ng=1  $ weak inversion cascode, density of the fold cascodes
 xrc_dn_off    rc_cgd      amp_off     gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
 
