@@ -129,9 +129,9 @@ xup_bleed     up_pgate    bias_p      vin         vin         sg13_hv_pmos w=2u 
 * without loading rc_in beyond Cs.
 
 * input bias
-xrc_ref       rc_bias     nbias       gnd         gnd         sg13_hv_nmos w=1.6u  l=4u    ng=1  $ 0.8 of the nbias unit, 0.8 uA
-xrc_btop      rc_bmid     rc_bmid     vin         vin         sg13_hv_pmos w=24u   l=1u    ng=3  $ a quarter of xrc_pdiode, so the input stack carries four times the reference
-xrc_bbot      rc_bias     rc_bias     rc_bmid     rc_bmid     sg13_hv_pmos w=24u   l=1u    ng=3  $ a quarter of xrc_cg
+xrc_ref       rc_bias     nbias       gnd         gnd         sg13_hv_nmos w=0.88u l=4u    ng=1  $ 0.44 of the nbias unit, 0.44 uA
+xrc_btop      rc_bmid     rc_bmid     vin         vin         sg13_hv_pmos w=12u   l=1u    ng=1  $ an eighth of xrc_pdiode, so the input stack carries eight times the reference
+xrc_bbot      rc_bias     rc_bias     rc_bmid     rc_bmid     sg13_hv_pmos w=12u   l=1u    ng=1  $ an eighth of xrc_cg
 xrc_bias_byp  vin         rc_bias                             cap_cmim     w=25.8u l=25.8u       $ 1 pF, rc_bias follows VIN above the stack's pole and through a 1 us fall
 xrc_off       rc_bias     bias_on     vin         vin         sg13_hv_pmos w=1u    l=0.5u  ng=1  $ switch, holds the common gate off; L 0.5 um for a VIN gate
 
