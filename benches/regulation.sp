@@ -19,6 +19,12 @@ dc viset 0.1m 10m 0.1m
 let stage_net = 1e6 * (@n.xdut.xcore.xea.xrc_push.nsg13_hv_pmos[ids] - @n.xdut.xcore.xea.xrc_pull.nsg13_hv_nmos[ids])
 meas dc stage_net_max_ua max stage_net
 meas dc stage_net_min_ua min stage_net
+if abs(stage_net_max_ua) > abs(stage_net_min_ua)
+  let stage_net_ua = stage_net_max_ua
+else
+  let stage_net_ua = stage_net_min_ua
+end
+print stage_net_ua
 meas dc vout_min_v min v(vout)
 meas dc vout_max_v max v(vout)
 meas dc gate_min_v min v(xdut.xcore.gate)

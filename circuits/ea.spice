@@ -129,9 +129,11 @@ xup_bleed     up_pgate    bias_p      vin         vin         sg13_hv_pmos w=2u 
 * without loading rc_in beyond Cs.
 
 * input bias
-xrc_ref       rc_bias     nbias       gnd         gnd         sg13_hv_nmos w=0.88u l=4u    ng=1  $ 0.44 of the nbias unit, 0.44 uA
-xrc_btop      rc_bmid     rc_bmid     vin         vin         sg13_hv_pmos w=12u   l=1u    ng=1  $ an eighth of xrc_pdiode, so the input stack carries eight times the reference
-xrc_bbot      rc_bias     rc_bias     rc_bmid     rc_bmid     sg13_hv_pmos w=12u   l=1u    ng=1  $ an eighth of xrc_cg
+xrc_refsrc    rc_refd     bias_p      vin         vin         sg13_hv_pmos w=2.15u l=2u    ng=1  $ 0.27 of the PMOS unit, 0.27 uA
+xrc_refd      rc_refd     rc_refd     gnd         gnd         sg13_hv_nmos w=10u   l=2u    ng=1  $ weak inversion, so its copy stays saturated with rc_bias at 0.15 V (slow_cold, 1.6 V)
+xrc_ref       rc_bias     rc_refd     gnd         gnd         sg13_hv_nmos w=10u   l=2u    ng=1  $ unity copy
+xrc_btop      rc_bmid     rc_bmid     vin         vin         sg13_hv_pmos w=8u    l=1u    ng=1  $ a twelfth of xrc_pdiode, so the input stack carries twelve times the reference
+xrc_bbot      rc_bias     rc_bias     rc_bmid     rc_bmid     sg13_hv_pmos w=8u    l=1u    ng=1  $ a twelfth of xrc_cg
 xrc_bias_byp  vin         rc_bias                             cap_cmim     w=25.8u l=25.8u       $ 1 pF, rc_bias follows VIN above the stack's pole and through a 1 us fall
 xrc_off       rc_bias     bias_on     vin         vin         sg13_hv_pmos w=1u    l=0.5u  ng=1  $ switch, holds the common gate off; L 0.5 um for a VIN gate
 
@@ -161,8 +163,8 @@ xrc_push_cas  out         bias_pcas   rc_push     vin         sg13_hv_pmos w=33u
 
 * pull
 xrc_dn_cas    rc_cgd      bias_ncas   rc_dnc      gnd         sg13_hv_nmos w=10u   l=0.6u  ng=1  $ same as xrc_pull_cas, so the diode sees the pull device's drain
-xrc_dndiode   rc_dnc      rc_cgd      gnd         gnd         sg13_hv_nmos w=192u  l=1.5u  ng=24  $ weak inversion at the fold sinks' density; area for 2.3% match
-xrc_pull      rc_pull     rc_cgd      gnd         gnd         sg13_hv_nmos w=192u  l=1.5u  ng=24  $ unity copy of the diode
+xrc_dndiode   rc_dnc      rc_cgd      gnd         gnd         sg13_hv_nmos w=256u  l=2u    ng=32  $ weak inversion at the fold sinks' density; area for 2.3% match
+xrc_pull      rc_pull     rc_cgd      gnd         gnd         sg13_hv_nmos w=256u  l=2u    ng=32  $ unity copy of the diode
 xrc_pull_cas  out         bias_ncas   rc_pull     gnd         sg13_hv_nmos w=10u   l=0.6u  ng=1  $ weak inversion cascode, density of the fold cascodes
 xrc_dn_off    rc_cgd      amp_off     gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
 
