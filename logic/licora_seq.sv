@@ -25,29 +25,33 @@ module licora_seq (
   // Clock gate
   // ---------------------------------------------------------------------------
 
-  // The gate opens on the raw en so that the synchroniser sees it, and stays
-  // open while any flop is not cleared, so that the logic clears itself
-  // synchronously after en falls. Then the clock stops.
+  // The gate is an AND, whose output and inner nodes hold still while its
+  // enable is low, so nothing in the sequencer toggles in power-down. The raw
+  // en opens it, so that the synchroniser sees en, and busy_held keeps it open
+  // until every flop has cleared after en falls. clk drives the AND's B input,
+  // the lower of its two series NMOS, so that a toggling clk only moves a node
+  // that is already at ground.
   logic gclk;
   logic busy;
+  logic busy_held;
   logic gate_enable;
 
-  assign gate_enable = en | busy;
+  assign gate_enable = en | busy_held;
 
 `ifdef SYNTHESIS
-  (* keep *) sg13g2_lgcp_1 clock_gate (.CLK(clk), .GATE(gate_enable), .GCLK(gclk));
+  (* keep *) sg13g2_and2_1 clock_gate (.A(gate_enable), .B(clk), .X(gclk));
 `else
-  // The latch is transparent while clk is low, as in the kit cell. When en
-  // and clk rise in one time step, the order of evaluation decides whether
-  // this edge passes. Either way the synchroniser takes en at this edge or
-  // the next, the same clock of doubt that an ungated synchroniser has.
-  logic gate_latch;
-
-  always_latch
-    if (!clk) gate_latch = gate_enable;
-
-  assign gclk = clk & gate_latch;
+  assign gclk = clk & gate_enable;
 `endif
+
+  // busy changes just after a rising edge, while clk is high, when the AND
+  // would pass it to gclk. It is taken again on the falling edge, so the
+  // enable changes only while clk is low.
+  always_ff @(negedge gclk or negedge rst_n)
+    if (!rst_n)
+      busy_held <= 1'b0;
+    else
+      busy_held <= busy;
 
   // ---------------------------------------------------------------------------
   // Synchronisers
@@ -144,7 +148,7 @@ module licora_seq (
     end
 
   // ---------------------------------------------------------------------------
-  // Clock gate enable
+  // Busy
   // ---------------------------------------------------------------------------
 
   // Every flop behind the synchroniser can only be set at a clock where en_s

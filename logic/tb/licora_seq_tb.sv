@@ -82,9 +82,29 @@ module licora_seq_tb;
   assign en_s = sync_en[1];
   assign pg_s = sync_pg[1];
 
+  // The sequencer's synchroniser sees a clock gated by en, so en rising while
+  // clk is high is taken at once, and en falling while clk is high, before the
+  // gate is held open, can give it one more edge. The bench's synchroniser is
+  // clocked through an AND gate held open by its own flops in the same way, so
+  // that it takes en at the same edges.
+  logic gated_clk, held_open;
+
+  assign gated_clk = clk & (en | held_open);
+
+  always @(negedge gated_clk or negedge rst_n)
+    if (!rst_n)
+      held_open <= 1'b0;
+    else
+      held_open <= |{sync_en, want_bias};
+
+  always @(posedge gated_clk or negedge rst_n)
+    if (!rst_n)
+      sync_en <= '0;
+    else
+      sync_en <= {sync_en[0], en};
+
   always @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      sync_en        <= '0;
       sync_pg        <= '0;
       want_bias      <= 1'b0;
       want_amp       <= 1'b0;
@@ -97,7 +117,6 @@ module licora_seq_tb;
       pg_low_clocks  <= 0;
       bias_clocks    <= 0;
     end else begin
-      sync_en <= {sync_en[0], en};
       sync_pg <= {sync_pg[0], pg};
 
       if (!en_s) begin
@@ -215,10 +234,12 @@ module licora_seq_tb;
   endtask
 
   // Inside the sequencer, every flop behind the synchroniser must be cleared
-  // from the second clock with the synchronised en low, and busy must be high
-  // exactly while any flop is set, or the clock gate would stop a logic that
-  // has not cleared. Names follow logic/licora_seq.sv.
-  logic inner_set, inner_missed = 1'b0, busy_missed = 1'b0;
+  // from the second clock with the synchronised en low, busy must be high
+  // exactly while any flop is set and busy_held must follow it at every
+  // falling edge, or the clock gate would stop a logic that has not cleared.
+  // Once it has cleared with en low, gclk must hold still. Names follow
+  // logic/licora_seq.sv.
+  logic inner_set, inner_missed = 1'b0, busy_missed = 1'b0, gate_missed = 1'b0;
   int   en_low_clocks = 0;
 
   assign inner_set = |{dut.seq.pg_sync, dut.seq.en_bias, dut.seq.en_amp, dut.seq.en_pass,
@@ -242,6 +263,25 @@ module licora_seq_tb;
     end
   end
 
+  // busy_held is read 1 ns after the falling edge that takes it
+  always @(negedge clk) begin
+    #1;
+    if (checking && rst_n && dut.seq.busy_held !== dut.seq.busy) begin
+      if (!busy_missed)
+        $display("  %0.1f ns: busy_held is %b after a falling edge, busy is %b", $realtime,
+                 dut.seq.busy_held, dut.seq.busy);
+      busy_missed = 1'b1;
+    end
+  end
+
+  always @(dut.seq.gclk) begin
+    if (checking && rst_n && !en && !dut.seq.busy_held && !(inner_set | (|dut.seq.en_sync))) begin
+      if (!gate_missed)
+        $display("  %0.1f ns: gclk moved to %b with en low and every flop cleared", $realtime, dut.seq.gclk);
+      gate_missed = 1'b1;
+    end
+  end
+
   // Each output that differed from its expected value counts once a step
   task automatic finish_step(input string name);
     int count;
@@ -249,11 +289,12 @@ module licora_seq_tb;
     for (int i = 0; i < 6; i++)
       if (missed[i])
         count++;
-    count += int'(inner_missed) + int'(busy_missed);
+    count += int'(inner_missed) + int'(busy_missed) + int'(gate_missed);
     failures += count;
     missed       = '0;
     inner_missed = 1'b0;
     busy_missed  = 1'b0;
+    gate_missed  = 1'b0;
     if (count == 0)
       $display("%-52s timing as expected", name);
     else
