@@ -80,6 +80,58 @@ def test_flow_needs_both_reports(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Gating checks on the clock gate's enable
+# ------------------------------------------------------------------------------
+
+def test_gating_figures(tmp_path):
+    figures = flow_report.figures(flow_folder(tmp_path))
+    assert figures["gating_slack_ns"] == pytest.approx(0.375)
+    assert figures["gating_setup_slack_ns"] == pytest.approx(48.5)
+    assert figures["gating_hold_slack_ns"] == pytest.approx(0.375)
+    assert figures["gating_hold_slack_slow_ns"] == pytest.approx(0.875)
+    assert figures["gating_setup_slack_fast_ns"] == pytest.approx(49.25)
+
+
+@pytest.mark.parametrize("slow, fast", [(-0.25, 0.5), (0.5, -0.25)])
+def test_gating_takes_the_worst_corner(tmp_path, slow, fast):
+    text = (CASES / "flow_check.rpt").read_text()
+    text = text.replace("gating slow hold 0.8750", f"gating slow hold {slow}")
+    text = text.replace("gating fast hold 0.3750", f"gating fast hold {fast}")
+    figures = flow_report.figures(flow_folder(tmp_path, check=text))
+    assert figures["gating_hold_slack_ns"] == pytest.approx(-0.25)
+    assert figures["gating_slack_ns"] == pytest.approx(-0.25)
+    assert figures["hold_slack_ns"] == pytest.approx(0.0625)
+
+
+def test_gating_setup_miss_sets_the_figure(tmp_path):
+    text = (CASES / "flow_check.rpt").read_text().replace("gating fast setup 49.2500", "gating fast setup -1.5")
+    figures = flow_report.figures(flow_folder(tmp_path, check=text))
+    assert figures["gating_slack_ns"] == pytest.approx(-1.5)
+    assert figures["gating_setup_slack_ns"] == pytest.approx(-1.5)
+
+
+@pytest.mark.parametrize("change", [
+    ("gating fast hold 0.3750\n", ""),
+    ("gating slow setup 48.5000\n", ""),
+    ("gating slow hold 0.8750", "gating slow hold none"),
+    ("gating fast setup 49.2500", "gating typ setup 49.2500"),
+    ("gating slow hold 0.8750", "gating slow hold 0.8750\ngating slow hold 1.0"),
+    ("gating slow setup 48.5000", "gating slow recovery 48.5000"),
+])
+def test_gating_refuses_a_missing_or_garbled_line(tmp_path, change):
+    text = (CASES / "flow_check.rpt").read_text()
+    assert change[0] in text
+    with pytest.raises(flow_report.ReportError):
+        flow_report.figures(flow_folder(tmp_path, check=text.replace(*change)))
+
+
+def test_gating_report_without_checks_fails(tmp_path):
+    text = "\n".join(line for line in (CASES / "flow_check.rpt").read_text().splitlines() if not line.startswith("gating"))
+    flow_folder(tmp_path, check=text + "\n")
+    assert flow_report.main([str(tmp_path)]) == 1
+
+
+# ------------------------------------------------------------------------------
 # Routed netlist to SPICE
 # ------------------------------------------------------------------------------
 

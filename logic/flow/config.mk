@@ -22,6 +22,8 @@ export PLACE_DENSITY    = 0.60
 # Keep the clock gate before any step can rebuffer or remove it
 export PRE_FLOORPLAN_TCL = $(LICORA_ROOT)/logic/flow/keep.tcl
 export POST_PDN_TCL      = $(LICORA_ROOT)/logic/flow/supply.tcl
+export PRE_CTS_TCL       = $(LICORA_ROOT)/logic/flow/cts_start.tcl
+export POST_CTS_TCL      = $(LICORA_ROOT)/logic/flow/cts_end.tcl
 
 # Power-down leakage counts every cell, so the clock tree is built from the
 # smallest buffer and the ports are left unbuffered. The outputs drive the

@@ -12,6 +12,7 @@ ROUTE_LOG = Path("logs/ihp-sg13g2/licora_seq/base/5_2_route.log")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SLACK = re.compile(rf"^slack (\w+) (\w+) ({NUMBER})$")
+GATING = re.compile(rf"^gating (\w+) (\w+) ({NUMBER})$")
 CELL = re.compile(r"^cell (\w+) (\d+)$")
 VIOLATIONS = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$")
 
@@ -69,6 +70,25 @@ def worst_slack(slacks, check):
     return min(slacks[(corner, check)] for corner in CORNERS)
 
 
+def read_gating(text):
+    """Slack of the gating checks on the clock gate's enable at each corner."""
+    slacks = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("gating"):
+            match = GATING.match(line)
+            if not match or match[1] not in CORNERS or match[2] not in CHECKS:
+                raise ReportError(f"unreadable gating line: {line!r}")
+            key = (match[1], match[2])
+            if key in slacks:
+                raise ReportError(f"gating {key[0]} {key[1]} is reported twice")
+            slacks[key] = float(match[3])
+    missing = [f"{corner} {check}" for corner in CORNERS for check in CHECKS if (corner, check) not in slacks]
+    if missing:
+        raise ReportError(f"no gating check on the clock gate for {', '.join(missing)}")
+    return slacks
+
+
 # ------------------------------------------------------------------------------
 # Detailed route log
 # ------------------------------------------------------------------------------
@@ -107,6 +127,14 @@ def figures(folder):
     for corner in CORNERS:
         for check in CHECKS:
             result[f"{check}_slack_{corner}_ns"] = slacks[(corner, check)]
+
+    gating = read_gating(paths["check"].read_text())
+    result["gating_slack_ns"] = min(gating.values())
+    for check in CHECKS:
+        result[f"gating_{check}_slack_ns"] = worst_slack(gating, check)
+    for corner in CORNERS:
+        for check in CHECKS:
+            result[f"gating_{check}_slack_{corner}_ns"] = gating[(corner, check)]
     physical = ("sg13g2_fill", "sg13g2_decap")
     result["cells"] = sum(count for name, count in cells.items() if not name.startswith(physical))
     result["flops"] = sum(count for name, count in cells.items() if name.startswith("sg13g2_df"))

@@ -1,17 +1,26 @@
 # ==============================================================================
-# supply.tcl    Connect the kept clock gate to VDD and VSS
+# supply.tcl    Connect the kept cells to VDD and VSS
 # ==============================================================================
 
 # global_connect skips a dont_touch instance, which left the clock gate
 # without supply pins in the routed netlist. Lift the flag for the connection.
-set clock_gate [[ord::get_db_block] findInst clock_gate]
-$clock_gate setDoNotTouch 0
+set kept {}
+foreach inst [[ord::get_db_block] getInsts] {
+  if { [$inst isDoNotTouch] } {
+    lappend kept $inst
+    $inst setDoNotTouch 0
+  }
+}
+if { [llength $kept] != 2 } {
+  error "licora_seq: [llength $kept] cells are dont_touch, not the clock gate and the busy flop"
+}
 global_connect
-$clock_gate setDoNotTouch 1
-
-foreach pin {VDD VSS} {
-  set net [[$clock_gate findITerm $pin] getNet]
-  if { $net == "NULL" || [$net getName] != $pin } {
-    error "licora_seq: clock_gate/$pin is not on $pin"
+foreach inst $kept {
+  $inst setDoNotTouch 1
+  foreach pin {VDD VSS} {
+    set net [[$inst findITerm $pin] getNet]
+    if { $net == "NULL" || [$net getName] != $pin } {
+      error "licora_seq: [$inst getName]/$pin is not on $pin"
+    }
   }
 }
