@@ -294,6 +294,38 @@ def quiescent(folder):
     return figures
 
 
+FLOPS = ("sg13g2_df", "sg13g2_sdf")
+
+
+def routed_flops(deck, name="licora_seq"):
+    """Flops instanced in the subcircuit name of the deck that ngspice ran."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise MeasureError(f"{deck} is missing")
+    inside, found, flops = False, 0, 0
+    for number, line in enumerate(deck.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if inside:
+                raise MeasureError(f"{deck} line {number}: .subckt inside {name}")
+            inside = len(words) > 1 and words[1] == name
+            found += inside
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x"):
+            if len(words) < 3:
+                raise MeasureError(f"{deck} line {number}: unreadable instance")
+            flops += words[-1].startswith(FLOPS)
+    if found != 1 or inside:
+        raise MeasureError(f"{deck} holds {found} whole subcircuits {name}, not one")
+    if flops == 0:
+        raise MeasureError(f"{deck}: {name} holds no flop")
+    return flops
+
+
 def powerdown(folder):
     table = read_table(folder / "powerdown.dat")
     t = column(table, "time")
@@ -307,6 +339,115 @@ def powerdown(folder):
     figures["seq_ua"] = average(t, column(table, "i(vseq)"), start, stop) * 1e6
     inside = window(t, start, stop)
     figures["gclk_max_v"] = float(np.max(column(table, "v(xseq.gclk)")[inside]))
+
+    # signoff writes the deck it ran, the routed netlist inlined, as run.sp
+    figures["seq_flops"] = float(routed_flops(folder / "run.sp"))
+    return figures
+
+
+ENABLES = ("en_bias", "en_amp", "en_pass", "ss_run")
+
+
+def digital_events(t, y, vlogic):
+    """Full rises, full falls and partial swings of a logic signal.
+
+    A swing that leaves the lower or upper third of the supply and comes back
+    without crossing the other third is a partial swing (a glitch). Returns the
+    starting level and lists of times: rises and falls at half the supply, and
+    the peaks of partial swings.
+    """
+    low, high = vlogic / 3, 2 * vlogic / 3
+    if low < y[0] < high:
+        raise MeasureError(f"the signal starts between the logic levels ({y[0]:.3g} V)")
+    initial = level = bool(y[0] >= high)
+    rises, falls, partials = [], [], []
+    start = 0
+    for k in range(1, len(y)):
+        inside = low < y[k] < high
+        if inside and start == 0:
+            start = k
+        if not inside:
+            if (y[k] >= high) != level:
+                first = start - 1 if start else k - 1
+                edge = crossing(t[first:k + 1], y[first:k + 1], vlogic / 2, rising=not level)
+                (falls if level else rises).append(edge)
+                level = not level
+            elif start:
+                partials.append(float(t[start]))
+            start = 0
+    return initial, rises, falls, partials
+
+
+def clock_edges(t, clock, vlogic):
+    edges = []
+    below = clock < vlogic / 2
+    for k in np.flatnonzero(below[:-1] & ~below[1:]):
+        edges.append(float(t[k] + (vlogic / 2 - clock[k]) * (t[k + 1] - t[k]) / (clock[k + 1] - clock[k])))
+    return np.array(edges)
+
+
+def sequence_faults(t, edges, t_en, enables, vlogic, start):
+    """Reasons why the enables are not one clean sequence after en, empty if they are.
+
+    Each enable must start low, rise exactly once with no glitch, and follow a
+    clock edge closely. en_bias must come two to four clock edges after en (the
+    synchroniser's edges, with a shortened first pulse or a resolution time of
+    a clock), and each later enable exactly one clock after the one before.
+    """
+    period = float(np.median(np.diff(edges)))
+    inside = t >= start
+    faults, edge_numbers = [], []
+    for name, y in zip(ENABLES, enables):
+        level, rises, falls, partials = digital_events(t[inside], y[inside], vlogic)
+        if level or falls or partials or len(rises) != 1:
+            faults.append(f"{name} starts {'high' if level else 'low'} and has {len(rises)} rises, "
+                          f"{len(falls)} falls and {len(partials)} glitches")
+            continue
+        rise = rises[0]
+        before = edges[edges <= rise]
+        if before.size == 0 or rise - before[-1] > 0.3 * period:
+            faults.append(f"{name} rises at {rise * 1e9:.1f} ns, not just after a clock edge")
+            continue
+        edge_numbers.append(int(np.count_nonzero((edges > t_en) & (edges <= rise))))
+    if faults:
+        return faults, None
+    bias = edge_numbers[0]
+    if not 2 <= bias <= 4:
+        faults.append(f"en_bias comes {bias} clock edges after en, not 2 to 4")
+    steps = np.diff(edge_numbers)
+    if np.any(steps != 1):
+        faults.append(f"the enables come {', '.join(str(step) for step in steps)} clocks apart, not 1")
+    if np.count_nonzero(edges > t_en) < edge_numbers[-1] + 2:
+        faults.append("the run ends less than two clocks after ss_run")
+    return faults, bias
+
+
+def sequence_phases(folder):
+    table = read_table(folder / "sequence_phases.dat")
+    t = column(table, "time")
+    vlogic = float(np.max(column(table, "v(vlogic)")))
+    edges = clock_edges(t, column(table, "v(clk)"), vlogic)
+    released = crossing(t, column(table, "v(rst_n)"), vlogic / 2)
+    t_en = crossing(t, column(table, "v(en)"), vlogic / 2)
+    if released is None or t_en is None or t_en < released:
+        raise MeasureError("rst_n and en do not rise in turn")
+    if edges.size < 8:
+        raise MeasureError(f"the clock has {edges.size} rising edges, too few for a sequence")
+
+    # From a clock after the reset is released
+    start = released + float(np.median(np.diff(edges)))
+    enables = [column(table, f"v({name})") for name in ENABLES]
+    faults, bias = sequence_faults(t, edges, t_en, enables, vlogic, start)
+    for fault in faults:
+        print(f"measure.py sequence_phases: {fault}", file=sys.stderr)
+
+    idle = (t >= start) & (t < t_en)
+    before = edges[edges < t_en]
+    figures = {"partial_sequences": float(len(faults) > 0),
+               "en_phase_ns": (t_en - before[-1]) * 1e9 if before.size else math.nan,
+               "idle_gclk_max_v": float(np.max(column(table, "v(xseq.gclk)")[idle]))}
+    if bias is not None:
+        figures["bias_clocks"] = float(bias)
     return figures
 
 
@@ -409,6 +550,8 @@ def powerup(folder):
 
 BENCHES = {function.__name__: function for function in (wakeup, short, quiescent, powerdown, powerup, stability, line, psrr, load_step,
                                                        fast_load, fast_line, fast_wake)}
+
+BENCHES["sequence_phases"] = sequence_phases
 
 
 def main(arguments):

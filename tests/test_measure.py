@@ -233,7 +233,12 @@ def test_quiescent_bench(tmp_path):
     assert figures["iq_ua"] == pytest.approx(40.0, rel=1e-3)
 
 
+def powerdown_deck(tmp_path):
+    (tmp_path / "run.sp").write_text((CASES / "powerdown_run.sp").read_text())
+
+
 def test_powerdown_bench(tmp_path):
+    powerdown_deck(tmp_path)
     t = np.linspace(0, 20e-6, 201)
     write_table(tmp_path / "powerdown.dat", {"time": t, "i(vvin)": np.full_like(t, -0.3e-6),
                                              "i(vvlogic)": np.full_like(t, -0.2e-6), "i(vvref)": np.full_like(t, -1e-9),
@@ -241,10 +246,12 @@ def test_powerdown_bench(tmp_path):
     figures = measure.powerdown(tmp_path)
     assert figures["ipd_ua"] == pytest.approx(0.501)
     assert figures["seq_ua"] == pytest.approx(0.15)
+    assert figures["seq_flops"] == 3
 
 
 def test_powerdown_bench_averages_the_sequencer_pulses_over_the_last_5_us(tmp_path):
     # 1 uA pulses of 10 ns each 100 ns give 0.1 uA, but only after 15 us
+    powerdown_deck(tmp_path)
     t = np.linspace(0, 20e-6, 20001)
     pulses = np.where((t >= 15e-6) & ((t % 100e-9) < 10e-9), 1e-6, 0.0)
     write_table(tmp_path / "powerdown.dat", {"time": t, "i(vvin)": np.zeros_like(t), "i(vvlogic)": -pulses,
@@ -257,11 +264,51 @@ def test_powerdown_bench_averages_the_sequencer_pulses_over_the_last_5_us(tmp_pa
 
 
 def test_powerdown_bench_needs_the_sequencer_current(tmp_path):
+    powerdown_deck(tmp_path)
     t = np.linspace(0, 20e-6, 201)
     write_table(tmp_path / "powerdown.dat", {"time": t, "i(vvin)": np.full_like(t, -0.3e-6),
                                              "i(vvlogic)": np.full_like(t, -0.2e-6), "i(vvref)": np.full_like(t, -1e-9)})
     with pytest.raises(measure.MeasureError):
         measure.powerdown(tmp_path)
+
+
+def test_powerdown_bench_needs_the_deck_it_ran(tmp_path):
+    t = np.linspace(0, 20e-6, 201)
+    write_table(tmp_path / "powerdown.dat", {"time": t, "i(vvin)": np.zeros_like(t), "i(vvlogic)": np.zeros_like(t),
+                                             "i(vvref)": np.zeros_like(t), "i(vseq)": np.zeros_like(t),
+                                             "v(xseq.gclk)": np.zeros_like(t)})
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.powerdown(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Flops of the routed sequencer
+# ------------------------------------------------------------------------------
+
+def test_routed_flops_counts_only_the_sequencer():
+    assert measure.routed_flops(CASES / "powerdown_run.sp") == 3
+
+
+@pytest.mark.parametrize("change", [
+    (".subckt licora_seq ", ".subckt licora_core "),
+    (".ends\n\nxseq", "\nxseq"),
+    ("Xclock_gate gclk", ".subckt licora_seq a b\n.ends\nXclock_gate gclk"),
+    ("Xclkbuf_0_gclk clknet gclk VDD VSS sg13g2_buf_1", ".subckt inner a\n.ends"),
+])
+def test_routed_flops_refuses_a_garbled_deck(tmp_path, change):
+    text = (CASES / "powerdown_run.sp").read_text()
+    assert change[0] in text
+    (tmp_path / "run.sp").write_text(text.replace(*change, 1))
+    with pytest.raises(measure.MeasureError):
+        measure.routed_flops(tmp_path / "run.sp")
+
+
+def test_routed_flops_refuses_a_sequencer_without_flops(tmp_path):
+    text = "\n".join(line for line in (CASES / "powerdown_run.sp").read_text().splitlines()
+                     if not line.endswith(("sg13g2_dfrbpq_1", "sg13g2_dfrbp_1")) or "elsewhere" in line)
+    (tmp_path / "run.sp").write_text(text + "\n")
+    with pytest.raises(measure.MeasureError, match="no flop"):
+        measure.routed_flops(tmp_path / "run.sp")
 
 
 @pytest.mark.parametrize("order", [(0.05, 0.2), (0.2, 0.05)])
@@ -470,3 +517,79 @@ def test_fast_wake_bench_without_enable_fails(tmp_path):
                                              "v(vlogic)": np.full_like(t, 1.2)})
     with pytest.raises(measure.MeasureError, match="en never rose"):
         measure.fast_wake(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Sequencer enables against the phase of en
+# ------------------------------------------------------------------------------
+
+SEQUENCE = {"en_bias": 951e-9, "en_amp": 1051e-9, "en_pass": 1151e-9, "ss_run": 1251e-9}
+
+
+def phase_case(tmp_path, rises=None, extra=None, t_en=752e-9):
+    """Clock edges at 50 ns + k x 100 ns, en at t_en and each enable a step at its rise."""
+    rises = SEQUENCE | (rises or {})
+    t = np.arange(0, 2e-6, 0.25e-9)
+    vlogic = 1.2
+    columns = {"time": t, "v(vlogic)": np.full_like(t, vlogic),
+               "v(clk)": np.where((t >= 50e-9) & (((t - 50e-9) % 100e-9) < 50e-9), vlogic, 0.0),
+               "v(rst_n)": np.where(t > 0.4e-6, vlogic, 0.0), "v(en)": np.where(t > t_en, vlogic, 0.0)}
+    for name, rise in rises.items():
+        columns[f"v({name})"] = np.where(t > rise, vlogic, 0.0) if rise is not None else np.zeros_like(t)
+    for name, (start, stop, level) in (extra or {}).items():
+        columns[f"v({name})"] = np.where((t > start) & (t < stop), level, columns[f"v({name})"])
+    columns["v(xseq.gclk)"] = np.zeros_like(t)
+    write_table(tmp_path / "sequence_phases.dat", columns)
+    return measure.sequence_phases(tmp_path)
+
+
+def test_sequence_in_order_is_whole(tmp_path):
+    figures = phase_case(tmp_path)
+    assert figures["partial_sequences"] == 0
+    assert figures["bias_clocks"] == 2
+    assert figures["en_phase_ns"] == pytest.approx(2.0, abs=0.3)
+    assert figures["idle_gclk_max_v"] == 0
+
+
+def test_sequence_from_en_while_clk_is_low(tmp_path):
+    figures = phase_case(tmp_path, {name: rise + 100e-9 for name, rise in SEQUENCE.items()}, t_en=820e-9)
+    assert figures["partial_sequences"] == 0
+    assert figures["bias_clocks"] == 3
+
+
+@pytest.mark.parametrize("rises, extra", [
+    ({"en_amp": 1151e-9, "en_pass": 1051e-9}, None),
+    ({"en_bias": 1051e-9, "en_amp": 951e-9}, None),
+    ({"en_pass": None}, None),
+    ({"ss_run": None}, None),
+    ({"en_pass": 1251e-9, "ss_run": 1351e-9}, None),
+    ({name: rise + 300e-9 for name, rise in SEQUENCE.items()}, None),
+    ({"en_bias": 990e-9}, None),
+    (None, {"en_pass": (600e-9, 603e-9, 1.2)}),
+    (None, {"en_amp": (600e-9, 605e-9, 0.6)}),
+    (None, {"en_bias": (1500e-9, 1502e-9, 0.5)}),
+])
+def test_sequence_faults_make_it_partial(tmp_path, rises, extra):
+    assert phase_case(tmp_path, rises, extra)["partial_sequences"] == 1
+
+
+def test_sequence_enable_two_clocks_before_en_is_partial(tmp_path):
+    assert phase_case(tmp_path, {"en_bias": 551e-9})["partial_sequences"] == 1
+
+
+def test_sequence_needs_the_whole_file(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.sequence_phases(tmp_path)
+    (tmp_path / "sequence_phases.dat").write_text((CASES / "garbled.dat").read_text())
+    with pytest.raises(measure.MeasureError):
+        measure.sequence_phases(tmp_path)
+
+
+def test_sequence_needs_en_and_the_gated_clock(tmp_path):
+    with pytest.raises(measure.MeasureError, match="do not rise"):
+        phase_case(tmp_path, t_en=3e-6)
+    t = np.linspace(0, 2e-6, 101)
+    write_table(tmp_path / "sequence_phases.dat", {"time": t, "v(vlogic)": np.full_like(t, 1.2), "v(clk)": t * 0,
+                                                   "v(rst_n)": t * 0, "v(en)": t * 0})
+    with pytest.raises(measure.MeasureError):
+        measure.sequence_phases(tmp_path)
