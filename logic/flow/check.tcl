@@ -98,8 +98,12 @@ set busy_name [$busy_flop getName]
 set busy_clock_pin [get_pins "$busy_name/CLK"]
 set busy_data_pin [get_pins "$busy_name/D"]
 
-# Latency from the capture clock of busy's own paths, which is early for
-# setup and late for hold
+# The edge that clocks the busy flop, and its latency from the capture clock
+# of busy's own paths, which is early for setup and late for hold
+set clk_period [get_property [get_clocks clk] period]
+set busy_edge [[find_timing_paths -to $busy_data_pin -path_delay max -corner slow] target_clk_edge]
+set busy_rise [expr {fmod([$busy_edge time] * 1e9, $clk_period)}]
+puts "busy_edge [format %.4f $busy_rise] [$busy_edge transition]"
 foreach corner {slow fast} {
   set early($corner) [expr {[[find_timing_paths -to $busy_data_pin -path_delay max -corner $corner] target_clk_delay] * 1e9}]
   set late($corner) [expr {[[find_timing_paths -to $busy_data_pin -path_delay min -corner $corner] target_clk_delay] * 1e9}]
@@ -107,14 +111,13 @@ foreach corner {slow fast} {
 set slew(slow) [get_property $busy_clock_pin slew_max_rise]
 set slew(fast) [get_property $busy_clock_pin slew_min_rise]
 
-set clk_period [get_property [get_clocks clk] period]
 $busy_flop setDoNotTouch 0
 set busy_clock_net [odb::dbNet_create $block busy_clock]
 [odb::dbBTerm_create $busy_clock_net busy_clock] setIoType INPUT
 set clock_iterm [$busy_flop findITerm CLK]
 $clock_iterm disconnect
 $clock_iterm connect $busy_clock_net
-create_clock -name busy_clock -period $clk_period -waveform [list [expr {$clk_period / 2}] $clk_period] [get_ports busy_clock]
+create_clock -name busy_clock -period $clk_period -waveform [list $busy_rise [expr {$busy_rise + $clk_period / 2}]] [get_ports busy_clock]
 set_propagated_clock [get_clocks busy_clock]
 
 set gate_pin [get_pins clock_gate/A]
