@@ -417,8 +417,6 @@ def sequence_faults(t, edges, t_en, enables, vlogic, start):
     steps = np.diff(edge_numbers)
     if np.any(steps != 1):
         faults.append(f"the enables come {', '.join(str(step) for step in steps)} clocks apart, not 1")
-    if np.count_nonzero(edges > t_en) < edge_numbers[-1] + 2:
-        faults.append("the run ends less than two clocks after ss_run")
     return faults, bias
 
 
@@ -431,8 +429,11 @@ def sequence_phases(folder):
     t_en = crossing(t, column(table, "v(en)"), vlogic / 2)
     if released is None or t_en is None or t_en < released:
         raise MeasureError("rst_n and en do not rise in turn")
-    if edges.size < 8:
-        raise MeasureError(f"the clock has {edges.size} rising edges, too few for a sequence")
+    # en_bias comes at the fourth edge after en at the latest and ss_run three
+    # edges later, and two more show that the enables stay
+    after = int(np.count_nonzero(edges > t_en))
+    if after < 9:
+        raise MeasureError(f"the run ends {after} clock edges after en, too early for a whole sequence")
 
     # From a clock after the reset is released
     start = released + float(np.median(np.diff(edges)))

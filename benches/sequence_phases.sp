@@ -14,8 +14,7 @@
 .param t_ramp=0.2u t_rst=0.4u phase=25n ibias_on=0
 .param t_en={750n+phase}
 
-* VLOGIC decoupling. Without it the run stopped at typ on a falling clock
-* edge, with the timestep too small at node vlogic.
+* VLOGIC decoupling
 cvlogic vlogic 0 100p
 
 * pg stays low, so ready and the counts stay idle
@@ -47,7 +46,9 @@ cw_timeout timeout 0 10f
 set wr_singlescale
 set wr_vecnames
 save v(vlogic) v(clk) v(rst_n) v(en) v(en_bias) v(en_amp) v(en_pass) v(ss_run) v(xseq.gclk)
-tran 0.2n 2u 0 1n
+* With a step of up to 1 ns the runs stopped at clock edges with the timestep
+* too small at node vlogic, at every corner, so the step is held to 0.2 ns.
+tran 0.1n 2u 0 0.2n
 wrdata sequence_phases.dat v(vlogic) v(clk) v(rst_n) v(en) v(en_bias) v(en_amp) v(en_pass) v(ss_run) v(xseq.gclk)
 .endc
 

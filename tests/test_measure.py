@@ -577,6 +577,11 @@ def test_sequence_enable_two_clocks_before_en_is_partial(tmp_path):
     assert phase_case(tmp_path, {"en_bias": 551e-9})["partial_sequences"] == 1
 
 
+def test_sequence_run_that_stopped_early_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="too early"):
+        phase_case(tmp_path, t_en=1.3e-6)
+
+
 def test_sequence_needs_the_whole_file(tmp_path):
     with pytest.raises(measure.MeasureError, match="missing"):
         measure.sequence_phases(tmp_path)
