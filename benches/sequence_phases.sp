@@ -46,8 +46,10 @@ cw_timeout timeout 0 10f
 set wr_singlescale
 set wr_vecnames
 save v(vlogic) v(clk) v(rst_n) v(en) v(en_bias) v(en_amp) v(en_pass) v(ss_run) v(xseq.gclk)
-* With a step of up to 1 ns the runs stopped at clock edges with the timestep
-* too small at node vlogic, at every corner, so the step is held to 0.2 ns.
+* Gear integration stopped at clock edges with the timestep too small at node
+* vlogic, at every corner with a step of up to 1 ns and in one run of 15 with
+* 0.2 ns, so this deck integrates by the trapezoidal rule with 0.2 ns.
+.option method=trap
 tran 0.1n 2u 0 0.2n
 wrdata sequence_phases.dat v(vlogic) v(clk) v(rst_n) v(en) v(en_bias) v(en_amp) v(en_pass) v(ss_run) v(xseq.gclk)
 .endc
