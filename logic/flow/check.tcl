@@ -108,6 +108,8 @@ foreach corner {slow fast} {
   set early($corner) [expr {[[find_timing_paths -to $busy_data_pin -path_delay max -corner $corner] target_clk_delay] * 1e9}]
   set late($corner) [expr {[[find_timing_paths -to $busy_data_pin -path_delay min -corner $corner] target_clk_delay] * 1e9}]
 }
+
+# The timer gives the slew over both corners, the slow one's as the largest
 set slew(slow) [get_property $busy_clock_pin slew_max_rise]
 set slew(fast) [get_property $busy_clock_pin slew_min_rise]
 
