@@ -249,9 +249,15 @@ def wakeup(folder):
     start_gate = crossing(t, -gate, -(gate[t < t_ss][-1] - 0.5), t_ss)
     if start_gate is not None:
         figures["gate_travel_us"] = (start_gate - t_ss) * 1e6
+    # A sequencer that runs asserts ready or timeout within 64 clocks of
+    # en_bias. Neither means it never left its unknown state, and a timeout
+    # of 0 would then pass for a good wake-up.
     ready = crossing(t, column(table, "v(ready)"), vlogic / 2, t_en)
+    timed_out = float(np.max(column(table, "v(timeout)")) > vlogic / 2)
+    if ready is None and not timed_out:
+        raise MeasureError("neither ready nor timeout rose after en")
     figures["ready_us"] = math.nan if ready is None else (ready - t_en) * 1e6
-    figures["timeout"] = float(np.max(column(table, "v(timeout)")) > vlogic / 2)
+    figures["timeout"] = timed_out
     return figures
 
 

@@ -9,8 +9,16 @@
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/licora_seq.vvp"]
 .model seq_out dac_bridge(out_low=0 out_high={vlogic} t_rise=100p t_fall=100p)
 
+* Icarus under d_cosim takes an input's value at time zero without an event,
+* so flops whose asynchronous clear is low from the start are never cleared
+* and stay unknown. A 10 ns pulse ORed into the bridged rst_n gives the clear
+* a falling edge while VLOGIC is still ramping.
+.model seq_or d_or(rise_delay=10p fall_delay=10p)
+vpor por 0 pwl(0 1 10n 1 11n 0)
 aseq_in  [clk rst_n en pg] [d_clk d_rst_n d_en d_pg] seq_in
-aseq     [d_clk d_rst_n d_en d_pg] [d_en_bias d_en_amp d_en_pass d_ss_run d_ready d_timeout] seq_rtl
+apor     [por] [d_por] seq_in
+aseq_rst [d_rst_n d_por] d_rst_seq seq_or
+aseq     [d_clk d_rst_seq d_en d_pg] [d_en_bias d_en_amp d_en_pass d_ss_run d_ready d_timeout] seq_rtl
 aseq_out [d_en_bias d_en_amp d_en_pass d_ss_run d_ready d_timeout] [q_en_bias q_en_amp q_en_pass q_ss_run ready timeout] seq_out
 
 * output buffers

@@ -207,6 +207,18 @@ def test_wakeup_bench(tmp_path):
     assert figures["gate_travel_us"] == pytest.approx(0.25, rel=1e-2)
 
 
+def test_wakeup_bench_with_a_silent_sequencer_fails(tmp_path):
+    t = np.linspace(0, 13e-6, 13001)
+    rise = np.where(t > 3.5e-6, 1.2, 0.0)
+    write_table(tmp_path / "wakeup.dat", {
+        "time": t, "v(vout)": rise, "v(en)": np.where(t > 3e-6, 1.2, 0.0), "v(vlogic)": np.full_like(t, 1.2),
+        "v(ss_run)": rise, "v(ready)": np.zeros_like(t), "v(timeout)": np.zeros_like(t),
+        "v(xdut.xcore.vref_ss)": rise / 2, "v(en_bias)": np.where(t > 3.1e-6, 1.2, 0.0),
+        "v(xdut.xcore.nbias)": np.where(t > 3.1e-6, 0.7, 0.0), "v(xdut.xcore.gate)": 2.5 - rise})
+    with pytest.raises(measure.MeasureError, match="neither ready nor timeout"):
+        measure.wakeup(tmp_path)
+
+
 def test_short_bench(tmp_path):
     t = np.linspace(0, 19e-6, 19001)
     onset, release = 10e-6, 15e-6
