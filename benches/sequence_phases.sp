@@ -48,9 +48,11 @@ set wr_vecnames
 save v(vlogic) v(clk) v(rst_n) v(en) v(en_bias) v(en_amp) v(en_pass) v(ss_run) v(xseq.gclk)
 * Gear integration stopped at clock edges with the timestep too small at node
 * vlogic, at every corner with a step of up to 1 ns and in one run of 15 with
-* 0.2 ns, so this deck integrates by the trapezoidal rule with 0.2 ns.
-.option method=trap
-tran 0.1n 2u 0 0.2n
+* 0.2 ns, so this deck integrates by the trapezoidal rule. That still stopped
+* at fast_hot with en at 5, 48 and 52 ns with 0.2 ns, so the step is held to
+* 0.1 ns and every node gets 1 TOhm to ground, as the analog decks get 100 GOhm.
+.option method=trap rshunt=1e12
+tran 0.1n 2u 0 0.1n
 wrdata sequence_phases.dat v(vlogic) v(clk) v(rst_n) v(en) v(en_bias) v(en_amp) v(en_pass) v(ss_run) v(xseq.gclk)
 .endc
 
