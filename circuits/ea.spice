@@ -129,11 +129,9 @@ xup_bleed     up_pgate    bias_p      vin         vin         sg13_hv_pmos w=2u 
 * without loading rc_in beyond Cs.
 
 * input bias
-xrc_refsrc    rc_refd     bias_p      vin         vin         sg13_hv_pmos w=2.15u l=2u    ng=1  $ 0.27 of the PMOS unit, 0.27 uA
-xrc_refd      rc_refd     rc_refd     gnd         gnd         sg13_hv_nmos w=10u   l=2u    ng=1  $ weak inversion, so its copy stays saturated with rc_bias at 0.15 V (slow_cold, 1.6 V)
-xrc_ref       rc_bias     rc_refd     gnd         gnd         sg13_hv_nmos w=10u   l=2u    ng=1  $ unity copy
-xrc_btop      rc_bmid     rc_bmid     vin         vin         sg13_hv_pmos w=8u    l=1u    ng=1  $ a twelfth of xrc_pdiode, so the input stack carries twelve times the reference
-xrc_bbot      rc_bias     rc_bias     rc_bmid     rc_bmid     sg13_hv_pmos w=8u    l=1u    ng=1  $ a twelfth of xrc_cg
+xrc_ref       rc_bias     bias_sink   gnd         gnd         sg13_hv_nmos w=2.64u l=4u    ng=1  $ 0.44 uA at the sink diode's density, low enough in Vdsat to stay saturated with rc_bias at 0.15 V (slow_cold, 1.6 V)
+xrc_btop      rc_bmid     rc_bmid     vin         vin         sg13_hv_pmos w=12u   l=1u    ng=1  $ an eighth of xrc_pdiode, so the input stack carries eight times the reference
+xrc_bbot      rc_bias     rc_bias     rc_bmid     rc_bmid     sg13_hv_pmos w=12u   l=1u    ng=1  $ an eighth of xrc_cg
 xrc_bias_byp  vin         rc_bias                             cap_cmim     w=25.8u l=25.8u       $ 1 pF, rc_bias follows VIN above the stack's pole and through a 1 us fall
 xrc_off       rc_bias     bias_on     vin         vin         sg13_hv_pmos w=1u    l=0.5u  ng=1  $ switch, holds the common gate off; L 0.5 um for a VIN gate
 
