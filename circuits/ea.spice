@@ -129,9 +129,11 @@ xup_bleed     up_pgate    bias_p      vin         vin         sg13_hv_pmos w=2u 
 * without loading rc_in beyond Cs.
 
 * input bias
-xrc_ref       rc_bias     bias_sink   gnd         gnd         sg13_hv_nmos w=2.64u l=4u    ng=1  $ 0.44 uA at the sink diode's density, low enough in Vdsat to stay saturated with rc_bias at 0.15 V (slow_cold, 1.6 V)
-xrc_btop      rc_bmid     rc_bmid     vin         vin         sg13_hv_pmos w=12u   l=1u    ng=1  $ an eighth of xrc_pdiode, so the input stack carries eight times the reference
-xrc_bbot      rc_bias     rc_bias     rc_bmid     rc_bmid     sg13_hv_pmos w=12u   l=1u    ng=1  $ an eighth of xrc_cg
+xrc_refsrc    rc_refd     bias_p      vin         vin         sg13_hv_pmos w=2.15u l=2u    ng=1  $ 0.27 of the PMOS unit, 0.27 uA
+xrc_refd      rc_refd     rc_refd     gnd         gnd         sg13_hv_nmos w=10u   l=2u    ng=1  $ weak inversion, so its copy stays saturated with rc_bias at 0.15 V (slow_cold, 1.6 V)
+xrc_ref       rc_bias     rc_refd     gnd         gnd         sg13_hv_nmos w=10u   l=2u    ng=1  $ unity copy
+xrc_btop      rc_bmid     rc_bmid     vin         vin         sg13_hv_pmos w=8u    l=1u    ng=1  $ a twelfth of xrc_pdiode, so the input stack carries twelve times the reference
+xrc_bbot      rc_bias     rc_bias     rc_bmid     rc_bmid     sg13_hv_pmos w=8u    l=1u    ng=1  $ a twelfth of xrc_cg
 xrc_bias_byp  vin         rc_bias                             cap_cmim     w=25.8u l=25.8u       $ 1 pF, rc_bias follows VIN above the stack's pole and through a 1 us fall
 xrc_off       rc_bias     bias_on     vin         vin         sg13_hv_pmos w=1u    l=0.5u  ng=1  $ switch, holds the common gate off; L 0.5 um for a VIN gate
 
@@ -157,36 +159,14 @@ xrc_up_off    rc_in       bias_on     vin         vin         sg13_hv_pmos w=1u 
 
 * push
 xrc_push      rc_push     rc_in       vin         vin         sg13_hv_pmos w=96u   l=1u    ng=12  $ unity copy of the diode
-xrc_push_cas  out         rc_pcg      rc_push     vin         sg13_hv_pmos w=33u   l=0.5u  ng=3  $ weak inversion cascode, holds the push current flat as the gate moves
+xrc_push_cas  out         bias_pcas   rc_push     vin         sg13_hv_pmos w=33u   l=0.5u  ng=3  $ weak inversion cascode, holds the push current flat as the gate moves
 
 * pull
 xrc_dn_cas    rc_cgd      bias_ncas   rc_dnc      gnd         sg13_hv_nmos w=10u   l=0.6u  ng=1  $ same as xrc_pull_cas, so the diode sees the pull device's drain
 xrc_dndiode   rc_dnc      rc_cgd      gnd         gnd         sg13_hv_nmos w=256u  l=2u    ng=32  $ weak inversion at the fold sinks' density; area for 2.3% match
 xrc_pull      rc_pull     rc_cgd      gnd         gnd         sg13_hv_nmos w=256u  l=2u    ng=32  $ unity copy of the diode
-xrc_pull_cas  out         rc_ncg      rc_pull     gnd         sg13_hv_nmos w=10u   l=0.6u  ng=1  $ weak inversion cascode, density of the fold cascodes
+xrc_pull_cas  out         bias_ncas   rc_pull     gnd         sg13_hv_nmos w=10u   l=0.6u  ng=1  $ weak inversion cascode, density of the fold cascodes
 xrc_dn_off    rc_cgd      amp_off     gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
-
-* output enable
-* The stage's bias settles for about 1.5 us after amp_on, and its input node
-* drifts with it, which the stage would read as a falling VIN and pull the gate
-* through the soft-start. The outputs are therefore held off until a 0.3 pF
-* node, precharged to VIN while amp_on is low, has been drained by a 0.2 uA
-* sink past the inverter's threshold, 1.2 to 2.5 us after amp_on. The
-* switches sit on the output cascodes' gates, which carry no current, so
-* nothing enters the path to the pass gate.
-xrc_dly_pre   rc_dly      amp_on      vin         vin         sg13_hv_pmos w=1u    l=0.5u  ng=1  $ switch; L 0.5 um for a VIN gate
-xrc_dly_cap   rc_dly      gnd                                 cap_cmim     w=14.1u l=14.1u       $ 0.3 pF
-xrc_dly_sink  rc_dly      nbias       gnd         gnd         sg13_hv_nmos w=0.4u  l=4u    ng=1  $ a fifth of the nbias unit, 0.2 uA
-xrc_en_p      rc_en       rc_dly      vin         vin         sg13_hv_pmos w=1u    l=0.5u  ng=1  $ minimum inverter
-xrc_en_n      rc_en       rc_dly      gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ minimum inverter; L 0.6 um for a VIN gate
-xrc_enb_p     rc_en_b     rc_en       vin         vin         sg13_hv_pmos w=1u    l=0.5u  ng=1  $ minimum inverter
-xrc_enb_n     rc_en_b     rc_en       gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ minimum inverter; L 0.6 um for a VIN gate
-xrc_pcg_p     rc_pcg      rc_en_b     bias_pcas   vin         sg13_hv_pmos w=1u    l=0.5u  ng=1  $ transmission gate from bias_pcas to the push cascode
-xrc_pcg_n     rc_pcg      rc_en       bias_pcas   gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ its NMOS half, for bias_pcas near 0.6 V at 1.6 V; L 0.6 um for a VIN gate
-xrc_pcg_off   rc_pcg      rc_en       vin         vin         sg13_hv_pmos w=1u    l=0.5u  ng=1  $ holds the push cascode off; L 0.5 um for a VIN gate
-xrc_ncg_n     rc_ncg      rc_en       bias_ncas   gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ transmission gate from bias_ncas to the pull cascode; L 0.6 um for a VIN gate
-xrc_ncg_p     rc_ncg      rc_en_b     bias_ncas   vin         sg13_hv_pmos w=1u    l=0.5u  ng=1  $ its PMOS half, since bias_ncas near 0.95 V at 1.6 V leaves the NMOS at threshold
-xrc_ncg_off   rc_ncg      rc_en_b     gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ holds the pull cascode off; L 0.6 um for a VIN gate
 
 * ------------------------------------------------------------------------------
 * Output shunt
