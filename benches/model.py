@@ -211,6 +211,44 @@ def fit_ea(table):
     return figures
 
 
+def fit_stage(table):
+    """Settling of the ripple-cancellation stage's input after amp_on.
+
+    Cs is drained to ground until amp_on, and the diode then lifts rc_in to a
+    peak, from which it falls to its final level as the stage's bias settles.
+    The stage reads that fall as a falling VIN and pulls the gate by Cs times
+    its rate. The rise before the peak falls within the gate's fitted travel.
+    """
+    t = column(table, "time")
+    vin = float(np.median(column(table, "v(vin)")))
+    rc_in = column(table, "v(xea_a.rc_in)")
+    amp_edge = must(crossing(t, column(table, "v(amp_on)"), vin / 2), "amp_on rising")
+    end = float(t[-1])
+    if end - amp_edge < 3e-6:
+        raise MeasureError("the run ends less than 3 us after amp_on")
+    after = np.flatnonzero(t >= amp_edge)
+    peak_k = after[int(np.argmax(rc_in[after]))]
+    t_peak, v_peak = float(t[peak_k]), float(rc_in[peak_k])
+    final = average(t, rc_in, end - 0.3e-6, end)
+    if v_peak - float(np.interp(amp_edge, t, rc_in)) < 0.5:
+        raise MeasureError("the stage's input does not rise from its drained level after amp_on")
+    if end - t_peak < 1.5e-6:
+        raise MeasureError("the stage's input peaks less than 1.5 us before the end of the run")
+    drift = v_peak - final
+    if drift < 1e-3:
+        raise MeasureError(f"the stage's input falls only {drift * 1e3:.3g} mV after its peak")
+    decayed = must(crossing(t, rc_in, final + drift * math.exp(-1), t_peak, rising=False),
+                   "the stage's input at 1/e of its drift")
+    return {"t_rc": t_peak - amp_edge, "v_rc": drift, "tau_rc": decayed - t_peak}
+
+
+def fit_ea_deck(table):
+    """Every figure of the amplifier deck: the amplifier's and the stage's."""
+    figures = fit_ea(table)
+    figures.update(fit_stage(table))
+    return figures
+
+
 def fit_window(table):
     """Thresholds as offsets of each tap from VREF, and the delays on a 20 mV step."""
     t = column(table, "time")
@@ -253,6 +291,9 @@ PARAMETERS = {
     "t_dead":       ("t_dead_us", 1e6),
     "t_travel":     ("t_travel_us", 1e6),
     "v_on":         ("v_on_v", 1.0),
+    "t_rc":         ("t_rc_us", 1e6),
+    "v_rc":         ("v_rc_mv", 1e3),
+    "tau_rc":       ("tau_rc_us", 1e6),
     "tau_ss":       ("tau_ss_us", 1e6),
     "ilim":         ("ilim_ma", 1e3),
     "t_bias":       ("t_bias_us", 1e6),
@@ -310,7 +351,7 @@ def block_runs():
     return [
         ("wakeup", ROOT / "benches/wakeup.sp", lambda run, log: measure.wakeup(run)),
         ("loop", ROOT / "benches/model/loop.sp", lambda run, log: fit_loop(read_table(run / "loop.dat"))),
-        ("ea", ROOT / "benches/model/ea.sp", lambda run, log: fit_ea(read_table(run / "ea.dat"))),
+        ("ea", ROOT / "benches/model/ea.sp", lambda run, log: fit_ea_deck(read_table(run / "ea.dat"))),
         ("softstart", ROOT / "benches/model/softstart.sp", lambda run, log: fit_softstart(read_table(run / "softstart.dat"))),
         ("ilimit", ROOT / "benches/core_limit.sp", lambda run, log: {"ilim": printed(log, "ilimit_ma") * 1e-3}),
         ("window", ROOT / "benches/model/window.sp", lambda run, log: fit_window(read_table(run / "window.dat"))),

@@ -240,6 +240,10 @@ module licora_ea_pass (
   real v_on;
   real ratio;
   real c_out_f;
+  real t_rc_s;
+  real v_rc;
+  real tau_rc_s;
+  real t_amp;
   real travel;
   real v_state;
 
@@ -253,6 +257,10 @@ module licora_ea_pass (
     v_on       = plusarg_real("v_on", 0.638);
     ratio      = plusarg_real("ladder", 0.5);
     c_out_f    = plusarg_real("c_out", 302e-12);
+    t_rc_s     = plusarg_real("t_rc", 1.34e-6);
+    v_rc       = plusarg_real("v_rc", 0.0512);
+    tau_rc_s   = plusarg_real("tau_rc", 0.671e-6);
+    t_amp      = 0.0;
     travel     = 0.0;
     v_state    = 0.0;
     gate       = 0.0;
@@ -267,6 +275,7 @@ module licora_ea_pass (
     real v_set;
     real omega;
     real slew;
+    real rc_rate;
     real v_next;
     real current;
     real error;
@@ -298,10 +307,20 @@ module licora_ea_pass (
       travel = 1.0;
     conducting = active && travel >= 1.0 && vin > v_state;
 
+    // Ripple-cancellation stage. Its input, drained until amp_on, peaks
+    // t_rc later and then falls by v_rc with tau_rc as the stage's bias
+    // settles. The stage reads that fall as a falling VIN and pulls Cs times
+    // its rate from the gate, and with k Cs equal to the gate's capacitance
+    // the loop answers with an offset of the rate over its crossover.
+    t_amp   = amp_on ? t_amp + STEP_S : 0.0;
+    rc_rate = 0.0;
+    if (amp_on && t_amp >= t_rc_s)
+      rc_rate = -(v_rc / tau_rc_s) * $exp(-(t_amp - t_rc_s) / tau_rc_s);
+
     // First-order loop with its pole at fc. While the error lies beyond the
     // boost threshold, the boost adds its slew over the Miller capacitance.
-    v_set   = vref_ss / ratio;
     omega   = 2.0 * 3.141592653589793 * fc_hz;
+    v_set   = vref_ss / ratio - rc_rate / omega;
     slew    = share * i_boost_a / c_miller_f;
     current = 0.0;
     solved  = 1'b0;

@@ -280,6 +280,60 @@ def test_expand_missing_include_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Ripple-cancellation stage
+# ------------------------------------------------------------------------------
+
+def stage_table(peak=1.3e-6, drift=0.05, tau=0.6e-6, end=5.5e-6):
+    """rc_in drained until amp_on at 0.3 us, a ramp to its peak, then an exponential fall."""
+    t = np.arange(0.0, end, STEP)
+    amp_on = ramp(t, 0.3e-6, 0.301e-6, 0.0, 2.5)
+    top = 1.85 + drift
+    rise = ramp(t, 0.3e-6, 0.3e-6 + peak, 0.0, top)
+    fall = 1.85 + drift * np.exp(-(t - 0.3e-6 - peak) / tau)
+    rc_in = np.where(t < 0.3e-6, 2.5, np.where(t < 0.3e-6 + peak, rise, fall))
+    return {"time": t, "v(vin)": np.full_like(t, 2.5), "v(amp_on)": amp_on, "v(xea_a.rc_in)": rc_in}
+
+
+def test_stage_known_answer():
+    figures = model.fit_stage(stage_table())
+    assert figures["t_rc"] == pytest.approx(1.3e-6, rel=0.01)
+    assert figures["v_rc"] == pytest.approx(0.05, rel=0.01)
+    assert figures["tau_rc"] == pytest.approx(0.6e-6, rel=0.02)
+
+
+def test_stage_catches_a_doubled_tau_and_halved_drift():
+    figures = model.fit_stage(stage_table(drift=0.025, tau=1.2e-6, end=9e-6))
+    assert figures["v_rc"] == pytest.approx(0.025, rel=0.02)
+    assert figures["tau_rc"] == pytest.approx(1.2e-6, rel=0.02)
+
+
+def test_stage_input_that_never_rises_fails():
+    table = stage_table()
+    table["v(xea_a.rc_in)"] = np.full_like(table["time"], 1.85)
+    with pytest.raises(MeasureError, match="does not rise"):
+        model.fit_stage(table)
+
+
+def test_stage_input_that_rises_to_the_end_fails():
+    table = stage_table()
+    table["v(xea_a.rc_in)"] = ramp(table["time"], 0.3e-6, 5.4e-6, 0.0, 1.9)
+    with pytest.raises(MeasureError, match="peaks less than"):
+        model.fit_stage(table)
+
+
+def test_stage_missing_column_fails():
+    table = stage_table()
+    del table["v(xea_a.rc_in)"]
+    with pytest.raises(MeasureError, match="no column"):
+        model.fit_stage(table)
+
+
+def test_stage_short_run_fails():
+    with pytest.raises(MeasureError, match="less than 3 us"):
+        model.fit_stage(stage_table(end=3.0e-6))
+
+
+# ------------------------------------------------------------------------------
 # Model in Icarus
 # ------------------------------------------------------------------------------
 
@@ -290,6 +344,15 @@ def test_model_wakes_at_typical_defaults(tmp_path):
     assert 2.5 < figures["wake_us"] < 4.0
     assert figures["ss_run_us"] == pytest.approx(0.52, abs=0.06)
     assert figures["timeout"] == 0
+
+
+def test_model_stage_drift_wakes_earlier(tmp_path):
+    # A falling stage input pulls the gate down and lifts VOUT, so the drift
+    # shortens the wake-up; a swapped sign would lengthen it.
+    vvp = model.compile_model(tmp_path)
+    still = model.run_model(vvp, tmp_path / "still", {"v_rc": 1e-9}, 2.5, 1.2)
+    drift = model.run_model(vvp, tmp_path / "drift", {"v_rc": 0.05}, 2.5, 1.2)
+    assert 0.08e-6 < (still["wake_us"] - drift["wake_us"]) * 1e-6 < 0.4e-6
 
 
 def test_model_short_at_wakeup_is_stable(tmp_path):

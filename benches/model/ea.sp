@@ -93,8 +93,8 @@ rout_b  vout_b_src vout_b 1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(vlogic) v(en_bias) v(ss_on) v(nbias_a) v(gate_a) v(ss_a) v(ss_b) i(vout_a) i(vhold_b) v(vout_b)
+save v(vin) v(vlogic) v(en_bias) v(amp_on) v(xea_a.rc_in) v(ss_on) v(nbias_a) v(gate_a) v(ss_a) v(ss_b) i(vout_a) i(vhold_b) v(vout_b)
 tran 1n 7.5u 0 2n
-wrdata ea.dat v(vin) v(vlogic) v(en_bias) v(ss_on) v(nbias_a) v(gate_a) v(ss_a) v(ss_b) i(vout_a) i(vhold_b) v(vout_b)
+wrdata ea.dat v(vin) v(vlogic) v(en_bias) v(amp_on) v(xea_a.rc_in) v(ss_on) v(nbias_a) v(gate_a) v(ss_a) v(ss_b) i(vout_a) i(vhold_b) v(vout_b)
 .endc
 .end
