@@ -170,7 +170,12 @@ def fit_ea(table):
     vin, vlogic = float(np.median(column(table, "v(vin)"))), float(np.max(column(table, "v(vlogic)")))
 
     # gate held
-    reference, held = column(table, "v(ss_b)"), np.abs(column(table, "i(vhold_b)"))
+    # The held source supplies what the amplifier sinks from the gate, less
+    # the ripple-cancellation stage's net output current into it, which is
+    # the stage's own (fit_stage) and is added back. ngspice gives a source's
+    # current into its positive node, so the supplied current is -i(vhold_b).
+    reference = column(table, "v(ss_b)")
+    held = -column(table, "i(vhold_b)") + column(table, "stage_b")
     # The error is taken from the inputs' common start. The enables kick the
     # reference input, so the rise is found back from its top.
     ramp_top = must(crossing(t, reference, 0.59), "the top of the reference rise")

@@ -108,7 +108,7 @@ def test_softstart_missing_column_fails():
 # Amplifier and gate
 # ------------------------------------------------------------------------------
 
-def ea_table(boost=150e-6, miller=10e-12, detect=0.12, full=0.18, base=0.25):
+def ea_table(boost=150e-6, miller=10e-12, detect=0.12, full=0.18, base=0.25, stage=None):
     t = np.arange(0.0, 5.5e-6, STEP)
     vin = np.full_like(t, 2.5)
     en_bias = ramp(t, 0.2e-6, 0.201e-6, 0.0, 1.2)
@@ -124,8 +124,10 @@ def ea_table(boost=150e-6, miller=10e-12, detect=0.12, full=0.18, base=0.25):
     ss_b = base + np.where(t > 1.5e-6, (0.6 - base) * (1 - np.exp(-(t - 1.5e-6) / 0.5e-6)), 0.0)
     vout_b = ramp(t, 4.3e-6, 5.3e-6, 0.0, 0.5)
     share = np.clip((ss_b - base - detect) / (full - detect), 0.0, 1.0)
-    held = -(1e-6 + share * boost + miller * np.gradient(vout_b, t))
-    return {"time": t, "v(vin)": vin, "v(vlogic)": np.full_like(t, 1.2), "v(en_bias)": en_bias,
+    # the stage's net current into the held gate, which the source need not supply
+    stage_b = np.zeros_like(t) if stage is None else stage(t)
+    held = -(1e-6 + share * boost + miller * np.gradient(vout_b, t) - stage_b)
+    return {"stage_b": stage_b, "time": t, "v(vin)": vin, "v(vlogic)": np.full_like(t, 1.2), "v(en_bias)": en_bias,
             "v(ss_on)": ss_on, "v(nbias_a)": nbias, "v(gate_a)": gate_a, "v(ss_a)": ss_a, "v(ss_b)": ss_b,
             "i(vout_a)": current_a, "i(vhold_b)": held, "v(vout_b)": vout_b}
 
@@ -148,6 +150,23 @@ def test_ea_catches_a_halved_boost_and_doubled_miller():
     figures = model.fit_ea(ea_table(boost=75e-6, miller=20e-12))
     assert figures["i_boost"] == pytest.approx(75e-6, rel=0.01)
     assert figures["c_miller"] == pytest.approx(20e-12, rel=0.02)
+
+
+def test_ea_stage_current_is_not_taken_for_the_boost():
+    # 40 uA from the stage's push into the held gate as the reference starts
+    # to rise would read as the boost's start if it were left in.
+    def push(t):
+        return ramp(t, 1.5e-6, 1.7e-6, 0.0, 40e-6) - ramp(t, 1.9e-6, 2.2e-6, 0.0, 40e-6)
+    figures = model.fit_ea(ea_table(stage=push))
+    assert figures["v_detect"] == pytest.approx(0.126, abs=0.002)
+    assert figures["i_boost"] == pytest.approx(150e-6, rel=0.01)
+
+
+def test_ea_without_the_stage_current_fails():
+    table = ea_table()
+    del table["stage_b"]
+    with pytest.raises(MeasureError, match="no column"):
+        model.fit_ea(table)
 
 
 def test_ea_threshold_is_taken_from_the_common_start():

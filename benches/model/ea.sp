@@ -93,8 +93,11 @@ rout_b  vout_b_src vout_b 1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(vlogic) v(en_bias) v(amp_on) v(xea_a.rc_in) v(ss_on) v(nbias_a) v(gate_a) v(ss_a) v(ss_b) i(vout_a) i(vhold_b) v(vout_b)
+save v(vin) v(vlogic) v(en_bias) v(amp_on) v(xea_a.rc_in) v(ss_on) v(nbias_a) v(gate_a) v(ss_a) v(ss_b) i(vout_a) i(vhold_b) v(vout_b) @n.xea_b.xrc_push.nsg13_hv_pmos[ids] @n.xea_b.xrc_pull.nsg13_hv_nmos[ids]
 tran 1n 7.5u 0 2n
-wrdata ea.dat v(vin) v(vlogic) v(en_bias) v(amp_on) v(xea_a.rc_in) v(ss_on) v(nbias_a) v(gate_a) v(ss_a) v(ss_b) i(vout_a) i(vhold_b) v(vout_b)
+* the held copy's ripple-cancellation stage, whose net output current into the
+* held gate is not the amplifier's and is taken out of the held current
+let stage_b = @n.xea_b.xrc_push.nsg13_hv_pmos[ids] - @n.xea_b.xrc_pull.nsg13_hv_nmos[ids]
+wrdata ea.dat v(vin) v(vlogic) v(en_bias) v(amp_on) v(xea_a.rc_in) v(ss_on) v(nbias_a) v(gate_a) v(ss_a) v(ss_b) i(vout_a) i(vhold_b) v(vout_b) stage_b
 .endc
 .end
