@@ -142,8 +142,9 @@ xrc_off       rc_bias     bias_on     vin         vin         sg13_hv_pmos w=1u 
 * settling rc_in is taken as a change of VIN and drives the gate. For the one
 * clock between bias_on and amp_on two switch pairs drag rc_bias and rc_in
 * toward ground, with the diode's cascode still off, so nothing conducts from
-* VIN. At amp_on the diode lifts rc_in back from below within nanoseconds,
-* while the pass gate is still held at VIN.
+* VIN. At amp_on the diode lifts rc_in back from below within about 0.6 us,
+* as the gate leaves VIN. Its last 50 to 95 mV of settling, over about 2 us,
+* lifts VOUT near the end of the wake-up, which the model carries.
 xrc_start_on  rc_bias     bias_on     rc_start    gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
 xrc_start_off rc_start    amp_off     gnd         gnd         sg13_hv_nmos w=1u    l=2u    ng=1  $ switch, L 2 um holds the pull on the diodes to tens of uA at 3.3 V
 xrc_drain_on  rc_in       bias_on     rc_drain    gnd         sg13_hv_nmos w=4u    l=0.6u  ng=1  $ switch, empties Cs within the clock at slow_cold; L 0.6 um for a VIN gate
@@ -163,7 +164,7 @@ xrc_push_cas  out         bias_pcas   rc_push     vin         sg13_hv_pmos w=33u
 
 * pull
 xrc_dn_cas    rc_cgd      bias_ncas   rc_dnc      gnd         sg13_hv_nmos w=10u   l=0.6u  ng=1  $ same as xrc_pull_cas, so the diode sees the pull device's drain
-xrc_dndiode   rc_dnc      rc_cgd      gnd         gnd         sg13_hv_nmos w=256u  l=2u    ng=32  $ weak inversion at the fold sinks' density; area for 2.3% match
+xrc_dndiode   rc_dnc      rc_cgd      gnd         gnd         sg13_hv_nmos w=256u  l=2u    ng=32  $ weak inversion; area for the 0.3 uA rest-current row at 3 sigma
 xrc_pull      rc_pull     rc_cgd      gnd         gnd         sg13_hv_nmos w=256u  l=2u    ng=32  $ unity copy of the diode
 xrc_pull_cas  out         bias_ncas   rc_pull     gnd         sg13_hv_nmos w=10u   l=0.6u  ng=1  $ weak inversion cascode, density of the fold cascodes
 xrc_dn_off    rc_cgd      amp_off     gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate

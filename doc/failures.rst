@@ -741,3 +741,234 @@ sequencer build from its own folder (``../licora_seq.vvp``), and the bench's
 log check fails on ngspice's "Unable to open input file" and on a d_cosim
 port count mismatch. ``signoff sim signoff/licora.toml model --corner typ
 --out /tmp/ModelUP`` then gave the same figures as before (3.32%).
+
+61 Stage's extra half picofarad overcorrected a fall of VIN
+-----------------------------------------------------------
+
+The first cut of the ripple-cancellation stage (commit 2aae87f) gave Cs
+10.5 pF: Cc's two 5 pF plates and a 0.5 pF plate for the pass device's drain
+and the gate's wiring. It met psrr_100khz at slow_cold, where the pass device
+nears triode at 1.6 V and 10 mA and its drain capacitance grows, but the 1 us
+fall of VIN at typ was overcorrected. Cs is now Cc's two plates alone
+(commit c23d26a), so that it matches Cc at every corner as section 10.1 asks,
+and psrr_100khz reads 29.0 dB at slow_cold and 10 mA in its worst sample
+(``make signoff`` at 6fa87f0), against 30 dB. This is the first of the
+attempts on psrr_100khz (entry 77 gives the third).
+
+62 Degenerated pull mirror starved the pull on a fall of VIN
+------------------------------------------------------------
+
+The stage's net rest current into the gate is the difference of two unity
+mirrors, which the 0.3 uA row holds at 3 sigma. 20 kOhm of rppd under each of
+the first pull mirror's 48 um by 1.5 um devices (64 mV at 3.2 uA, commit
+4aa5694) cut its offset about fourfold, but a 1 us fall of VIN
+asks the pull for Cs dVIN/dt, 17 uA, and 20 kOhm then drops 0.34 V and starves
+the pull. The resistors are gone, and the pull mirror is made of larger
+devices in weak inversion instead, 192 um by 1.5 um (commit c577c5b) and then
+256 um by 2 um (commit c569e48). stage_rest_current then reads -0.26 to
+0.24 uA at 3 sigma over 20 samples (6fa87f0).
+
+63 Stage's settling input pulled the gate at start
+--------------------------------------------------
+
+Cs sits one Vsg below VIN, so at start it must charge by about 1.9 V, and a
+settling rc_in reads to the stage as a change of VIN, which it passes to the
+gate. The first start held the input stack off until bias_on and then kicked
+its bias with a one-clock sink on the sink line (commit ba5db5f), and rc_in
+still moved while amp_on enabled the outputs. Now, for the one clock between
+bias_on and amp_on, two switch pairs drag rc_bias and rc_in toward ground
+with the diode's cascode off, so nothing conducts from VIN, and at amp_on the
+diode lifts rc_in to its level while the gate is still held at VIN (commit
+c577c5b). The rest of rc_in's settling moved the wake-up (entry 67).
+
+64 Stage's input pole too low for 1 MHz at fast_hot
+---------------------------------------------------
+
+The stage follows VIN up to its input pole, gm / Cs, and gm is that of the
+input stack's current in weak inversion. The first stack ran 3.2 uA, four
+times a 0.8 uA copy of nbias (commit 2aae87f). The second ran 3.5 uA, eight
+times 0.44 uA, within the same 8 uA share, which lifted the pole at fast_hot
+(commit 485b5aa). The third ran 3.24 uA, twelve times a 0.27 uA copy of
+bias_p in weak inversion (entry 65, commit c569e48), and gave 9.47 dB at
+fast_hot and 10 mA in the worst sample (nominal 9.8 dB) against 10 dB, with
+typ at 11.4 dB and slow_cold at 11.5 dB (``make signoff`` at 6fa87f0). The
+attempts before it were judged by the 1 MHz row only at typ and fast_hot
+while the stage was sized, and their figures were not kept. With unity
+mirrors the pole is set by the output current over the gate's capacitance,
+so the share buys no more (entry 78 gives a fourth and a fifth attempt).
+
+65 Stage's bias reference in triode at 1.6 V
+--------------------------------------------
+
+The input stack's reference sink sits below two PMOS of the stack, so
+rc_bias is only about 0.15 V above ground at slow_cold and 1.6 V. A 4 um long
+copy of nbias there left saturation. The reference is now a weak-inversion diode (10 um by 2 um) fed with 0.27 uA from
+bias_p and copied at unity, whose Vdsat of a few kT/q keeps the copy
+saturated at 0.15 V, and the stack copies it twelve times (commit c569e48).
+
+66 Output enable crowbarred the shared cascode bias
+---------------------------------------------------
+
+To keep rc_in's settling (entry 67) off the gate, commit 88eaf24 held the
+stage's outputs off for 1.2 to 2.5 us after amp_on, with transmission gates
+on the output cascodes' gates, switched by an inverter from a 0.3 pF node
+drained by 0.2 uA, and commit e71f35b took the stage's reference from the
+sink line, which settles sooner. While the node's slow edge passed the
+inverters' threshold, each transmission gate and its off switch conducted
+at once, and tied bias_pcas toward VIN and bias_ncas toward ground, lines
+that the amplifier's folded cascode shares. At fast_hot the wake-up overshot by 70 mV, fast_wake read 65 mV
+and the limit's settling 2.66 us. Both changes were reverted (commit 8a33834)
+and the wake-up keeps the stage's shift.
+
+67 Stage's settling moved the wake-up
+-------------------------------------
+
+After amp_on, rc_in rises to a peak about 1.35 us later and then falls by
+about 51 mV with a time constant of 0.67 us as the stage's bias settles. The
+stage reads that fall as a falling VIN and pulls about Cs x 60 mV/us, 0.6 uA,
+from the gate, which lifts VOUT by up to 13 mV near the end of the wake-up.
+With the stage's outputs tied to a fixed node in a scratch copy, ``signoff
+sim signoff/licora.toml wakeup --corner typ`` gave 3.126 us, and with the
+stage 2.883 us, so the stage shortens the wake-up by 0.24 us. The model did
+not carry this, and its wake-up error rose from 3.3 % to 12.1 % at typ
+(``make signoff`` at 6fa87f0). At fast_hot the drift is 95 mV, and the
+wake-up overshoots by 7.2 mV and fast_wake by 17.5 mV into 0.1 mA (``make
+signoff`` at 8e48e04), where both stayed below 0.01 mV at 7805861, before the
+stage; the rows allow 60 mV. The model now fits t_rc, v_rc and tau_rc from
+the stage's input in the amplifier deck and offsets its set point by the
+drift's rate over the loop's crossover (``doc/model.rst``, section 2).
+``signoff sim signoff/licora.toml model --corner typ,slow_cold,fast_hot`` at
+commit c3c9edc gave 3.061, 3.506 and 2.614 us against the transistors'
+2.883, 3.471 and 2.728 us, errors of 6.1, 1.0 and 4.2 % (entry 76 gives the
+fit's fix at fast_hot).
+
+68 AC decks fell back to an unpowered circuit
+---------------------------------------------
+
+At 10 mA some mismatch samples' operating points failed Newton, gmin and
+source stepping in the psrr deck. ngspice then takes the operating point from
+a transient that starts at the supplies' time-zero values, which are 0 V in
+the fixture, so those samples were solved as a dead circuit. The AC decks now
+hold the supplies at their DC values, so such a transient finds the
+regulating state (commit 989c661).
+
+69 ngspice refused .noise under KLU
+-----------------------------------
+
+This build of ngspice is compiled with KLU, and it refuses ``.noise`` under
+it. The noise deck names the sparse solver with ``.options sparse``, so that
+no default or added option can select KLU for it. It also aborted ``.noise``
+while its input source had no AC value, so the fixture's supply gets one in
+that deck alone. Before the regulator's noise is read, the deck measures a
+lone rppd ladder unit with no DC current and checks it against 4kTR, so a
+resistor model that is silent in ``.noise`` fails the bench.
+
+70 Input ramps missed by the amplifier alone
+--------------------------------------------
+
+The new line_ramp bench ramps VIN from 1.6 to 3.3 V and back with 10 us
+edges. On the amplifier with the thresholded input feedforward (commit
+989c661) its rows were missed, as the review had found (+53 to +61 mV on the
+rise and -73 to -90 mV on the fall): the amplifier's linear output current of
+about 4 uA moves the gate at 0.2 to 0.4 V/us, and the gate must follow VIN at
+0.17 V/us with 11 to 12 pF toward VOUT. With the ripple-cancellation stage
+the output stays within 1.191 to 1.210 V at every corner (6fa87f0).
+
+71 Gating check passed a busy flop on the wrong edge
+----------------------------------------------------
+
+The flow's gating check times the AND's enable on a copy in which the busy
+flop's CLK is driven by a clock of its own. That stand-in clock was first
+launched on the falling edge whatever edge the busy flop used, so a busy flop
+on the rising edge also passed. The stand-in clock now takes the edge that
+the timer finds on the busy flop (commit 175fc7f), and a busy flop on the
+rising edge reads -49.1 ns of gating hold slack.
+
+72 Clock tree refused the kept busy flop
+----------------------------------------
+
+Synthesis puts an inverter between the clock tree and the busy flop's CLK,
+and clock tree synthesis clones every clock inverter next to its register
+and reconnects the register's CLK, which a dont_touch instance refuses.
+``cts_start.tcl`` lifts the busy flop's flag for the clock tree and
+``cts_end.tcl`` sets it again (commit a01d81f), and the flow still fails
+unless the busy flop and the clock gate are dont_touch in the routed design.
+
+73 No gating check on the routed design
+---------------------------------------
+
+busy_held gates the clock that clocks it, and the timer breaks that loop at
+the OR ahead of the AND, so it inferred no check on the AND's enable pin and
+reported nothing. ``check.tcl`` times the check on a copy in memory in which
+the busy flop's CLK is cut from the tree and driven by a clock of its own at
+the tree's edge, latency and slew (commit a01d81f), and the flow fails when
+no gating check is found.
+
+74 Phase bench stopped at clock edges
+-------------------------------------
+
+The sequence_phases bench runs the routed sequencer at transistor level.
+With a 1 ns step, runs stopped at clock edges with the timestep too small at
+every corner (commit 4d08a39 held the step to 0.2 ns). With 0.2 ns, Gear
+still stopped one run of 15, and trapezoidal integration (commit d8cb60e)
+went through at typ and slow_cold but stopped at fast_hot in ``make
+signoff`` at 6fa87f0. The step is now 0.1 ns with 1 TOhm from every node to
+ground (commit dda0c3d).
+
+75 Sequencer's counts unknown under d_cosim
+-------------------------------------------
+
+With the AND clock gate, ready never rose in the wake-up bench and the ready
+rows failed in ``make signoff`` at 6fa87f0. rst_n was low from time zero, so
+Icarus under d_cosim saw no falling edge and the asynchronous clears never
+acted. The counts stayed unknown and ready never rose. The bench's sequencer now ORs a 10 ns pulse into the bridged rst_n, and the
+wake-up measurement fails when neither ready nor timeout rises after en
+(commit e7776b4).
+
+76 Stage's start read as the boost in the model's fit
+-----------------------------------------------------
+
+The model's amplifier deck holds the gate of its second copy and reads the
+boost from the held source's current. That copy's stage also starts at
+amp_on, and at fast_hot rc_in was still rising from its drained level when
+the reference stepped, so the push copy drove tens of uA into the held gate
+and the source's current read up to +50 uA. The fit took the change for the
+boost's start, v_detect read 10 mV instead of 118 mV, and with the stage's
+term the model woke in 2.217 us against 2.728 us (18.7 %). The deck now
+writes the held copy's net stage current, the push device's current less the
+pull device's, and the fit adds it back to the source's current, with its
+sign kept (commit c3c9edc). v_detect then reads 119, 106 and 118 mV at typ,
+slow_cold and fast_hot.
+
+77 A quarter picofarad more Cs traded a row for psrr_100khz
+-----------------------------------------------------------
+
+The third attempt on psrr_100khz added a 0.25 pF plate to Cs, 10.25 pF in
+all, in a scratch copy of the circuits at commit 8e48e04. ``signoff sim signoff/licora.toml
+psrr --corner slow_cold`` gave 31.4 dB at 100 kHz in the worst of 5 samples,
+which meets the row, but ``signoff sim signoff/licora.toml fast_line
+--corner typ`` gave two excursions after the 1 us rise at 0.1 mA, where Cc's
+10 pF gives one, and a fall peak of 1.247 V. fast_line_rise_excursions is met
+at typ with 10 pF, so Cs stays at Cc's two plates and psrr_100khz stays
+pending at 29.0 dB. A Cs that follows the pass device's drain capacitance,
+which grows near triode at 1.6 V and -20 C, would be needed to meet both.
+
+78 Mirror ratio of two for psrr_1mhz
+------------------------------------
+
+With unity mirrors the stage's output current equals its input current, so
+the input pole can only rise with the whole stage's current. A mirror ratio
+k of 2, with Cs one 5 pF plate and push and pull devices twice as wide, puts
+more of the share into the output, which sets the pole. In scratch copies of
+the circuits at commit 8e48e04, the fourth attempt ran 2.43 uA in the input (nine times the
+reference) and 4.86 uA in the output, and ``signoff sim
+signoff/licora.toml psrr --corner fast_hot`` gave 11.7 dB at 1 MHz in the
+worst of 5 samples, which meets the row. But the stage then drew 8.25 uA
+from VIN at typ and 2.5 V in ``signoff sim signoff/licora.toml regulation
+--corner typ --samples 0`` (7.36 uA with unity mirrors), over its 8 uA
+share, and stage_rest_current read 0.342 uA at 3 sigma at typ and 3.3 V over
+20 samples, against 0.3 uA. The fifth attempt ran 2.0 uA in the input and
+4.0 uA in the output, with the PMOS input and push devices 1.5 um long for
+matching, which drew 6.85 uA, but their gate capacitance on rc_in lowered the
+input pole, and 1 MHz at fast_hot fell to 7.7 dB. psrr_1mhz stays pending at
+9.47 dB with unity mirrors.
