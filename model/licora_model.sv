@@ -91,7 +91,7 @@ module licora_bias (
   real started_s;
 
   initial begin
-    settle_s  = plusarg_real("t_bias", 0.341e-6);
+    settle_s  = plusarg_real("t_bias", 0.342e-6);
     level_v   = plusarg_real("v_nbias", 0.782);
     started_s = 0.0;
     nbias     = 0.0;
@@ -249,12 +249,12 @@ module licora_ea_pass (
 
   initial begin
     fc_hz      = plusarg_real("fc", 0.352e6);
-    i_boost_a  = plusarg_real("i_boost", 152e-6);
+    i_boost_a  = plusarg_real("i_boost", 159e-6);
     c_miller_f = plusarg_real("c_miller", 10.2e-12);
-    t_travel_s = plusarg_real("t_travel", 0.260e-6);
-    v_detect   = plusarg_real("v_detect", 0.121);
-    v_full     = plusarg_real("v_full", 0.169);
-    v_on       = plusarg_real("v_on", 0.638);
+    t_travel_s = plusarg_real("t_travel", 0.306e-6);
+    v_detect   = plusarg_real("v_detect", 0.119);
+    v_full     = plusarg_real("v_full", 0.167);
+    v_on       = plusarg_real("v_on", 0.640);
     ratio      = plusarg_real("ladder", 0.5);
     c_out_f    = plusarg_real("c_out", 302e-12);
     t_rc_s     = plusarg_real("t_rc", 1.34e-6);
