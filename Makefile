@@ -67,10 +67,15 @@ $(CORE_NET): $(CORE_GDS) layout/merge_fingers.py signoff/core.toml
 # ------------------------------------------------------------------------------
 
 # The wake-up deck needs the RTL for d_cosim and both need the extracted core.
-# The routed sequencer is left out, since neither bench simulates it.
+# The routed sequencer is left out, since neither bench simulates it. The two
+# benches run side by side, each on one core.
 typ: $(SEQ_VVP) $(CORE_GDS) $(CORE_NET)
-	@$(SIGNOFF) sim $(CONFIG) wakeup --corner typ > build/typ_wakeup.log 2>&1 || { cat build/typ_wakeup.log; exit 1; }
-	@$(SIGNOFF) sim $(CONFIG) quiescent --corner typ --at vdd=3.3 > build/typ_quiescent.log 2>&1 || { cat build/typ_quiescent.log; exit 1; }
+	@$(SIGNOFF) sim $(CONFIG) wakeup --corner typ > build/typ_wakeup.log 2>&1 & wake=$$!; \
+	  $(SIGNOFF) sim $(CONFIG) quiescent --corner typ --at vdd=3.3 > build/typ_quiescent.log 2>&1 & quiet=$$!; \
+	  status=0; \
+	  wait $$wake || { cat build/typ_wakeup.log; status=1; }; \
+	  wait $$quiet || { cat build/typ_quiescent.log; status=1; }; \
+	  exit $$status
 	@grep -q '^wakeup typ: .*wake_us=[0-9]' build/typ_wakeup.log || { echo "make typ: no wake-up figures"; exit 1; }
 	@grep -q '^quiescent typ vdd=3.3: .*iq_ua=[0-9]' build/typ_quiescent.log || { echo "make typ: no quiescent figure"; exit 1; }
 	@sed -n 's/^wakeup typ: //p' build/typ_wakeup.log | tr ',' '\n' | awk -F= '\

@@ -635,8 +635,10 @@ def write_datasheet(run, config, pending, plots, core_run, out):
         "Miller-compensated from the output to the pass gate through a nulling resistor. A sense unit in "
         "the array carries a thousandth of the output current into a 10:1 current comparator against "
         "2.5 uA, whose excess drives a clamp on the pass gate and limits the current into a short. A "
-        "SystemVerilog sequencer in the 1.2 V logic domain enables the blocks one clock apart and reports "
-        "ready and timeout.")
+        "ripple-cancellation stage takes a cap_cmim's current from VIN into a class-AB input and mirrors "
+        "it into the pass gate, so that the gate follows VIN and the pass device's Vsg holds as VIN moves. "
+        "A SystemVerilog sequencer in the 1.2 V logic domain enables the blocks one clock apart, reports "
+        "ready and timeout, and stops its own clock in power-down.")
     add("")
 
     # pins

@@ -970,5 +970,8 @@ share, and stage_rest_current read 0.342 uA at 3 sigma at typ and 3.3 V over
 20 samples, against 0.3 uA. The fifth attempt ran 2.0 uA in the input and
 4.0 uA in the output, with the PMOS input and push devices 1.5 um long for
 matching, which drew 6.85 uA, but their gate capacitance on rc_in lowered the
-input pole, and 1 MHz at fast_hot fell to 7.7 dB. psrr_1mhz stays pending at
-9.47 dB with unity mirrors.
+input pole, and 1 MHz at fast_hot fell to 7.7 dB. The sixth kept 1 um devices
+with 2.0 uA in the input and 4.0 uA in the output: stage_rest_current read
+0.289 uA at typ, within its row, but 1 MHz at fast_hot gave 9.61 dB. The 1 MHz
+figure needs the output current of the fourth attempt, which the share does
+not leave, and psrr_1mhz stays pending at 9.47 dB with unity mirrors.
