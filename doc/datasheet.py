@@ -224,6 +224,8 @@ def source_mark(values, extracted, bench):
         return "RTL with the model"
     if bench == "flow":
         return "routed netlist"
+    if bench == "sequence_phases":
+        return "routed netlist as kit cells"
     netlists = sorted({"extracted" if value.netlist == "layout" else value.netlist for value in values})
     if netlists == ["schematic"] and extracted:
         mark = f"schematic, {', '.join(extracted)} extracted"
@@ -317,7 +319,7 @@ def characteristic_lines(lines):
 # Benches of each table in the electrical characteristics
 GROUPS = [
     ("Regulation", ["wakeup.vout_v", "regulation", "line", "stability"]),
-    ("Wake-up and power-up", ["wakeup", "softstart", "powerup", "fast_wake"]),
+    ("Wake-up and power-up", ["wakeup", "softstart", "powerup", "fast_wake", "sequence_phases"]),
     ("Current limit", ["short"]),
     ("Supply current", ["quiescent", "powerdown"]),
     ("Load and line transients", ["load_step", "fast_load", "fast_line"]),
@@ -681,7 +683,7 @@ def write_datasheet(run, config, pending, plots, core_run, out):
         number_of_table += 1
         add(f"### 4.{number_of_table} {title}")
         add("")
-        add(f"The following table gives the {title.lower()} rows.")
+        add(f"The following table gives the {title.lower().removesuffix(' rows')} rows.")
         add("")
         add(markdown_table(CHARACTERISTIC_HEADER,
                            characteristic_lines([characteristic(spec, run, pending_keys) for spec in members])))

@@ -180,6 +180,7 @@ def test_sources():
     assert datasheet.source_mark(schematic, ["core"], "sequencer") == "RTL with the model"
     assert datasheet.source_mark(schematic, ["core"], "model") == "model"
     assert datasheet.source_mark(schematic, [], "flow") == "routed netlist"
+    assert datasheet.source_mark(schematic, ["core"], "sequence_phases") == "routed netlist as kit cells"
     assert datasheet.source_mark(schematic, ["core"], "powerdown") == "schematic, core extracted, routed sequencer"
     layout = [datasheet.Value("typ", "", 26.9, "mA", "layout")]
     assert datasheet.source_mark(layout, [], "core_limit") == "extracted"
