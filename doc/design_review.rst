@@ -100,7 +100,7 @@ The table below holds one line for each finding.
      - low
      - The budget counts about 71 min of CPU, about 10 min on 8 cores.
      - CI's log gives each configuration's time.
-     - Met. ``make signoff`` at commit 7805861 took 13 min 13 s on 8 cores for both configurations with their faults (53 min of CPU). The power-down bench on the routed sequencer alone takes 646 s at fast_hot.
+     - Met for CI's time, over the CPU budget. ``make signoff`` at commit e60aa79 took 17 min 42 s on 8 cores for both configurations with their faults, with 119 min of CPU, while other simulations shared the machine. The routed sequencer's phase bench takes about 55 min of it (15 runs at a 0.1 ns step), and the power-down bench 234 s at fast_hot.
    * - S1
      - The power-down bench counts no sequencer current, because the RTL runs under d_cosim. About 80 cells and a running clock would draw several uA against the 1 uA limit.
      - high

@@ -11,12 +11,16 @@ The regulation loop is a PMOS-input folded-cascode error amplifier driving a
 PMOS pass device, Miller-compensated from the output to the pass gate through a
 nulling resistor. A sense unit beside the 1000 units of the pass array carries
 a thousandth of the output current into a 10:1 current comparator against
-2.5 uA, whose excess drives a PMOS clamp on the pass gate. Fast events (a short
-that opens, load and input steps in 1 us) are met by fast paths in the
-amplifier: an NMOS shunt on VOUT driven by a rise detector, a pull-up boost on
-the pass gate and a feedforward from VIN's slope. A SystemVerilog sequencer in
-the 1.2 V logic domain brings the blocks up one clock apart and reports ready
-and timeout.
+2.5 uA, whose excess drives a PMOS clamp on the pass gate. A
+ripple-cancellation stage in the amplifier takes the current of a cap_cmim
+from VIN into a class-AB input and mirrors it into the pass gate in both
+directions, so that the gate follows VIN and the pass device's Vsg holds as VIN
+moves: it sets the supply rejection from 10 kHz to 1 MHz and holds VOUT
+through input ramps and 1 us input steps. Load steps and a short that opens
+are met by fast paths in the amplifier: an NMOS shunt on VOUT driven by a rise
+detector and a pull-up boost on the pass gate. A SystemVerilog sequencer in
+the 1.2 V logic domain brings the blocks up one clock apart, reports ready and
+timeout, and stops its own clock in power-down behind the kit's AND gate.
 
 ## 1 Block diagram
 
@@ -38,19 +42,23 @@ sg13_hv devices, rppd resistors and cap_cmim capacitors. The pass array, its
 sense unit and the current limit form one drawn cell, `core`
 (`circuits/core.spice`). `circuits/licora.spice` is the top level with the
 four shifters, the output capacitor and the estimated wire loads of the
-wiring outside the core. The sequencer is `logic/licora_seq.sv`.
+wiring outside the core. The ripple-cancellation stage is a section of
+`circuits/ea.spice`, from VIN to the gate. Every cap_cmim is a plate of at
+most 75 um square: Cc and the stage's Cs are two plates of 5 pF each, and the
+output capacitor is 40 plates of 70.7 um. The sequencer is
+`logic/licora_seq.sv`.
 
 ## 2 Results
 
-The figures below come from `make signoff` at commit 7805861, which ran
+The figures below come from `make signoff` at commit e60aa79, which ran
 `signoff run signoff/core.toml` and `signoff run signoff/licora.toml`. The
 drawn core is simulated from its extraction (Magic, capacitance only, parallel
 fingers merged), and every other block from its schematic with estimated wire
-loads. The sequencer runs as RTL under d_cosim, except in the power-down bench,
-which simulates the netlist that the stock OpenROAD flow routed as kit cells at
-transistor level. The typical corner is tt, VIN 2.5 V, 25 C and VLOGIC 1.2 V,
-slow_cold is ss, 1.6 V, -20 C and 1.08 V, and fast_hot is ff, 3.3 V, 85 C and
-1.32 V.
+loads. The sequencer runs as RTL under d_cosim, except in the power-down and
+sequence_phases benches, which simulate the netlist that the stock OpenROAD
+flow routed as kit cells at transistor level. The typical corner is tt, VIN
+2.5 V, 25 C and VLOGIC 1.2 V, slow_cold is ss, 1.6 V, -20 C and 1.08 V, and
+fast_hot is ff, 3.3 V, 85 C and 1.32 V.
 
 The following table gives every row of the two configurations, the
 specification's and the project's own. Each corner's entry is the worst figure
@@ -62,74 +70,93 @@ typ. A pending row stands in `signoff/pending` with its reason.
 | Row | typ | slow_cold | fast_hot | Limit | Source | Status |
 |---|---|---|---|---|---|---|
 | function_typ | 1.2 |  |  | 1.164 to 1.236 V | schematic, core extracted | met |
-| function | 1.2 | 1.2 | 1.2 | 1.164 to 1.236 V | schematic, core extracted | met |
-| output_low | 1.195 | 1.196 | 1.195 | at least 1.164 V | schematic, core extracted | met |
-| output_high | 1.204 | 1.204 | 1.205 | at most 1.236 V | schematic, core extracted | met |
-| line_regulation |  | 0.000165 |  | at most 1 % | schematic, core extracted | met |
-| phase_margin | 75.01 | 77.87 | 72.18 | at least 45 deg | schematic, core extracted | met |
-| wake_time | 3.127 | 3.516 | 2.828 | at most 5 us | schematic, core extracted | met |
-| wake_overshoot | 3.539e-05 | 0.0008202 | 2.576e-05 | at most 60 mV | schematic, core extracted | met |
-| current_limit | 26.66 | 27.21 | 26.68 | 15 to 35 mA | schematic, core extracted | met |
-| current_limit_mismatch | 24.89 to 28.08 |  |  | 15 to 35 mA | schematic, core extracted | met |
-| limit_settling | 1.032 | 1.232 | 0.7929 | at most 2 us | schematic, core extracted | met |
-| quiescent_current | 36.61 |  |  | at most 50 uA | schematic, core extracted | met |
-| powerdown_current |  |  | 0.941 | at most 1 uA | schematic, core extracted, routed sequencer | met |
-| load_step_undershoot | 109.6 | 100.3 | 121.9 | at most 200 mV | schematic, core extracted | met (stretch) |
-| psrr | 50.83 | 50.58 | 50.25 | at least 45 dB | schematic, core extracted | met (stretch) |
-| model_wake_time | 3.318 | 1.276 | 6.927 | at most 15 % | model | met |
+| function | 1.2 | 1.2 | 1.201 | 1.164 to 1.236 V | schematic, core extracted | met |
+| output_low | 1.191 | 1.192 | 1.191 | at least 1.164 V | schematic, core extracted | met |
+| output_high | 1.209 | 1.208 | 1.21 | at most 1.236 V | schematic, core extracted | met |
+| line_regulation |  | 0.03839 |  | at most 1 % | schematic, core extracted | met |
+| phase_margin | 75.02 | 77.88 | 72.2 | at least 45 deg | schematic, core extracted | met |
+| wake_time | 2.883 | 3.471 | 2.728 | at most 5 us | schematic, core extracted | met |
+| wake_overshoot | 9.968e-05 | 0.0008397 | 7.199 | at most 60 mV | schematic, core extracted | met |
+| current_limit | 26.67 | 27.21 | 26.68 | 15 to 35 mA | schematic, core extracted | met |
+| current_limit_mismatch | 24.02 to 28.06 |  |  | 15 to 35 mA | schematic, core extracted | met |
+| limit_settling | 1.499 | 1.335 | 1.126 | at most 2 us | schematic, core extracted | met |
+| quiescent_current | 43.47 |  |  | at most 50 uA | schematic, core extracted | met |
+| powerdown_current |  |  | 0.6968 | at most 1 uA | schematic, core extracted, routed sequencer | met |
+| model_wake_time | 6.147 | 0.9845 | 4.163 | at most 15 % | model | met |
 | sequencer_bench | 0 |  |  | at most 0 | RTL with the model | met |
 | sequencer_reset | 0 |  |  | at most 0 | RTL with the model | met |
 | flow_violations | 0 |  |  | at most 0 | routed netlist | met |
-| flow_setup_slack | 78.46 |  |  | at least 0 ns | routed netlist | met |
-| flow_hold_slack | 0.1221 |  |  | at least 0 ns | routed netlist | met |
+| flow_setup_slack | 48.62 |  |  | at least 0 ns | routed netlist | met |
+| flow_hold_slack | 0.1367 |  |  | at least 0 ns | routed netlist | met |
 | wake_no_timeout | 0 | 0 | 0 | at most 0 | schematic, core extracted | met |
-| powerup_output |  | 0.02847 | 0.04421 | at most 0.1 V | schematic, core extracted | met |
-| powerup_enables |  | 0.0491 | 0.04043 | at most 0.1 V | schematic, core extracted | met |
+| powerup_output |  | 0.02898 | 0.04626 | at most 0.1 V | schematic, core extracted | met |
+| powerup_enables |  | 0.04886 | 0.04015 | at most 0.1 V | schematic, core extracted | met |
 | softstart_tau | 0.4911 | 0.6032 | 0.403 | at most 0.65 us | schematic, core extracted | met |
 | ready_drop_on_short | 3.447 | 3.447 | 3.447 | at most 3.6 us | schematic, core extracted | met |
 | ready_through_load_step | 1 | 1 | 1 | at least 1 | schematic, core extracted | met |
-| short_release_peak | 1.239 | 1.228 | 1.287 | at most 1.26 V | schematic, core extracted | missed, pending |
+| short_release_peak | 1.236 | 1.228 | 1.285 | at most 1.26 V | schematic, core extracted | missed, pending |
 | power_good | 1.2 | 1.08 | 1.32 | at least 0.97 V | schematic, core extracted | met |
-| fast_load_step_trough | 0.9899 | 1.004 | 0.9679 | at least 1.0 V | schematic, core extracted | missed, pending |
-| fast_load_step_peak | 1.2 | 1.2 | 1.2 | at most 1.26 V | schematic, core extracted | met |
+| fast_load_step_trough | 0.9906 | 1.005 | 0.9689 | at least 1 V | schematic, core extracted | missed, pending |
+| fast_load_step_peak | 1.2 | 1.2 | 1.202 | at most 1.26 V | schematic, core extracted | met |
 | fast_load_release_peak | 1.275 | 1.284 | 1.279 | at most 1.26 V | schematic, core extracted | missed, pending |
-| fast_load_release_trough | 1.14 | 1.162 | 1.099 | at least 1.0 V | schematic, core extracted | met |
+| fast_load_release_trough | 1.14 | 1.162 | 1.1 | at least 1 V | schematic, core extracted | met |
 | fast_load_step_excursions | 1 | 1 | 1 | at most 1 | schematic, core extracted | met |
 | fast_load_release_excursions | 2 | 2 | 2 | at most 1 | schematic, core extracted | missed, pending |
-| fast_line_rise_peak | 1.353 | 1.345 | 1.361 | at most 1.26 V | schematic, core extracted | missed, pending |
-| fast_line_fall_peak | 1.224 | 1.205 | 1.201 | at most 1.26 V | schematic, core extracted | met |
-| fast_line_fall_trough | 0.9954 | 0.9424 | 1.116 | at least 1.0 V | schematic, core extracted | missed, pending |
-| fast_line_rise_excursions | 2 | 2 | 2 | at most 1 | schematic, core extracted | missed, pending |
-| fast_line_fall_excursions | 2 | 1 | 1 | at most 1 | schematic, core extracted | missed, pending |
-| fast_wake_peak | 1.2 | 1.2 | 1.2 | at most 1.26 V | schematic, core extracted | met |
-| fast_wake_overshoot | 0.0003755 | 0.003027 | 0.007463 | at most 60 mV | schematic, core extracted | met |
+| fast_line_rise_peak | 1.239 | 1.223 | 1.256 | at most 1.26 V | schematic, core extracted | met |
+| fast_line_fall_peak | 1.228 | 1.221 | 1.238 | at most 1.26 V | schematic, core extracted | met |
+| fast_line_fall_trough | 1.138 | 1.148 | 1.118 | at least 1 V | schematic, core extracted | met |
+| fast_line_rise_excursions | 1 | 0 | 2 | at most 1 | schematic, core extracted | missed, pending |
+| fast_line_fall_excursions | 2 | 1 | 2 | at most 1 | schematic, core extracted | missed, pending |
+| fast_wake_peak | 1.2 | 1.2 | 1.219 | at most 1.26 V | schematic, core extracted | met |
+| fast_wake_overshoot | 0.000339 | 0.002954 | 17.53 | at most 60 mV | schematic, core extracted | met |
 | fast_wake_excursions | 1 | 1 | 1 | at most 1 | schematic, core extracted | met |
 | short_release_excursions | 2 | 2 | 3 | at most 1 | schematic, core extracted | missed, pending |
-| crossing_phase_margin |  |  | 73.2 | at least 45 deg | schematic, core extracted | met |
-| crossing_powerup_output |  | 0.000542 | 0.000456 | at most 0.1 V | schematic, core extracted | met |
-| crossing_powerup_enables |  | 0.02897 | 0.02511 | at most 0.1 V | schematic, core extracted | met |
+| sequence_phases_partial | 0 | 0 | 0 | at most 0 | routed netlist as kit cells | met |
+| flow_gating_slack | 0.3605 |  |  | at least 0 ns | routed netlist | met |
+| crossing_phase_margin |  |  | 73.22 | at least 45 deg | schematic, core extracted | met |
+| crossing_powerup_output |  | 0.0005518 | 0.0004804 | at most 0.1 V | schematic, core extracted | met |
+| crossing_powerup_enables |  | 0.02879 | 0.02494 | at most 0.1 V | schematic, core extracted | met |
+| psrr_10khz | 56.07 | 48.87 | 50.53 | at least 45 dB | schematic, core extracted | met |
+| psrr_100khz | 35.05 | 29.01 | 34.22 | at least 30 dB | schematic, core extracted | missed, pending |
+| psrr_1mhz | 11.35 | 11.48 | 9.468 | at least 10 dB | schematic, core extracted | missed, pending |
+| psrr_lowest | 0.8013 | 0.7396 | 0.4189 | at least 0 dB | schematic, core extracted | met |
+| line_ramp_low | 1.192 | 1.193 | 1.191 | at least 1.164 V | schematic, core extracted | met |
+| line_ramp_high | 1.207 | 1.205 | 1.21 | at most 1.236 V | schematic, core extracted | met |
+| stage_rest_current | -0.2338 to 0.2112 | -0.2595 to 0.2377 | -0.2058 to 0.1799 | -0.3 to 0.3 uA | schematic, core extracted | met |
+| output_noise | 62.14 |  |  | at most 100 uVrms | schematic, core extracted | met |
+| load_step_undershoot | 109.1 | 99.63 | 121.8 | at most 200 mV | schematic, core extracted | met (stretch) |
+| psrr | 70.21 | 66.4 | 51.94 | at least 45 dB | schematic, core extracted | met (stretch) |
 | core_current_limit | 26.88 | 27.38 | 26.91 | 15 to 35 mA | extracted | met |
 
 Every binding row of the specification is met. The model agrees with the
-transistors' wake-up within 6.9%, the sequencer passes its testbench in Icarus
-and Verilator and its reset test, and the routed sequencer has no routing
-violation and 0.12 ns of hold slack at worst. Power-down draws 0.941 uA at
-fast_hot, of which the routed sequencer takes 0.885 uA from VLOGIC (its clock
-gate's switching and the leakage of its 18 flops), so the limit holds with
-59 nA of margin rather than the planned 0.5 uA. `doc/sequencer.rst` gives the
-budget, and the missed share stands in `signoff/pending`.
+transistors' wake-up within 6.1 %, the sequencer passes its testbench in
+Icarus and Verilator and its reset test, and the routed sequencer has no
+routing violation, 0.137 ns of hold slack and 0.361 ns of gating hold slack on
+the AND's enable at worst. Power-down draws 0.697 uA at fast_hot, of which the
+routed sequencer takes 0.642 uA from VLOGIC (the leakage of its 19 flops and
+62 other cells, with its clock stopped), so the limit holds with 0.30 uA of
+margin. The sequencer's 0.4 uA share is still missed; `doc/sequencer.rst`
+gives why each flop stays, and the miss stands in `signoff/pending`.
 
-Nine rows of the project's own for fast events are still missed at one corner
+The ripple-cancellation stage draws 7.8 uA at typ and 3.3 V (read through a
+0 V meter in a scratch copy of the regulation bench) and meets the
+rejection at 10 kHz (48.9 dB at worst against 45 dB), the lowest rejection up
+to 10 MHz (0.42 dB, against 0 dB), the 10 us input ramps (VOUT within 1.191 to
+1.210 V) and, at every corner, the 1 us input steps' peak and trough, which
+peaked at 1.341 to 1.361 V and fell to 0.942 V at slow_cold before it
+(commit 7805861). Two of its rows are missed at one corner
+each: 100 kHz at slow_cold and 10 mA (29.0 dB against 30 dB) and 1 MHz at
+fast_hot and 10 mA (9.47 dB against 10 dB). Its net rest current into the gate
+is within 0.26 uA at 3 sigma, and the output noise is 62 uVrms from 10 Hz to
+100 kHz at typ against 100 uVrms.
+
+Seven rows of the project's own for fast events are still missed at one corner
 or more: the short's release at fast_hot, the 0.1 to 10 mA load step, the load
-release from 10 mA (and from 5 mA at typ and fast_hot, by 0.1 and 1.7 mV), the
-input rise, the input fall at typ and slow_cold, and the excursions after a
-released short, a load release, an input rise and, at typ, an input fall. They
-stand in `signoff/pending` with their figures, and `doc/failures.rst` records
-the attempts made on each (entries 33 to 47). The 0.1 to 10 mA step and the
-input fall (the review's 0.93 to 0.98 V and 0.84 to 0.86 V before the fast
-paths) now end within 60 mV of 1.0 V, and the released short within 30 mV of
-1.26 V. The sink boost is still released as soon as the limit lets go, since a
-hold of its cut lost operating points in mismatch samples.
+release from 10 mA (and from 5 mA at fast_hot, by 1.6 mV), and the excursions
+after a released short, a load release, an input rise at fast_hot and an input
+fall at typ and fast_hot. They stand in `signoff/pending` with their figures,
+and `doc/failures.rst` records the attempts made on each (entries 33 to 47
+and 61 to 78).
 
 Four planted faults, each a patch that `signoff run` applies to a copy, show
 that the rows catch slips a designer could make. The following table lists
@@ -169,22 +196,34 @@ en changes only while clk is low, except in the short pulses. The reset test
 and x in turn and counts every output that is not 0 or 1. The testbench also
 reads the flops inside the sequencer by name, and checks that every flop behind
 the synchroniser is cleared from the second clock with the synchronised en low
-and that busy, the clock gate's enable besides en, is high exactly while a flop
-is set.
+that busy is high exactly while a flop is set, that busy_held, the clock
+gate's enable besides en, follows busy at every falling edge, and that the
+gated clock holds still once the logic has cleared with en low.
+
+The clock gate is the kit's two-input AND, clocked on its B input, whose
+output cannot move while its enable is low, so no node inside the sequencer
+toggles in power-down. Its enable is en or busy_held, a flop on the falling
+edge of the gated clock, so that it changes only while clk is low. The flow
+keeps both cells, fails unless clk has one load, and times the gating checks
+on the AND's enable. The bench `sequence_phases` runs the routed netlist as
+kit cells at transistor level with en rising at five phases of clk, two of
+them while clk is high, and found no partial sequence at any corner.
 
 The real-number model `model/licora_model.sv` holds one module a block. The
 model bench fits its parameters from block decks at the corner it is given,
 runs the transistor wake-up deck and the model with the sequencer RTL in
 Icarus, and prints both wake-up times. `doc/model.rst` gives its equations and
 fits, and `doc/model_phases.rst` the wake-up over 25 phases of en against the
-clock (`make model-phases`, outside CI). The following table gives the three
-corners of the run above.
+clock (`make model-phases`, outside CI, recorded at commit f1b510b before the
+ripple-cancellation stage). The model carries the stage's own settling after
+amp_on, which shortens the transistors' wake-up by 0.24 us at typ. The
+following table gives the three corners of the run above.
 
 | Corner    | Model     | Transistors | Error  |
 |-----------|-----------|-------------|--------|
-| typ       | 3.231 us  | 3.127 us    | 3.3 %  |
-| slow_cold | 3.561 us  | 3.516 us    | 1.3 %  |
-| fast_hot  | 3.023 us  | 2.828 us    | 6.9 %  |
+| typ       | 3.061 us  | 2.883 us    | 6.1 %  |
+| slow_cold | 3.506 us  | 3.471 us    | 1.0 %  |
+| fast_hot  | 2.614 us  | 2.728 us    | 4.2 %  |
 
 The sequencer, its clock gating, its power-down budget and its flow are
 described in `doc/sequencer.rst`.
@@ -203,7 +242,7 @@ diode. The core measures 88.7 x 68.2 um.
 
 ![Drawn core](doc/core_layout.png)
 
-`signoff run signoff/core.toml` at commit 7805861 gave zero DRC errors, an
+`signoff run signoff/core.toml` at commit e60aa79 gave zero DRC errors, an
 LVS match and the current limit of the core alone, the following figures from
 the extracted netlist.
 
@@ -225,6 +264,7 @@ Two commands cover daily work:
 
 ```
 make typ     # whole regulator at typical: wake-up time, output voltage, quiescent current
+             # (builds the sequencer's RTL and the drawn core only; about 2 minutes on a fresh clone)
 make test    # build, unit tests, rule script, signoff run on every configuration, pending list
 ```
 
@@ -275,38 +315,46 @@ listed in `signoff/pending`.
 
 The table below lists the CPU time of one run of each bench at typical, as
 measured by `signoff sim signoff/licora.toml BENCH --corner typ --samples 0`
-on this machine, with the extracted core. The benches from wakeup to
-core_limit were timed at commit 459c17a, powerdown on the routed sequencer at
-e37d14d, and cell_leakage and sequencer in single runs while they were
-written. The model's time is the bench's own CPU count at 7805861 (49 to 68 s
-over the three corners), and the flow's is its wall time there on 3 cores.
+on this machine, with the extracted core. The benches wakeup, quiescent,
+regulation, psrr, fast_line, line_ramp, noise and sequence_phases, and
+powerdown at fast_hot, were timed at commit c3c9edc with one bench running at
+a time beside other simulations. short, load_step, powerup, softstart, line,
+stability, fast_load, fast_wake and core_limit were timed at commit 459c17a,
+before the ripple-cancellation stage, and cell_leakage and sequencer in single
+runs while they were written. The model's time is the bench's own CPU count
+at c3c9edc (53 to 69 s over the three corners), and the flow's is its wall
+time at 7805861 on 3 cores.
 
 | Bench      | Analysis                                  | CPU a run |
 |------------|-------------------------------------------|-----------|
 | wakeup     | transient, sequencer under d_cosim        | 35 s      |
 | short      | transient, sequencer, short and release   | 52 s      |
-| quiescent  | transient, sequencer, four load plateaus  | 75 s      |
+| quiescent  | transient, sequencer, four load plateaus  | 73 s      |
 | load_step  | transient, sequencer                      | 58 s      |
-| powerdown  | transient, enable low, routed sequencer as kit cells | 530 s |
+| powerdown  | transient, enable low, routed sequencer as kit cells, at fast_hot | 234 s |
 | powerup    | transient, VLOGIC absent                  | 7 s       |
 | softstart  | transient, divider and shifters           | 4 s       |
 | regulation | DC sweep of the load                      | 4 s       |
 | line       | DC sweep of VIN                           | 6 s       |
 | stability  | AC, loop opened at the amplifier input    | 3 s       |
-| psrr       | AC on VIN at two loads                    | 7 s       |
+| psrr       | AC on VIN at two loads                    | 8 s       |
 | fast_load  | transient, sequencer, load step and release | 47 s    |
-| fast_line  | transient, sequencer, VIN rise and fall   | 48 s      |
+| fast_line  | transient, sequencer, VIN rise and fall, two loads | 88 s |
 | fast_wake  | transient, sequencer, wake-up             | 34 s      |
+| line_ramp  | transient, sequencer, 10 us VIN ramps, two loads | 125 s |
+| noise      | noise, rppd check and two loads           | 10 s      |
+| sequence_phases | transient, routed sequencer as kit cells, five phases of en at a 0.1 ns step | 1110 s |
 | core_limit | transient, drawn core alone               | 3 s       |
-| model      | block decks, wake-up deck, model in Icarus | 51 s      |
+| model      | block decks, wake-up deck, model in Icarus | 54 s      |
 | sequencer  | Icarus, Verilator build and run, reset test | 18 s    |
 | cell_leakage | transient, five kit cells               | 12 s      |
 | flow       | Yosys and the stock OpenROAD flow          | 90 s wall on 3 cores |
 
-The power-down bench runs only at fast_hot, where it took 646 s. `make
-signoff` at commit 7805861 took 13 min 13 s of wall time and 53 min of CPU on 8 cores
-for both configurations, with the three planted faults of the regulator and
-the one of the core.
+The phase bench runs 15 transients, five at each corner, and takes about
+55 minutes of CPU in a sign-off. `make signoff` at commit e60aa79 took
+17 min 42 s of wall time and 119 min of CPU on 8 cores for both
+configurations with their four planted faults, while other simulations
+shared the machine.
 
 ## 8 Repository
 
