@@ -728,9 +728,8 @@ def noise(folder):
 
 
 BENCHES = {function.__name__: function for function in (wakeup, short, quiescent, powerdown, powerup, stability, line, psrr, load_step,
-                                                       fast_load, fast_line, fast_wake, line_ramp, noise)}
-
-BENCHES["sequence_phases"] = sequence_phases
+                                                       fast_load, fast_line, fast_wake, line_ramp, noise,
+                                                       sequence_phases)}
 
 
 def main(arguments):

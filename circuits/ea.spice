@@ -143,7 +143,7 @@ xrc_off       rc_bias     bias_on     vin         vin         sg13_hv_pmos w=1u 
 * clock between bias_on and amp_on two switch pairs drag rc_bias and rc_in
 * toward ground, with the diode's cascode still off, so nothing conducts from
 * VIN. At amp_on the diode lifts rc_in back from below within about 0.6 us,
-* as the gate leaves VIN. Its last 50 to 95 mV of settling, over about 2 us,
+* as the gate leaves VIN. Its last 30 to 95 mV of settling, over about 2 us,
 * lifts VOUT near the end of the wake-up, which the model carries.
 xrc_start_on  rc_bias     bias_on     rc_start    gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
 xrc_start_off rc_start    amp_off     gnd         gnd         sg13_hv_nmos w=1u    l=2u    ng=1  $ switch, L 2 um holds the pull on the diodes to tens of uA at 3.3 V

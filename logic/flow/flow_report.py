@@ -25,19 +25,30 @@ class ReportError(Exception):
 # Routed design report (check.tcl)
 # ------------------------------------------------------------------------------
 
+def add_slack(slacks, pattern, kind, line):
+    """One 'KIND CORNER CHECK SLACK' line into slacks, which holds each key once."""
+    match = pattern.match(line)
+    if not match or match[1] not in CORNERS or match[2] not in CHECKS:
+        raise ReportError(f"unreadable {kind} line: {line!r}")
+    key = (match[1], match[2])
+    if key in slacks:
+        raise ReportError(f"{kind} {key[0]} {key[1]} is reported twice")
+    slacks[key] = float(match[3])
+
+
+def require_every_slack(slacks, message):
+    missing = [f"{corner} {check}" for corner in CORNERS for check in CHECKS if (corner, check) not in slacks]
+    if missing:
+        raise ReportError(f"{message} {', '.join(missing)}")
+
+
 def read_check(text):
     """Slack at each corner and check, clk loads, cell counts and area."""
     slacks, cells, loads, area = {}, {}, None, None
     for line in text.splitlines():
         line = line.strip()
         if line.startswith("slack"):
-            match = SLACK.match(line)
-            if not match or match[1] not in CORNERS or match[2] not in CHECKS:
-                raise ReportError(f"unreadable slack line: {line!r}")
-            key = (match[1], match[2])
-            if key in slacks:
-                raise ReportError(f"slack {key[0]} {key[1]} is reported twice")
-            slacks[key] = float(match[3])
+            add_slack(slacks, SLACK, "slack", line)
         elif line.startswith("cell "):
             match = CELL.match(line)
             if not match:
@@ -54,9 +65,7 @@ def read_check(text):
             except (IndexError, ValueError):
                 raise ReportError(f"unreadable area line: {line!r}") from None
 
-    missing = [f"{corner} {check}" for corner in CORNERS for check in CHECKS if (corner, check) not in slacks]
-    if missing:
-        raise ReportError(f"no slack for {', '.join(missing)}")
+    require_every_slack(slacks, "no slack for")
     if loads is None:
         raise ReportError("no clk load count")
     if loads != 1:
@@ -76,16 +85,8 @@ def read_gating(text):
     for line in text.splitlines():
         line = line.strip()
         if line.startswith("gating"):
-            match = GATING.match(line)
-            if not match or match[1] not in CORNERS or match[2] not in CHECKS:
-                raise ReportError(f"unreadable gating line: {line!r}")
-            key = (match[1], match[2])
-            if key in slacks:
-                raise ReportError(f"gating {key[0]} {key[1]} is reported twice")
-            slacks[key] = float(match[3])
-    missing = [f"{corner} {check}" for corner in CORNERS for check in CHECKS if (corner, check) not in slacks]
-    if missing:
-        raise ReportError(f"no gating check on the clock gate for {', '.join(missing)}")
+            add_slack(slacks, GATING, "gating", line)
+    require_every_slack(slacks, "no gating check on the clock gate for")
     return slacks
 
 

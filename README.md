@@ -264,9 +264,14 @@ Two commands cover daily work:
 
 ```
 make typ     # whole regulator at typical: wake-up time, output voltage, quiescent current
-             # (builds the sequencer's RTL and the drawn core only; about 2 minutes on a fresh clone)
 make test    # build, unit tests, rule script, signoff run on every configuration, pending list
 ```
+
+`make typ` builds only the sequencer's RTL and the drawn core, which its two
+benches use, and runs the two benches side by side. On a fresh clone at
+commit e60aa79, with the benches still run one after the other and other
+simulations sharing the machine, it took 138 s; on an already built clone at
+b0944cb, side by side, 99 s.
 
 The other targets are listed in the following table.
 
