@@ -5,7 +5,7 @@
 SIGNOFF  ?= signoff
 CONFIG   := signoff/licora.toml
 CORNERS  := typ slow_cold fast_hot
-BENCHES  := wakeup regulation line stability short quiescent powerdown powerup softstart load_step psrr fast_load fast_line fast_wake
+BENCHES  := wakeup regulation line stability short quiescent powerdown sleep powerup softstart load_step psrr fast_load fast_line fast_wake
 CORNER   ?= $(CORNERS)
 PYTHON   ?= python3
 PYTHON_EXE ?= python3

@@ -352,6 +352,38 @@ def powerdown(folder):
     return figures
 
 
+# The enables' edges and the output's discharge settle within SLEEP_EDGE, so
+# the highest current is read after it.
+SLEEP_SPAN = 10e-3
+SLEEP_EDGE = 10e-6
+
+
+def sleep(folder):
+    table = read_table(folder / "sleep.dat")
+    t, enable = column(table, "time"), column(table, "v(en)")
+    t_off = crossing(t, enable, float(np.max(enable)) / 2, rising=False)
+    if t_off is None or np.max(enable) < 0.5:
+        raise MeasureError("en never fell from a logic high")
+    vout = column(table, "v(vout)")
+    before = average(t, vout, t_off - 2e-6, t_off)
+    if abs(before - 1.2) > 0.036:
+        raise MeasureError(f"the output was {before:.4g} V before power-down, not in regulation")
+
+    stop = t_off + SLEEP_SPAN
+    parts = {name: -column(table, f"i(v{name})") for name in ("vin", "vlogic", "vref")}
+    supply = sum(parts.values())
+    figures = {"ipd_ua": average(t, supply, t_off, stop) * 1e6}
+    figures |= {f"ipd_{name}_ua": average(t, part, t_off, stop) * 1e6 for name, part in parts.items()}
+
+    late = window(t, t_off + SLEEP_EDGE, stop)
+    peak = int(np.argmax(np.where(late, supply, -np.inf)))
+    figures["ipd_peak_ua"] = float(supply[peak]) * 1e6
+    figures["ipd_peak_ms"] = float(t[peak] - t_off) * 1e3
+    figures["boost_cut_max_v"] = float(np.max(column(table, "v(xdut.xcore.boost_cut)")[late]))
+    figures["vout_before_v"] = before
+    return figures
+
+
 ENABLES = ("en_bias", "en_amp", "en_pass", "ss_run")
 
 
@@ -727,7 +759,7 @@ def noise(folder):
     return figures
 
 
-BENCHES = {function.__name__: function for function in (wakeup, short, quiescent, powerdown, powerup, stability, line, psrr, load_step,
+BENCHES = {function.__name__: function for function in (wakeup, short, quiescent, powerdown, sleep, powerup, stability, line, psrr, load_step,
                                                        fast_load, fast_line, fast_wake, line_ramp, noise,
                                                        sequence_phases)}
 

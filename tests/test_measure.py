@@ -293,6 +293,68 @@ def test_powerdown_bench_needs_the_deck_it_ran(tmp_path):
         measure.powerdown(tmp_path)
 
 
+def sleep_case(tmp_path, bumps=(), vout_on=1.2, fall=20e-6, span=10.02e-3):
+    """en falls at fall; each bump is (start, height) of a 1 ms square of VIN current."""
+    t = np.concatenate((np.linspace(0, 40e-6, 4001), np.linspace(45e-6, fall + span, 2000)))
+    vin = np.full_like(t, 50e-9)
+    for start, height in bumps:
+        vin += np.where((t >= fall + start) & (t < fall + start + 1e-3), height, 0.0)
+    write_table(tmp_path / "sleep.dat", {"time": t, "i(vvin)": -vin, "i(vvlogic)": np.full_like(t, -20e-9),
+                                         "i(vvref)": np.full_like(t, -1e-9), "v(en)": np.where(t < fall, 1.32, 0.0),
+                                         "v(vout)": np.where(t < fall, vout_on, 0.0),
+                                         "v(xdut.xcore.boost_cut)": np.where(t < fall, 0.0, t / t[-1] * 3.3)})
+
+
+def test_sleep_bench(tmp_path):
+    # 0.071 uA of leakage and 5 uA for 1 ms of the 10 ms, 0.571 uA on average
+    sleep_case(tmp_path, [(3e-3, 5e-6)])
+    figures = measure.sleep(tmp_path)
+    assert figures["ipd_ua"] == pytest.approx(0.571, rel=2e-3)
+    assert figures["ipd_vin_ua"] == pytest.approx(0.55, rel=2e-3)
+    assert figures["ipd_vlogic_ua"] == pytest.approx(0.02, rel=1e-6)
+    assert figures["ipd_peak_ua"] == pytest.approx(5.071, rel=1e-6)
+    assert 3.0 <= figures["ipd_peak_ms"] <= 4.0
+    assert figures["boost_cut_max_v"] == pytest.approx(3.3, rel=1e-2)
+    assert figures["vout_before_v"] == pytest.approx(1.2, rel=1e-3)
+
+
+@pytest.mark.parametrize("bumps", [[(1e-3, 2e-6), (6e-3, 4e-6)], [(1e-3, 4e-6), (6e-3, 2e-6)]])
+def test_sleep_bench_takes_the_highest_current(tmp_path, bumps):
+    sleep_case(tmp_path, bumps)
+    figures = measure.sleep(tmp_path)
+    assert figures["ipd_peak_ua"] == pytest.approx(4.071, rel=1e-6)
+    assert figures["ipd_ua"] == pytest.approx(0.671, rel=2e-3)
+
+
+def test_sleep_bench_needs_regulation_first(tmp_path):
+    sleep_case(tmp_path, vout_on=0.9)
+    with pytest.raises(measure.MeasureError, match="not in regulation"):
+        measure.sleep(tmp_path)
+
+
+def test_sleep_bench_needs_the_whole_10_ms(tmp_path):
+    sleep_case(tmp_path, span=9.9e-3)
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        measure.sleep(tmp_path)
+
+
+def test_sleep_bench_without_the_supply_currents_fails(tmp_path):
+    sleep_case(tmp_path)
+    path = tmp_path / "sleep.dat"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    keep = [k for k, name in enumerate(names) if name != "i(vvlogic)"]
+    path.write_text("\n".join(" ".join(line.split()[k] for k in keep) for line in lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="no column i\\(vvlogic\\)"):
+        measure.sleep(tmp_path)
+
+
+def test_sleep_bench_without_a_falling_enable_fails(tmp_path):
+    sleep_case(tmp_path, fall=11e-3, span=-1e-3)
+    with pytest.raises(measure.MeasureError, match="en never fell"):
+        measure.sleep(tmp_path)
+
+
 # ------------------------------------------------------------------------------
 # Flops of the routed sequencer
 # ------------------------------------------------------------------------------
