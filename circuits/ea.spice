@@ -14,6 +14,7 @@ xpin_clamp    ibias       ibias       nbias       gnd         sg13_hv_nmos w=1u 
 xdiode        nbias       nbias       gnd         gnd         sg13_hv_nmos w=2u    l=4u    ng=1  $ shared bias input diode, 1 uA
 xbias_off     nbias       bias_off    gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ switch; L 0.6 um for a VIN gate
 xcut_sink     boost_cut   nbias       gnd         gnd         sg13_hv_nmos w=0.4u  l=4u    ng=1  $ one fifth of the nbias unit: 0.2 uA holds boost_cut low
+xcut_off      boost_cut   amp_off     gnd         gnd         sg13_hv_nmos w=1u    l=0.6u  ng=1  $ switch, holds boost_cut at ground while nbias is off; L 0.6 um for a VIN gate
 
 * master
 xmaster_cas   bias_p      ibias       master      gnd         sg13_hv_nmos w=20u   l=1u    ng=1  $ weak inversion cascode, keeps the master drain fixed from 1.6 to 3.3 V
