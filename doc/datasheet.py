@@ -321,7 +321,7 @@ GROUPS = [
     ("Regulation", ["wakeup.vout_v", "regulation", "line", "stability"]),
     ("Wake-up and power-up", ["wakeup", "softstart", "powerup", "fast_wake", "sequence_phases"]),
     ("Current limit", ["short"]),
-    ("Supply current", ["quiescent", "powerdown"]),
+    ("Supply current", ["quiescent", "powerdown", "sleep"]),
     ("Load and line transients", ["load_step", "fast_load", "fast_line"]),
     ("Input tracking and noise", ["psrr", "line_ramp", "noise"]),
 ]
@@ -689,13 +689,21 @@ def write_datasheet(run, config, pending, plots, core_run, out):
                            characteristic_lines([characteristic(spec, run, pending_keys) for spec in members])))
         add("")
         if title == "Supply current":
-            power_down = bench_figures(run, "powerdown", "fast_hot", "post.log", ("ipd_ua", "seq_ua"))
-            if "seq_ua" in power_down and "ipd_ua" in power_down:
+            power_down = bench_figures(run, "powerdown", "fast_hot", "post.log", ("ipd_ua", "seq_ua", "seq_flops"))
+            if {"ipd_ua", "seq_ua", "seq_flops"} <= power_down.keys():
                 add(f"Of the {number(power_down['ipd_ua'])} uA of power-down current at fast_hot, the routed "
-                    f"sequencer draws {number(power_down['seq_ua'])} uA from VLOGIC, nearly all of it the clock "
-                    "gate's switching and the leakage of its 18 flops.")
+                    f"sequencer draws {number(power_down['seq_ua'])} uA from VLOGIC, the leakage of its "
+                    f"{number(power_down['seq_flops'])} flops and other cells with its clock stopped.")
             else:
                 add("The sequencer's share of the power-down current is not run.")
+            sleep = bench_figures(run, "sleep", "fast_hot", "post.log", ("ipd_ua", "ipd_peak_ua"))
+            if {"ipd_ua", "ipd_peak_ua"} <= sleep.keys():
+                add(f"Over the first 10 ms of a power-down from regulation, the regulator and its four enable "
+                    f"buffers draw {number(sleep['ipd_ua'])} uA on average at fast_hot and at most "
+                    f"{number(sleep['ipd_peak_ua'])} uA once the enables' edges have passed. The sequencer is "
+                    "not simulated in that run.")
+            else:
+                add("The current over the first 10 ms of a power-down is not run.")
             add("")
         if title == "Input tracking and noise":
             add(noise_sentence(run))

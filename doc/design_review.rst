@@ -221,6 +221,12 @@ The table below holds one line for each finding.
      - Every cap_cmim at most 75 um square: Cc and Cs as two 5 pF plates of 57.7 um, the output capacitor as 40 plates of 70.7 um. The two leaves of 150 pF and the chip total are left to the drawing of every leaf.
      - The schematic's plates, read from ``circuits/ea.spice`` and ``circuits/licora.spice``. DRC of the drawn ea and cout comes with their drawing.
      - Met in the schematic: the largest plate is 73 um square (the shunt's 8 pF). DRC open until the leaves are drawn.
+   * - R28
+     - boost_cut floats in power-down, crosses the limit flag's inverter and draws 11.5 uA over 10 ms at fast_hot.
+     - high
+     - An NMOS switch on amp_off holds it at ground.
+     - Bench sleep, row sleep_current.
+     - Met, 0.056 uA at d2a6041.
    * - Lesser
      - The divider's ratio row of 0.1% is tighter than the kit's rppd mismatch (0.043% for one sigma over 20 samples).
      - low

@@ -975,3 +975,31 @@ with 2.0 uA in the input and 4.0 uA in the output: stage_rest_current read
 0.289 uA at typ, within its row, but 1 MHz at fast_hot gave 9.61 dB. The 1 MHz
 figure needs the output current of the fourth attempt, which the share does
 not leave, and psrr_1mhz stays pending at 9.47 dB with unity mirrors.
+
+79 boost_cut floated in power-down
+----------------------------------
+
+After a power-down from regulation at fast_hot, the current from every
+supply rose above 1 uA 0.9 ms after en fell and peaked near 60 uA, 11.5 uA on
+average over the first 10 ms (``signoff sim signoff/licora.toml sleep
+--corner fast_hot`` at commit fab562e). boost_cut had no driver in
+power-down. Its pull-down xcut_sink takes its gate from nbias, which
+xbias_off grounds, and its pull-up xcut in the core is held off through
+xhold, so the node crept from ground toward VIN on leakage and held the limit
+flag's inverter xcut_invp and xcut_invn, which runs from VIN, in its switching
+region. After a long sleep the node also sat at VIN when en rose, which held
+the sink boost off. In a scratch copy of the bench that slept 10 ms and woke
+with the four enables 0.1 us apart, the wake-up at fast_hot into 5 mA took
+1.49 us with 16.2 mV of overshoot. The power-down bench had not seen it,
+since it averages 15 to 20 us after a supply ramp, before the node moves.
+
+A 1/0.6 um NMOS switch on amp_off now holds boost_cut at ground until amp_on
+(commit d2a6041). The sleep bench gives 0.056 uA on average and 0.056 uA at
+most, and the scratch wake-up after 10 ms of sleep took 2.55 us with 9.3 mV
+at fast_hot and 2.63 us at typ, as a wake-up from a supply ramp does.
+
+The switch also moved the mismatch draws of every device after it in the
+netlist. ``make signoff`` at d2a6041 gave psrr_1mhz 8.49 dB at fast_hot in
+sample 4, against 9.47 dB at 8e48e04, and a disconnected device in the same
+place on the earlier circuit gave the same 8.49 dB, while the figure without
+mismatch stayed 9.85 dB.
