@@ -258,6 +258,11 @@ def wakeup(folder):
         raise MeasureError("neither ready nor timeout rose after en")
     figures["ready_us"] = math.nan if ready is None else (ready - t_en) * 1e6
     figures["timeout"] = timed_out
+
+    # The lowest output that pg and ready report as good, NaN if never high
+    for name in ("pg", "ready"):
+        high = (t >= t_en) & (column(table, f"v({name})") > vlogic / 2)
+        figures[f"{name}_vout_min_v"] = float(np.min(vout[high])) if high.any() else math.nan
     return figures
 
 

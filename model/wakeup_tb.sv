@@ -129,13 +129,13 @@ module wakeup_tb;
       $display("wakeup_tb: cannot write %s", out_path);
       $finish;
     end
-    $fwrite(out_file, "time v(vout) v(en) v(vlogic) v(en_bias) v(ss_run) v(ready) v(timeout)");
+    $fwrite(out_file, "time v(vout) v(en) v(vlogic) v(en_bias) v(ss_run) v(pg) v(ready) v(timeout)");
     $fwrite(out_file, " v(xdut.xcore.vref_ss) v(xdut.xcore.nbias) v(xdut.xcore.gate)\n");
     forever begin
       #(t_sample_ns);
-      $fwrite(out_file, "%.6e %.9e %.6e %.6e %.6e %.6e %.6e %.6e %.9e %.6e %.6e\n",
+      $fwrite(out_file, "%.6e %.9e %.6e %.6e %.6e %.6e %.6e %.6e %.6e %.9e %.6e %.6e\n",
               $realtime * 1e-9, vout, level(en), vlogic, level(en_bias), level(ss_run),
-              level(ready), level(timeout), dut.vref_ss, dut.nbias, dut.gate);
+              level(pg), level(ready), level(timeout), dut.vref_ss, dut.nbias, dut.gate);
     end
   end
 

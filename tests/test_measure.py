@@ -192,8 +192,8 @@ def test_wakeup_bench(tmp_path):
     vout = np.where(t < t_ss, 0.0, 1.2 * (1 - np.exp(-(t - t_ss) / 0.5e-6)))
     write_table(tmp_path / "wakeup.dat", {
         "time": t, "v(vout)": vout, "v(en)": np.where(t > t_en, 1.2, 0.0), "v(vlogic)": np.full_like(t, 1.2),
-        "v(ss_run)": np.where(t > t_ss, 1.2, 0.0), "v(ready)": np.where(t > 6e-6, 1.2, 0.0),
-        "v(timeout)": np.zeros_like(t), "v(xdut.xcore.vref_ss)": vout / 2,
+        "v(ss_run)": np.where(t > t_ss, 1.2, 0.0), "v(pg)": np.where(t > 5e-6, 1.2, 0.0),
+        "v(ready)": np.where(t > 6e-6, 1.2, 0.0), "v(timeout)": np.zeros_like(t), "v(xdut.xcore.vref_ss)": vout / 2,
         "v(en_bias)": np.where(t > 3.1e-6, 1.2, 0.0),
         "v(xdut.xcore.nbias)": np.where(t < 3.1e-6, 0.0, 0.7 * (1 - np.exp(-(t - 3.1e-6) / 0.05e-6))),
         "v(xdut.xcore.gate)": np.where(t < t_ss, 2.5, np.maximum(2.5 - (t - t_ss) * 2e6, 1.9))})
@@ -205,6 +205,24 @@ def test_wakeup_bench(tmp_path):
     assert figures["timeout"] == 0
     assert figures["bias_settle_us"] == pytest.approx(0.05 * math.log(50), rel=2e-2)
     assert figures["gate_travel_us"] == pytest.approx(0.25, rel=1e-2)
+    assert figures["pg_vout_min_v"] == pytest.approx(1.2 * (1 - math.exp(-3)), rel=1e-3)
+    assert figures["ready_vout_min_v"] == pytest.approx(1.2 * (1 - math.exp(-5)), rel=1e-3)
+
+
+def test_wakeup_bench_reads_pg_from_enable_on(tmp_path):
+    # pg high before en and again only after a dip of VOUT to 1.1 V
+    t = np.linspace(0, 13e-6, 13001)
+    vout = np.where(t < 3.5e-6, 0.0, np.where((t > 9e-6) & (t < 9.5e-6), 1.1, 1.2))
+    pg = np.where((t < 2e-6) | (t > 8e-6), 1.2, 0.0)
+    write_table(tmp_path / "wakeup.dat", {
+        "time": t, "v(vout)": vout, "v(en)": np.where(t > 3e-6, 1.2, 0.0), "v(vlogic)": np.full_like(t, 1.2),
+        "v(ss_run)": np.where(t > 3.4e-6, 1.2, 0.0), "v(pg)": pg, "v(ready)": np.zeros_like(t),
+        "v(timeout)": np.where(t > 10e-6, 1.2, 0.0), "v(xdut.xcore.vref_ss)": vout / 2,
+        "v(en_bias)": np.where(t > 3.1e-6, 1.2, 0.0), "v(xdut.xcore.nbias)": np.where(t > 3.1e-6, 0.7, 0.0),
+        "v(xdut.xcore.gate)": 2.5 - vout})
+    figures = measure.wakeup(tmp_path)
+    assert figures["pg_vout_min_v"] == pytest.approx(1.1)
+    assert math.isnan(figures["ready_vout_min_v"])
 
 
 def test_wakeup_bench_with_a_silent_sequencer_fails(tmp_path):
@@ -212,7 +230,7 @@ def test_wakeup_bench_with_a_silent_sequencer_fails(tmp_path):
     rise = np.where(t > 3.5e-6, 1.2, 0.0)
     write_table(tmp_path / "wakeup.dat", {
         "time": t, "v(vout)": rise, "v(en)": np.where(t > 3e-6, 1.2, 0.0), "v(vlogic)": np.full_like(t, 1.2),
-        "v(ss_run)": rise, "v(ready)": np.zeros_like(t), "v(timeout)": np.zeros_like(t),
+        "v(ss_run)": rise, "v(pg)": rise, "v(ready)": np.zeros_like(t), "v(timeout)": np.zeros_like(t),
         "v(xdut.xcore.vref_ss)": rise / 2, "v(en_bias)": np.where(t > 3.1e-6, 1.2, 0.0),
         "v(xdut.xcore.nbias)": np.where(t > 3.1e-6, 0.7, 0.0), "v(xdut.xcore.gate)": 2.5 - rise})
     with pytest.raises(measure.MeasureError, match="neither ready nor timeout"):
