@@ -16,6 +16,11 @@ xref_on    pbias     amp_on    bias_top  gnd       sg13_hv_nmos w=1u     l=0.6u 
 xpdiode    pbias     pbias     vin       vin       sg13_hv_pmos w=2u     l=4u   ng=1  $ PMOS unit, 0.5 uA
 xpoff      pbias     amp_on    vin       vin       sg13_hv_pmos w=1u     l=0.5u ng=1 $ minimum pull-up that turns the bias off
 
+* The falling amp_off edge pulls pbias past its level, so the tails start at
+* once and the mirror diodes have charged before VOUT's first jump in a
+* wake-up. A mirror still off lets that jump lift first_lo toward ok_lo.
+xkick      amp_off   pbias                         cap_cmim     w=10u    l=10u        $ 0.15 pF against about 0.13 pF of gates
+
 * ==============================================================================
 * Lower comparator, ok_lo while tap_lo > vref
 * ==============================================================================
