@@ -194,13 +194,14 @@ def number(value):
 
 
 def limit_text(spec):
+    """A row's bounds as the configuration writes them, never rounded."""
     low, high = spec.get("min"), spec.get("max")
     if low is not None and high is not None:
-        return f"{number(low)} to {number(high)}"
+        return f"{low:g} to {high:g}"
     if low is not None:
-        return f"at least {number(low)}"
+        return f"at least {low:g}"
     if high is not None:
-        return f"at most {number(high)}"
+        return f"at most {high:g}"
     return "none"
 
 

@@ -227,6 +227,12 @@ The table below holds one line for each finding.
      - An NMOS switch on amp_off holds it at ground.
      - Bench sleep, row sleep_current.
      - Met, 0.056 uA at d2a6041.
+   * - R29
+     - VOUT's first jump at wake-up finds the window's mirrors still off and lifts first_lo toward ok_lo.
+     - low
+     - A 0.15 pF kick from amp_off settles pbias.
+     - Bench wakeup, rows wake_pg_output, wake_ready_output.
+     - Met, 1.187 V at b718b14.
    * - Lesser
      - The divider's ratio row of 0.1% is tighter than the kit's rppd mismatch (0.043% for one sigma over 20 samples).
      - low

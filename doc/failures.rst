@@ -1003,3 +1003,27 @@ netlist. ``make signoff`` at d2a6041 gave psrr_1mhz 8.49 dB at fast_hot in
 sample 4, against 9.47 dB at 8e48e04, and a disconnected device in the same
 place on the earlier circuit gave the same 8.49 dB, while the figure without
 mismatch stayed 9.85 dB.
+
+80 Window's first stage kicked by VOUT's first jump in a wake-up
+----------------------------------------------------------------
+
+Power-good can rise during a wake-up with VOUT below the window if the lower
+comparator's first stage has not settled when VOUT jumps from 0 to about
+0.6 V. The rows wake_pg_output and wake_ready_output (commit 8d5387f), which
+guard against it, were met at d2a6041. The lowest VOUT with pg high was 1.187
+to 1.201 V over the corners and both loads and 1.186 V at worst in five
+mismatch samples, and scratch copies of the deck with VREF through 10 kOhm or
+1 Ohm, the clock through a kit buffer, other bias sources, wakes after 8 us
+and 10 ms of power-down, and boost_cut held at VIN gave 1.187 to 1.191 V.
+No case with pg high below the window was found.
+
+The copies still showed the first stage starting late. pbias settled about
+0.5 us after amp_on on its own 0.5 uA, and the lower comparator's mirror
+diode, 0.65 pF of 4/25 um gates, then charged from the 0.75 uA tail, so the
+mirror was still off at VOUT's first jump and the jump lifted first_lo to
+0.36, 0.40 and 0.24 V at typ, slow_cold and fast_hot. second_lo reaches half
+of VIN at 0.89, 0.95 and 0.83 V of first_lo. A 0.15 pF cap_cmim from amp_off
+to pbias now pulls the bias past its level at amp_on (commit b718b14), and
+the kick is 0.14, 0.26 and 0.15 V. Enabling the window at bias_on changed
+nothing, and 0.3 pF from amp_on to each mirror diode moved the kick to the
+amp_on edge (0.53 V at fast_hot).

@@ -171,6 +171,7 @@ def test_limits():
     assert datasheet.limit_text({"min": 15, "max": 35}) == "15 to 35"
     assert datasheet.limit_text({"max": 0.1}) == "at most 0.1"
     assert datasheet.limit_text({"min": 45}) == "at least 45"
+    assert datasheet.limit_text({"min": 1.1496}) == "at least 1.1496"
 
 
 def test_sources():

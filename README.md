@@ -50,7 +50,7 @@ output capacitor is 40 plates of 70.7 um. The sequencer is
 
 ## 2 Results
 
-The figures below come from `make signoff` at commit d2a6041, which ran
+The figures below come from `make signoff` at commit b718b14, which ran
 `signoff run signoff/core.toml` and `signoff run signoff/licora.toml`. The
 drawn core is simulated from its extraction (Magic, capacitance only, parallel
 fingers merged), and every other block from its schematic with estimated wire
@@ -75,14 +75,14 @@ typ. A pending row stands in `signoff/pending` with its reason.
 | output_high | 1.207 | 1.206 | 1.207 | at most 1.236 V | schematic, core extracted | met |
 | line_regulation |  | 0.03839 |  | at most 1 % | schematic, core extracted | met |
 | phase_margin | 75.02 | 77.88 | 72.2 | at least 45 deg | schematic, core extracted | met |
-| wake_time | 2.883 | 3.471 | 2.727 | at most 5 us | schematic, core extracted | met |
-| wake_overshoot | 9.958e-05 | 0.0008396 | 7.184 | at most 60 mV | schematic, core extracted | met |
+| wake_time | 2.89 | 3.464 | 2.74 | at most 5 us | schematic, core extracted | met |
+| wake_overshoot | 9.99e-05 | 0.0008495 | 6.955 | at most 60 mV | schematic, core extracted | met |
 | current_limit | 26.67 | 27.21 | 26.68 | 15 to 35 mA | schematic, core extracted | met |
 | current_limit_mismatch | 24.44 to 27.71 |  |  | 15 to 35 mA | schematic, core extracted | met |
-| limit_settling | 1.499 | 1.334 | 1.125 | at most 2 us | schematic, core extracted | met |
+| limit_settling | 1.502 | 1.337 | 1.143 | at most 2 us | schematic, core extracted | met |
 | quiescent_current | 43.47 |  |  | at most 50 uA | schematic, core extracted | met |
-| powerdown_current |  |  | 0.6949 | at most 1 uA | schematic, core extracted, routed sequencer | met |
-| model_wake_time | 6.166 | 0.9877 | 4.157 | at most 15 % | model | met |
+| powerdown_current |  |  | 0.695 | at most 1 uA | schematic, core extracted, routed sequencer | met |
+| model_wake_time | 5.907 | 1.197 | 4.605 | at most 15 % | model | met |
 | sequencer_bench | 0 |  |  | at most 0 | RTL with the model | met |
 | sequencer_reset | 0 |  |  | at most 0 | RTL with the model | met |
 | flow_violations | 0 |  |  | at most 0 | routed netlist | met |
@@ -94,7 +94,7 @@ typ. A pending row stands in `signoff/pending` with its reason.
 | softstart_tau | 0.4911 | 0.6032 | 0.403 | at most 0.65 us | schematic, core extracted | met |
 | ready_drop_on_short | 3.447 | 3.447 | 3.447 | at most 3.6 us | schematic, core extracted | met |
 | ready_through_load_step | 1 | 1 | 1 | at least 1 | schematic, core extracted | met |
-| short_release_peak | 1.236 | 1.228 | 1.285 | at most 1.26 V | schematic, core extracted | missed, pending |
+| short_release_peak | 1.237 | 1.228 | 1.285 | at most 1.26 V | schematic, core extracted | missed, pending |
 | power_good | 1.2 | 1.08 | 1.32 | at least 0.97 V | schematic, core extracted | met |
 | fast_load_step_trough | 0.9907 | 1.005 | 0.9688 | at least 1 V | schematic, core extracted | missed, pending |
 | fast_load_step_peak | 1.2 | 1.2 | 1.202 | at most 1.26 V | schematic, core extracted | met |
@@ -102,27 +102,29 @@ typ. A pending row stands in `signoff/pending` with its reason.
 | fast_load_release_trough | 1.14 | 1.162 | 1.1 | at least 1 V | schematic, core extracted | met |
 | fast_load_step_excursions | 1 | 1 | 1 | at most 1 | schematic, core extracted | met |
 | fast_load_release_excursions | 2 | 2 | 2 | at most 1 | schematic, core extracted | missed, pending |
-| fast_line_rise_peak | 1.239 | 1.223 | 1.256 | at most 1.26 V | schematic, core extracted | met |
-| fast_line_fall_peak | 1.228 | 1.221 | 1.238 | at most 1.26 V | schematic, core extracted | met |
-| fast_line_fall_trough | 1.138 | 1.148 | 1.118 | at least 1 V | schematic, core extracted | met |
+| fast_line_rise_peak | 1.236 | 1.222 | 1.253 | at most 1.26 V | schematic, core extracted | met |
+| fast_line_fall_peak | 1.225 | 1.218 | 1.235 | at most 1.26 V | schematic, core extracted | met |
+| fast_line_fall_trough | 1.14 | 1.151 | 1.121 | at least 1 V | schematic, core extracted | met |
 | fast_line_rise_excursions | 1 | 0 | 2 | at most 1 | schematic, core extracted | missed, pending |
 | fast_line_fall_excursions | 2 | 1 | 2 | at most 1 | schematic, core extracted | missed, pending |
-| fast_wake_peak | 1.2 | 1.2 | 1.219 | at most 1.26 V | schematic, core extracted | met |
-| fast_wake_overshoot | 0.0003394 | 0.002955 | 17.55 | at most 60 mV | schematic, core extracted | met |
+| fast_wake_peak | 1.2 | 1.2 | 1.223 | at most 1.26 V | schematic, core extracted | met |
+| fast_wake_overshoot | 0.000342 | 0.002968 | 21.22 | at most 60 mV | schematic, core extracted | met |
 | fast_wake_excursions | 1 | 1 | 1 | at most 1 | schematic, core extracted | met |
 | short_release_excursions | 2 | 2 | 3 | at most 1 | schematic, core extracted | missed, pending |
 | sequence_phases_partial | 0 | 0 | 0 | at most 0 | routed netlist as kit cells | met |
 | flow_gating_slack | 0.3605 |  |  | at least 0 ns | routed netlist | met |
-| sleep_current |  |  | 0.05618 | at most 1 uA | schematic, core extracted | met |
+| wake_pg_output | 1.191 | 1.187 | 1.201 | at least 1.1496 V | schematic, core extracted | met |
+| wake_ready_output | 1.196 | 1.193 | 1.201 | at least 1.1496 V | schematic, core extracted | met |
+| sleep_current |  |  | 0.05616 | at most 1 uA | schematic, core extracted | met |
 | crossing_phase_margin |  |  | 73.22 | at least 45 deg | schematic, core extracted | met |
-| crossing_powerup_output |  | 0.0005503 | 0.0004886 | at most 0.1 V | schematic, core extracted | met |
+| crossing_powerup_output |  | 0.0005503 | 0.0004892 | at most 0.1 V | schematic, core extracted | met |
 | crossing_powerup_enables |  | 0.02902 | 0.02515 | at most 0.1 V | schematic, core extracted | met |
-| psrr_10khz | 58.04 | 49.42 | 50.99 | at least 45 dB | schematic, core extracted | met |
-| psrr_100khz | 35.44 | 29.47 | 34.37 | at least 30 dB | schematic, core extracted | missed, pending |
-| psrr_1mhz | 10.05 | 10.09 | 8.486 | at least 10 dB | schematic, core extracted | missed, pending |
-| psrr_lowest | 0.4025 | 0.328 | 0.1517 | at least 0 dB | schematic, core extracted | met |
+| psrr_10khz | 58.03 | 49.41 | 50.98 | at least 45 dB | schematic, core extracted | met |
+| psrr_100khz | 35.71 | 29.54 | 34.6 | at least 30 dB | schematic, core extracted | missed, pending |
+| psrr_1mhz | 10.4 | 10.45 | 8.767 | at least 10 dB | schematic, core extracted | missed, pending |
+| psrr_lowest | 0.3801 | 0.3004 | 0.1366 | at least 0 dB | schematic, core extracted | met |
 | line_ramp_low | 1.192 | 1.193 | 1.191 | at least 1.164 V | schematic, core extracted | met |
-| line_ramp_high | 1.207 | 1.205 | 1.21 | at most 1.236 V | schematic, core extracted | met |
+| line_ramp_high | 1.207 | 1.205 | 1.209 | at most 1.236 V | schematic, core extracted | met |
 | stage_rest_current | -0.1976 to 0.2051 | -0.218 to 0.2275 | -0.1751 to 0.1783 | -0.3 to 0.3 uA | schematic, core extracted | met |
 | output_noise | 62.14 |  |  | at most 100 uVrms | schematic, core extracted | met |
 | load_step_undershoot | 109.1 | 99.63 | 121.8 | at most 200 mV | schematic, core extracted | met (stretch) |
@@ -130,7 +132,7 @@ typ. A pending row stands in `signoff/pending` with its reason.
 | core_current_limit | 26.88 | 27.38 | 26.91 | 15 to 35 mA | extracted | met |
 
 Every binding row of the specification is met. The model agrees with the
-transistors' wake-up within 6.2 %, the sequencer passes its testbench in
+transistors' wake-up within 5.9 %, the sequencer passes its testbench in
 Icarus and Verilator and its reset test, and the routed sequencer has no
 routing violation, 0.137 ns of hold slack and 0.361 ns of gating hold slack on
 the AND's enable at worst. Power-down draws 0.695 uA at fast_hot, of which the
@@ -140,21 +142,24 @@ margin. The sequencer's 0.4 uA share is still missed; `doc/sequencer.rst`
 gives why each flop stays, and the miss stands in `signoff/pending`. Over the
 first 10 ms of a power-down from regulation, the regulator and its four enable
 buffers draw 0.056 uA on average at fast_hot (row sleep_current, without the
-sequencer), so no node drifts into a current path during a sleep.
+sequencer), so no node drifts into a current path during a sleep. During a
+wake-up, pg and ready are high only with VOUT at 1.187 V or more, above the
+window's lowest assert point of 1.1496 V (rows wake_pg_output and
+wake_ready_output).
 
 The ripple-cancellation stage draws 7.8 uA at typ and 3.3 V (read through a
 0 V meter in a scratch copy of the regulation bench) and meets the
 rejection at 10 kHz (49.4 dB at worst against 45 dB), the lowest rejection up
-to 10 MHz (0.15 dB, against 0 dB), the 10 us input ramps (VOUT within 1.191 to
+to 10 MHz (0.14 dB, against 0 dB), the 10 us input ramps (VOUT within 1.191 to
 1.210 V) and, at every corner, the 1 us input steps' peak and trough, which
 peaked at 1.341 to 1.361 V and fell to 0.942 V at slow_cold before it
 (commit 7805861). Two of its rows are missed at one corner
-each: 100 kHz at slow_cold and 10 mA (29.5 dB against 30 dB) and 1 MHz at
-fast_hot and 10 mA (8.49 dB against 10 dB, 9.85 dB without mismatch). 1 MHz
-holds at typ and slow_cold by 0.05 and 0.09 dB. These rows take the worst of
-five mismatch samples, and the switch added on boost_cut at commit d2a6041
-moved the draws of every device after it, so the samples differ from those of
-earlier runs while the figures without mismatch stayed the same. Its net rest
+each: 100 kHz at slow_cold and 10 mA (29.5 dB against 30 dB, 29.97 dB
+without mismatch) and 1 MHz at fast_hot and 10 mA (8.77 dB against 10 dB,
+10.18 dB without mismatch). These rows take the worst of five mismatch
+samples, and the switch added on boost_cut at commit d2a6041 moved the draws
+of every device after it, so the samples differ from those of earlier runs.
+Its net rest
 current into the gate is within 0.23 uA at 3 sigma, and the output noise is
 62 uVrms from 10 Hz to 100 kHz at typ against 100 uVrms.
 
@@ -229,9 +234,9 @@ following table gives the three corners of the run above.
 
 | Corner    | Model     | Transistors | Error  |
 |-----------|-----------|-------------|--------|
-| typ       | 3.061 us  | 2.883 us    | 6.2 %  |
-| slow_cold | 3.506 us  | 3.471 us    | 1.0 %  |
-| fast_hot  | 2.614 us  | 2.727 us    | 4.2 %  |
+| typ       | 3.061 us  | 2.890 us    | 5.9 %  |
+| slow_cold | 3.506 us  | 3.464 us    | 1.2 %  |
+| fast_hot  | 2.614 us  | 2.740 us    | 4.6 %  |
 
 The sequencer, its clock gating, its power-down budget and its flow are
 described in `doc/sequencer.rst`.
@@ -250,7 +255,7 @@ diode. The core measures 88.7 x 68.2 um.
 
 ![Drawn core](doc/core_layout.png)
 
-`signoff run signoff/core.toml` at commit d2a6041 gave zero DRC errors, an
+`signoff run signoff/core.toml` at commit b718b14 gave zero DRC errors, an
 LVS match and the current limit of the core alone, the following figures from
 the extracted netlist.
 
@@ -367,7 +372,7 @@ time at 7805861 on 3 cores.
 
 The phase bench runs 15 transients, five at each corner, and takes about
 55 minutes of CPU in a sign-off. `make signoff` on a fresh clone at commit
-d2a6041 took 24 min 9 s of wall time and 148 min of CPU on 8 cores for the
+b718b14 took 22 min 35 s of wall time and 159 min of CPU on 8 cores for the
 build, both configurations and their four planted faults, while other
 simulations shared the machine.
 
