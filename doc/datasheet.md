@@ -12,21 +12,21 @@ A PMOS-input folded-cascode error amplifier drives a PMOS pass array of 1000 uni
 
 The analog top `licora` and the sequencer `licora_seq` have the following pins.
 
-| Pin                              | Part       | Direction           | Level        | Function                                              |
-|----------------------------------|------------|---------------------|--------------|-------------------------------------------------------|
-| vin                              | licora     | supply              | 1.6 to 3.3 V | input supply and pass device source                   |
-| vout                             | licora     | output              | 1.2 V        | regulated output with the 300 pF output capacitor     |
-| gnd                              | both       | supply              | 0 V          | ground and substrate                                  |
-| vlogic                           | both       | supply              | 1.2 V        | sequencer, shifter inputs and power-good output stage |
-| vref                             | licora     | input               | 0.6 V        | reference, no DC current drawn in any mode            |
-| ibias                            | licora     | input               | 1 uA         | bias current into an NMOS diode                       |
-| en_bias, en_amp, en_pass, ss_run | both       | sequencer to licora | VLOGIC       | block enables, active high                            |
-| pg                               | both       | licora to sequencer | VLOGIC       | power-good, output within 4% of 1.2 V                 |
-| clk                              | licora_seq | input               | 10 MHz       | sequencer clock                                       |
-| rst_n                            | licora_seq | input               | VLOGIC       | reset, asserted asynchronously, active low            |
-| en                               | licora_seq | input               | VLOGIC       | regulator enable, asynchronous to clk                 |
-| ready                            | licora_seq | output              | VLOGIC       | output in regulation                                  |
-| timeout                          | licora_seq | output              | VLOGIC       | no ready 64 clocks after en_bias                      |
+| Pin                              | Part       | Direction           | Level        | Function                                                                                                     |
+|----------------------------------|------------|---------------------|--------------|--------------------------------------------------------------------------------------------------------------|
+| vin                              | licora     | supply              | 1.6 to 3.3 V | input supply and pass device source                                                                          |
+| vout                             | licora     | output              | 1.2 V        | regulated output with the 300 pF output capacitor                                                            |
+| gnd                              | both       | supply              | 0 V          | ground and substrate                                                                                         |
+| vlogic                           | both       | supply              | 1.2 V        | sequencer, shifter inputs and power-good output stage                                                        |
+| vref                             | licora     | input               | 0.6 V        | reference, no DC current drawn in any mode                                                                   |
+| ibias                            | licora     | input               | 1 uA         | bias current into an NMOS diode                                                                              |
+| en_bias, en_amp, en_pass, ss_run | both       | sequencer to licora | VLOGIC       | block enables, active high                                                                                   |
+| pg                               | both       | licora to sequencer | VLOGIC       | power-good, asserted when the output comes within 4% of 1.2 V and released, past its hysteresis, farther out |
+| clk                              | licora_seq | input               | 10 MHz       | sequencer clock                                                                                              |
+| rst_n                            | licora_seq | input               | VLOGIC       | reset, asserted asynchronously, active low                                                                   |
+| en                               | licora_seq | input               | VLOGIC       | regulator enable, asynchronous to clk                                                                        |
+| ready                            | licora_seq | output              | VLOGIC       | output in regulation                                                                                         |
+| timeout                          | licora_seq | output              | VLOGIC       | no ready 64 clocks after en_bias                                                                             |
 
 ## 3 Operating conditions
 
