@@ -980,9 +980,9 @@ not leave, and psrr_1mhz stays pending at 9.47 dB with unity mirrors.
 ----------------------------------
 
 After a power-down from regulation at fast_hot, the current from every
-supply rose above 1 uA 0.9 ms after en fell and peaked near 60 uA, 11.5 uA on
-average over the first 10 ms (``signoff sim signoff/licora.toml sleep
---corner fast_hot`` at commit fab562e). boost_cut had no driver in
+supply peaked at 59.8 uA 2.56 ms after en fell and averaged 11.5 uA over the
+first 10 ms (``signoff sim signoff/licora.toml sleep --corner fast_hot`` at
+commit fab562e). boost_cut had no driver in
 power-down. Its pull-down xcut_sink takes its gate from nbias, which
 xbias_off grounds, and its pull-up xcut in the core is held off through
 xhold, so the node crept from ground toward VIN on leakage and held the limit
@@ -996,7 +996,7 @@ since it averages 15 to 20 us after a supply ramp, before the node moves.
 A 1/0.6 um NMOS switch on amp_off now holds boost_cut at ground until amp_on
 (commit d2a6041). The sleep bench gives 0.056 uA on average and 0.056 uA at
 most, and the scratch wake-up after 10 ms of sleep took 2.55 us with 9.3 mV
-at fast_hot and 2.63 us at typ, as a wake-up from a supply ramp does.
+at fast_hot and 2.63 us at typ.
 
 The switch also moved the mismatch draws of every device after it in the
 netlist. ``make signoff`` at d2a6041 gave psrr_1mhz 8.49 dB at fast_hot in
@@ -1017,13 +1017,14 @@ mismatch samples, and scratch copies of the deck with VREF through 10 kOhm or
 and 10 ms of power-down, and boost_cut held at VIN gave 1.187 to 1.191 V.
 No case with pg high below the window was found.
 
-The copies still showed the first stage starting late. pbias settled about
-0.5 us after amp_on on its own 0.5 uA, and the lower comparator's mirror
-diode, 0.65 pF of 4/25 um gates, then charged from the 0.75 uA tail, so the
+The copies, at d2a6041, still showed the first stage starting late. pbias
+settled about 0.5 us after amp_on on its own 0.5 uA, and the lower
+comparator's mirror diode, an estimated 0.65 pF of 4/25 um gates, then
+charged from the 0.75 uA tail, so the
 mirror was still off at VOUT's first jump and the jump lifted first_lo to
 0.36, 0.40 and 0.24 V at typ, slow_cold and fast_hot. second_lo reaches half
 of VIN at 0.89, 0.95 and 0.83 V of first_lo. A 0.15 pF cap_cmim from amp_off
 to pbias now pulls the bias past its level at amp_on (commit b718b14), and
-the kick is 0.14, 0.26 and 0.15 V. Enabling the window at bias_on changed
+the same copies with it give a kick of 0.14, 0.26 and 0.15 V. Enabling the window at bias_on changed
 nothing, and 0.3 pF from amp_on to each mirror diode moved the kick to the
 amp_on edge (0.53 V at fast_hot).

@@ -142,7 +142,7 @@ margin. The sequencer's 0.4 uA share is still missed; `doc/sequencer.rst`
 gives why each flop stays, and the miss stands in `signoff/pending`. Over the
 first 10 ms of a power-down from regulation, the regulator and its four enable
 buffers draw 0.056 uA on average at fast_hot (row sleep_current, without the
-sequencer), so no node drifts into a current path during a sleep. During a
+sequencer), and the current stays that low through the 10 ms. During a
 wake-up, pg and ready are high only with VOUT at 1.187 V or more, above the
 window's lowest assert point of 1.1496 V (rows wake_pg_output and
 wake_ready_output).
@@ -154,14 +154,14 @@ to 10 MHz (0.14 dB, against 0 dB), the 10 us input ramps (VOUT within 1.191 to
 1.210 V) and, at every corner, the 1 us input steps' peak and trough, which
 peaked at 1.341 to 1.361 V and fell to 0.942 V at slow_cold before it
 (commit 7805861). Two of its rows are missed at one corner
-each: 100 kHz at slow_cold and 10 mA (29.5 dB against 30 dB, 29.97 dB
-without mismatch) and 1 MHz at fast_hot and 10 mA (8.77 dB against 10 dB,
-10.18 dB without mismatch). These rows take the worst of five mismatch
-samples, and the switch added on boost_cut at commit d2a6041 moved the draws
-of every device after it, so the samples differ from those of earlier runs.
-Its net rest
-current into the gate is within 0.23 uA at 3 sigma, and the output noise is
-62 uVrms from 10 Hz to 100 kHz at typ against 100 uVrms.
+each: 100 kHz at slow_cold and 10 mA (29.5 dB against 30 dB) and 1 MHz at
+fast_hot and 10 mA (8.77 dB against 10 dB). Without mismatch they read 29.97
+and 10.18 dB (`signoff sim signoff/licora.toml psrr --samples 0` at b718b14).
+These rows take the worst of five mismatch samples, and the switch added on
+boost_cut at commit d2a6041 moved the draws of every device after it, so the
+samples differ from those of earlier runs. Its net rest current into the gate
+is within 0.23 uA at 3 sigma, and the output noise is 62 uVrms from 10 Hz to
+100 kHz at typ against 100 uVrms.
 
 Seven rows of the project's own for fast events are still missed at one corner
 or more: the short's release at fast_hot, the 0.1 to 10 mA load step, the load

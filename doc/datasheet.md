@@ -265,15 +265,15 @@ The drawn core measures 6050 um2.
 
 The following items of `signoff/pending` were open at generation.
 
-| Item                                     | Reason                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                           |
-|------------------------------------------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| licora:spec:short_release_peak           | missed: 1.285 V at fast_hot (both short_at_wake), against 1.26 V; typ (1.236 V) and slow_cold (1.228 V) are met (make signoff at 8e48e04). A released short lifts VOUT at 73 to 109 V/us, and 300 pF must lose about 8 pC within the shunt's 7 ns to stay below 1.26 V, while the shunt's gain at fast_hot leaves 25 mV over (doc/failures.rst, entries 37 to 41 and 44 to 47)                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                   |
-| licora:spec:short_release_excursions     | missed: 2 / 2 / 3 at typ / slow_cold / fast_hot (8e48e04; entries 37, 39, 44, 45 and 47)                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                         |
-| licora:spec:fast_load_step_trough        | missed: 0.991 / 1.005 / 0.969 V at typ / slow_cold / fast_hot for 0.1 to 10 mA (8e48e04). The step takes 9.9 mA from 300 pF for the loop's 0.3 us response, about 3 nC or 10 mV per 0.1 us, and the sink boost starts only at 56 to 82 mV of error, so the trough is about 0.2 V down; 0.5 to 5 mA is met (entries 37, 42 and 44)                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                |
-| licora:spec:fast_load_release_peak       | missed: 1.275 / 1.284 / 1.279 V at typ / slow_cold / fast_hot for 10 to 0.1 mA, and 1.262 V for 5 to 0.5 mA at fast_hot (8e48e04; 1.260 V at typ is met). The pass keeps 9.9 mA into 300 pF until the gate rises, and the pull-up boost and the shunt act only above 1.22 V, so VOUT gains about 33 mV per 0.1 us of gate delay (entries 37, 42, 43 and 44)                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                      |
-| licora:spec:fast_load_release_excursions | missed: 2 / 2 / 2 at typ / slow_cold / fast_hot for 10 to 0.1 mA (8e48e04); 5 to 0.5 mA is met (entries 37, 43 and 44)                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                           |
-| licora:spec:fast_line_rise_excursions    | missed: 2 at fast_hot and 0.1 mA, where the rise peaks at 1.256 V and rebounds once more past 2% (8e48e04); typ, slow_cold and 10 mA are met. The ripple-cancellation stage lags about 25 degrees at 1 MHz at 85 C, so a 1 us edge leaves about 1.1 pC on the gate to the loop (doc/failures.rst, entries 61 to 67)                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                              |
-| licora:spec:fast_line_fall_excursions    | missed: 2 at typ and fast_hot and 0.1 mA (8e48e04), the rebound after the fall; 1 elsewhere. Cause as for the rise (doc/failures.rst, entries 61 to 67)                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                          |
-| licora:spec:psrr_100khz                  | missed: 29.5 dB at slow_cold in sample 4 at 10 mA (nominal 29.97 dB at 10 mA), against 30 dB; typ 35.7 and fast_hot 34.6 dB are met (make signoff at b718b14; the boost_cut switch added at d2a6041 moved the mismatch draws of every later device, and 8e48e04 gave 29.0 dB). At 1.6 V, -20 C and 10 mA the pass device nears triode and its drain capacitance grows, so the gate wants about 12 pF of Cs where the stage gives Cc's 11 pF at wcs. Three attempts: Cs of 10.5 pF met it but overcorrected a 1 us fall of VIN at typ; Cs of 10 pF gives 29.0 dB; Cs of 10.25 pF gave 31.4 dB but two excursions after the 1 us rise at typ, a row met with 10 pF (doc/failures.rst, entries 61 and 77)                                                                                                                                                                                                                                           |
-| licora:spec:psrr_1mhz                    | missed: 8.77 dB at fast_hot in sample 4 at 10 mA (nominal 10.18 dB), against 10 dB; typ 10.40 and slow_cold 10.45 dB are met (make signoff at b718b14). The boost_cut switch added at d2a6041 moved the mismatch draws of every later device, which took sample 4 from 9.47 dB at 8e48e04 to 8.49 dB (a disconnected device in its place on the earlier circuit gave the same), and the window's kick capacitor at b718b14 raised the nominal figure from 9.85 dB. The stage's input pole is gm/Cs, 2.3 MHz at typ and lower at 85 C, and a 1 MHz residual of 0.3 needs it near 3 MHz, which the 8 uA share does not buy with unity mirrors. A mirror ratio of 2 gave 11.7 dB at fast_hot but drew 8.25 uA against the 8 uA share and left stage_rest_current at 0.342 uA (3 sigma) against 0.3 uA; with 2.0 and 4.0 uA it met the rest-current row but gave 9.61 dB, and with 1.5 um input devices 7.7 dB (doc/failures.rst, entries 64 and 78) |
-| sequencer_powerdown_share                | missed: the routed sequencer draws 0.642 uA from VLOGIC at fast_hot with 19 flops (powerdown at 8e48e04; 0.885 uA with 18 flops and the latched clock gate at 7805861) against its 0.4 uA share, so powerdown_current reads 0.697 uA with 0.30 uA of margin. With the AND gate still, the 19 flops alone leak about 0.40 uA at 20.9 nA each: four enables, six count bits, two high-count bits, ready, timeout, the two two-flop synchronisers and busy_held. Each stands in the sequence, and the share cannot be met without fewer flops or a lower-leakage flop                                                                                                                                                                                                                                                                                                                                                                               |
+| Item                                     | Reason                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                          |
+|------------------------------------------|-------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| licora:spec:short_release_peak           | missed: 1.285 V at fast_hot (both short_at_wake), against 1.26 V; typ (1.236 V) and slow_cold (1.228 V) are met (make signoff at 8e48e04). A released short lifts VOUT at 73 to 109 V/us, and 300 pF must lose about 8 pC within the shunt's 7 ns to stay below 1.26 V, while the shunt's gain at fast_hot leaves 25 mV over (doc/failures.rst, entries 37 to 41 and 44 to 47)                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                  |
+| licora:spec:short_release_excursions     | missed: 2 / 2 / 3 at typ / slow_cold / fast_hot (8e48e04; entries 37, 39, 44, 45 and 47)                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                        |
+| licora:spec:fast_load_step_trough        | missed: 0.991 / 1.005 / 0.969 V at typ / slow_cold / fast_hot for 0.1 to 10 mA (8e48e04). The step takes 9.9 mA from 300 pF for the loop's 0.3 us response, about 3 nC or 10 mV per 0.1 us, and the sink boost starts only at 56 to 82 mV of error, so the trough is about 0.2 V down; 0.5 to 5 mA is met (entries 37, 42 and 44)                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                               |
+| licora:spec:fast_load_release_peak       | missed: 1.275 / 1.284 / 1.279 V at typ / slow_cold / fast_hot for 10 to 0.1 mA, and 1.262 V for 5 to 0.5 mA at fast_hot (8e48e04; 1.260 V at typ is met). The pass keeps 9.9 mA into 300 pF until the gate rises, and the pull-up boost and the shunt act only above 1.22 V, so VOUT gains about 33 mV per 0.1 us of gate delay (entries 37, 42, 43 and 44)                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                     |
+| licora:spec:fast_load_release_excursions | missed: 2 / 2 / 2 at typ / slow_cold / fast_hot for 10 to 0.1 mA (8e48e04); 5 to 0.5 mA is met (entries 37, 43 and 44)                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                          |
+| licora:spec:fast_line_rise_excursions    | missed: 2 at fast_hot and 0.1 mA, where the rise peaks at 1.256 V and rebounds once more past 2% (8e48e04); typ, slow_cold and 10 mA are met. The ripple-cancellation stage lags about 25 degrees at 1 MHz at 85 C, so a 1 us edge leaves about 1.1 pC on the gate to the loop (doc/failures.rst, entries 61 to 67)                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                             |
+| licora:spec:fast_line_fall_excursions    | missed: 2 at typ and fast_hot and 0.1 mA (8e48e04), the rebound after the fall; 1 elsewhere. Cause as for the rise (doc/failures.rst, entries 61 to 67)                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                         |
+| licora:spec:psrr_100khz                  | missed: 29.5 dB at slow_cold in sample 4 at 10 mA (29.97 dB without mismatch in signoff sim --samples 0 at b718b14), against 30 dB; typ 35.7 and fast_hot 34.6 dB are met (make signoff at b718b14; the boost_cut switch added at d2a6041 moved the mismatch draws of every later device, and 8e48e04 gave 29.0 dB). At 1.6 V, -20 C and 10 mA the pass device nears triode and its drain capacitance grows, so the gate wants about 12 pF of Cs where the stage gives Cc's 11 pF at wcs. Three attempts: Cs of 10.5 pF met it but overcorrected a 1 us fall of VIN at typ; Cs of 10 pF gives 29.0 dB; Cs of 10.25 pF gave 31.4 dB but two excursions after the 1 us rise at typ, a row met with 10 pF (doc/failures.rst, entries 61 and 77)                                                                                                                                                                                                                                                    |
+| licora:spec:psrr_1mhz                    | missed: 8.77 dB at fast_hot in sample 4 at 10 mA (10.18 dB without mismatch in signoff sim --samples 0 at b718b14), against 10 dB; typ 10.40 and slow_cold 10.45 dB are met (make signoff at b718b14). The boost_cut switch added at d2a6041 moved the mismatch draws of every later device, which took sample 4 from 9.47 dB at 8e48e04 to 8.49 dB (a disconnected device in its place on the earlier circuit gave the same), and the window's kick capacitor at b718b14 raised the nominal figure from 9.85 dB. The stage's input pole is gm/Cs, 2.3 MHz at typ and lower at 85 C, and a 1 MHz residual of 0.3 needs it near 3 MHz, which the 8 uA share does not buy with unity mirrors. A mirror ratio of 2 gave 11.7 dB at fast_hot but drew 8.25 uA against the 8 uA share and left stage_rest_current at 0.342 uA (3 sigma) against 0.3 uA; with 2.0 and 4.0 uA it met the rest-current row but gave 9.61 dB, and with 1.5 um input devices 7.7 dB (doc/failures.rst, entries 64 and 78) |
+| sequencer_powerdown_share                | missed: the routed sequencer draws 0.642 uA from VLOGIC at fast_hot with 19 flops (powerdown at 8e48e04; 0.885 uA with 18 flops and the latched clock gate at 7805861) against its 0.4 uA share, so powerdown_current reads 0.697 uA with 0.30 uA of margin. With the AND gate still, the 19 flops alone leak about 0.40 uA at 20.9 nA each: four enables, six count bits, two high-count bits, ready, timeout, the two two-flop synchronisers and busy_held. Each stands in the sequence, and the share cannot be met without fewer flops or a lower-leakage flop                                                                                                                                                                                                                                                                                                                                                                                                                              |
